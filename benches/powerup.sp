@@ -1,0 +1,33 @@
+mystic-null power-up calibration on transistors
+.include ../circuits/core.sp
+.include ../circuits/amp.sp
+.include ../circuits/logic_if.sp
+.include ../circuits/mystic_null.sp
+
+* SUPPLY, RESET AND CLOCK
+* The clock stops at 287 us, in a low phase, and the post script checks that cal_done came before.
+Vsup vdd 0 PWL(0 0 10u {vdd})
+Vrst rst_src 0 PWL(0 0 15u 0 15.02u {vdd})
+Rrst rst_src rst_n 1k
+Vpulse clk_pulse 0 PULSE(0 {vdd} 20u 20n 20n 4.98u 10u)
+Bclk clk_src 0 V = v(clk_pulse) * (time < 287u ? 1 : 0)
+Rclk clk_src clk 1k
+
+* DEVICE AND LOADS
+Xdut vdd 0 vref clk rst_n cal_done mystic_null
+XCload vref 0 cap_cmim w=36.5u l=36.5u $ 2 pF load of the port table
+XMgate 0 vref 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one gate of the load
+Xdone_load done_out cal_done vdd 0 sg13g2_buf_1
+
+.save v(vdd) v(vref) v(cal_done) v(clk) i(vsup) v(xdut.inp) v(xdut.a) v(xdut.b) v(xdut.sel) v(xdut.out)
++ v(xdut.xcore.x) v(xdut.g) v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0) v(xdut.core_ok)
+.tran 50n 380u
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+run
+wrdata powerup.txt v(vdd) v(vref) v(cal_done) v(clk) i(vsup) v(xdut.inp) v(xdut.a) v(xdut.b) v(xdut.sel) v(xdut.out) v(xdut.xcore.x) v(xdut.g) v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0) v(xdut.core_ok)
+rusage cputime
+.endc
+.end

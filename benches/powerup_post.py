@@ -1,0 +1,53 @@
+#!/usr/bin/env python3
+"""Figures of the powerup bench, read from the waveform that its deck wrote."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from mysticnull import measure  # noqa: E402
+
+CLOCK_STOP = 287e-6
+IDLE = (330e-6, 380e-6)
+
+
+def figures(wave, vdd):
+    t = wave["time"]
+    half = vdd / 2
+    done = measure.crossing(t, wave["v(cal_done)"], half)
+    if done > CLOCK_STOP:
+        raise measure.MeasureError(f"cal_done rose at {done * 1e6:.1f} us, after the bench clock stopped")
+    opened = measure.crossing(t, wave["v(xdut.sel)"], half)
+    closed = measure.crossing(t, wave["v(xdut.sel)"], half, rising=False, after=opened)
+    plus, minus = wave["v(xdut.inp)"], wave["v(xdut.a)"]
+    core = wave["v(xdut.b)"] - wave["v(xdut.xcore.x)"]
+    bits = [wave[f"v(xdut.d{k})"][-1] > half for k in range(6)]
+    return {
+        "settle_us": measure.ready_time(t, wave["v(vref)"], wave["v(cal_done)"], 0.0, half) * 1e6,
+        "cal_done_us": done * 1e6,
+        "vref_mv": measure.mean(t, wave["v(vref)"], *IDLE) * 1e3,
+        "offset_before_mv": measure.offset(t, plus, minus, opened - 10e-6, opened - 0.5e-6) * 1e3,
+        "offset_after_mv": measure.offset(t, plus, minus, *IDLE, magnitude=True) * 1e3,
+        "idd_ua": -measure.mean(t, wave["i(vsup)"], *IDLE) * 1e6,
+        "code": sum(bit << k for k, bit in enumerate(bits)),
+        "core_open_ratio": measure.mean(t, core, opened - 1e-6, opened) / measure.mean(t, core, *IDLE),
+        "search_input_mv": measure.extreme(t, plus - minus, opened + 1e-6, closed - 0.5e-6) * 1e3,
+    }
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        found = figures(measure.read_table(folder / "powerup.txt"), vdd)
+    except measure.MeasureError as error:
+        print(f"powerup_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,121 @@
+#!/usr/bin/env python3
+"""Temperature coefficient of VREF after calibration: a search-only calibration transient at the corner's
+temperature, then a DC temperature sweep from 0 to 70 C with the code it found pinned by tie cells."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from mysticnull import measure  # noqa: E402
+
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+PARENTS = ["circuits/core.sp", "circuits/amp.sp", "circuits/mystic_null.sp"]
+LOAD = """XCload vref 0 cap_cmim w=36.5u l=36.5u
+XMgate 0 vref 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+"""
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# DECK PARTS
+
+def kit_cells(netlist_text, wanted_text):
+    """The kit cells that the decks use and the signoff netlist does not define already."""
+    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist_text)}
+    used = {name.lower() for name in re.findall(r"\b(sg13g2_\w+)", wanted_text)} - defined
+    parts = re.split(r"(?im)^(?=\.subckt\s)", STDCELLS.read_text())
+    return "\n".join(part.split("\n.ends", 1)[0] + "\n.ends" for part in parts
+                     if re.match(r"(?i)\.subckt\s+(\S+)", part) and re.match(r"(?i)\.subckt\s+(\S+)", part)[1].lower() in used)
+
+
+def project_file(name):
+    return (ROOT / name).read_text().replace("$ROOT", str(ROOT))
+
+
+def pinned_logic(code):
+    text = project_file("benches/logic_pinned.sp")
+    for bit in range(6):
+        tie = "sg13g2_tiehi" if code >> bit & 1 else "sg13g2_tielo"
+        text = re.sub(rf"(?m)^(Xd{bit} d{bit} vdd vss) sg13g2_tie\w+", rf"\1 {tie}", text)
+    return text
+
+
+def run(folder, name, body, netlist):
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"* tempco {name}\n{header}\n{netlist}\n{kit_cells(netlist, body)}\n{body}\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", done.stdout + done.stderr):
+        raise SimulationError(f"ngspice failed in {name}; see {folder / (name + '.log')}")
+
+
+# CALIBRATION, THEN THE SWEEP
+
+def calibrate(folder, netlist):
+    body = "\n".join([project_file("circuits/logic_if.sp"), *map(project_file, PARENTS), """
+Vsup vdd 0 PWL(0 0 2u {vdd})
+Vrst rst_src 0 PWL(0 0 5u 0 5.02u {vdd})
+Rrst rst_src rst_n 1k
+Vclk clk_src 0 PULSE(0 {vdd} 10u 20n 20n 4.98u 10u)
+Rclk clk_src clk 1k
+Xdut vdd 0 vref clk rst_n cal_done mystic_null
+""" + LOAD + """Xdone_load done_out cal_done vdd 0 sg13g2_buf_1
+.save v(cal_done) v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0)
+.tran 100n 280u
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata calibrate.txt v(cal_done) v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0)
+.endc
+"""])
+    run(folder, "calibrate", body, netlist)
+    wave = measure.read_table(folder / "calibrate.txt")
+    half = float(os.environ["SIGNOFF_VDD"]) / 2
+    measure.crossing(wave["time"], wave["v(cal_done)"], half)
+    return sum((wave[f"v(xdut.d{bit})"][-1] > half) << bit for bit in range(6))
+
+
+def sweep(folder, netlist, code):
+    body = "\n".join([pinned_logic(code), *map(project_file, PARENTS), """
+Vsup vdd 0 {vdd}
+Xdut vdd 0 vref 0 0 cal_done mystic_null
+""" + LOAD + """.dc temp 0 70 2
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata sweep.txt v(vref)
+.endc
+"""])
+    run(folder, "sweep", body, netlist)
+    wave = measure.read_table(folder / "sweep.txt")
+    return wave[next(iter(wave))], wave["v(vref)"]
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    try:
+        code = calibrate(folder, netlist)
+        temperature, vref = sweep(folder, netlist, code)
+        tc = measure.box_tc(temperature, vref)
+    except (SimulationError, measure.MeasureError) as error:
+        print(f"tempco: {error}", file=sys.stderr)
+        return 1
+    print(f"code = {code}")
+    print(f"tc_ppm = {tc:.6g}")
+    print(f"vref_min_mv = {vref.min() * 1e3:.6g}")
+    print(f"vref_max_mv = {vref.max() * 1e3:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,44 @@
+.subckt mystic_null vdd vss vref clk rst_n cal_done
+
+* CORE AND START-UP
+Xcore vdd vss g a b vref isense ibias core
+Xstart vdd vss g isense core_ok startup
+
+* AMPLIFIER AND CALIBRATION SWITCHES
+Xamp vdd vss inp a out ibias cc rst1 d5 d4 d3 d2 d1 d0 half amp
+Xswitch vdd vss a b inp out g loop sel cal_switches
+
+* DECISION
+Xmid vdd vss mid_en vmid mid_tap
+Xlatch vdd vss out vmid lclk dec latch
+
+* LOGIC
+Xlogic vdd vss clk rst_n core_ok dec d5 d4 d3 d2 d1 d0 half loop sel cc rst1 lclk mid_en cal_done logic_if
+
+* WIRE LOADS BETWEEN BLOCKS
+XCWg g vss cparasitic c=5f
+XCWa a vss cparasitic c=5f
+XCWb b vss cparasitic c=5f
+XCWvref vref vss cparasitic c=5f
+XCWisense isense vss cparasitic c=5f
+XCWibias ibias vss cparasitic c=5f
+XCWcore_ok core_ok vss cparasitic c=5f
+XCWinp inp vss cparasitic c=5f
+XCWout out vss cparasitic c=5f
+XCWvmid vmid vss cparasitic c=5f
+XCWdec dec vss cparasitic c=5f
+XCWlclk lclk vss cparasitic c=5f
+XCWmid_en mid_en vss cparasitic c=5f
+XCWcc cc vss cparasitic c=5f
+XCWrst1 rst1 vss cparasitic c=5f
+XCWloop loop vss cparasitic c=5f
+XCWsel sel vss cparasitic c=5f
+XCWhalf half vss cparasitic c=5f
+XCWd5 d5 vss cparasitic c=5f
+XCWd4 d4 vss cparasitic c=5f
+XCWd3 d3 vss cparasitic c=5f
+XCWd2 d2 vss cparasitic c=5f
+XCWd1 d1 vss cparasitic c=5f
+XCWd0 d0 vss cparasitic c=5f
+XCWcal_done cal_done vss cparasitic c=5f
+.ends mystic_null
