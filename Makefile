@@ -32,3 +32,40 @@ cases:
 
 clean:
 	rm -rf build
+
+# DESIGN-REVIEW RUNS
+# Runs outside CI. Their results, failures too, are recorded by hand in doc/review_runs.rst with
+# the commit they ran on.
+REVIEW := build/review
+SIM := signoff sim signoff/mystic_null.toml
+
+.PHONY: review review-core review-vth review-dac review-hold review-rz review-cpu
+
+review: review-core review-vth review-dac review-hold review-rz review-cpu
+
+$(REVIEW):
+	mkdir -p $@
+
+review-core: | $(REVIEW)
+	for corner in tt slow fast; do $(SIM) core_dc --corner $$corner; done | tee $(REVIEW)/core_dc.log
+
+review-vth: | $(REVIEW)
+	for corner in tt slow fast; do $(SIM) vth_sweep --corner $$corner; done | tee $(REVIEW)/vth_sweep.log
+
+review-dac: | $(REVIEW)
+	for corner in tt fast; do $(SIM) dac_codes --corner $$corner; done | tee $(REVIEW)/dac_codes.log
+
+review-hold: | $(REVIEW)
+	for corner in tt slow fast; do $(SIM) hold --corner $$corner; done | tee $(REVIEW)/hold.log
+
+# The loop bench on a copy of the tree whose nulling resistor Rz is replaced by a short.
+review-rz: | $(REVIEW)
+	rm -rf $(REVIEW)/rz_shorted && mkdir -p $(REVIEW)/rz_shorted
+	git ls-files | grep -v '^build/' | tar -cf - -T - | tar -xf - -C $(REVIEW)/rz_shorted
+	sed -i 's/^XRZ \(\S*\) \(\S*\) .*/VRZ \1 \2 0/' $(REVIEW)/rz_shorted/circuits/amp.sp
+	grep -q '^VRZ ' $(REVIEW)/rz_shorted/circuits/amp.sp
+	cd $(REVIEW)/rz_shorted && for corner in tt slow fast; do $(SIM) loop --corner $$corner; done | tee ../rz_shorted.log
+
+review-cpu: cosim | $(REVIEW)
+	$(SIM) powerup --corner slow --samples 0 | tee $(REVIEW)/cpu.log
+	grep -h -E "Total (elapsed|analysis) time" build/signoff/mystic_null.sim.powerup/spec/powerup/slow/run.log | tee -a $(REVIEW)/cpu.log

@@ -28,6 +28,6 @@ set wr_vecnames
 option numdgt=9
 run
 wrdata powerup.txt v(vdd) v(vref) v(cal_done) v(clk) i(vsup) v(xdut.inp) v(xdut.a) v(xdut.b) v(xdut.sel) v(xdut.out) v(xdut.xcore.x) v(xdut.g) v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0) v(xdut.core_ok)
-rusage cputime
+rusage everything
 .endc
 .end

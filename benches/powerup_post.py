@@ -32,7 +32,8 @@ def figures(wave, vdd):
         "idd_ua": -measure.mean(t, wave["i(vsup)"], *IDLE) * 1e6,
         "code": sum(bit << k for k, bit in enumerate(bits)),
         "core_open_ratio": measure.mean(t, core, opened - 1e-6, opened) / measure.mean(t, core, *IDLE),
-        "search_input_mv": measure.extreme(t, plus - minus, opened + 1e-6, closed - 0.5e-6) * 1e3,
+        "search_input_mv": measure.mean(t, plus - minus, opened + 1e-6, closed - 0.5e-6) * 1e3,
+        "search_input_peak_mv": measure.extreme(t, plus - minus, opened + 1e-6, closed - 0.5e-6) * 1e3,
     }
 
 

@@ -1,0 +1,188 @@
+amp_ol: amplifier alone, open loop, gain, trim step and stage-1 reset
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../circuits/input_pair.sp
+.include ../circuits/dac.sp
+.include ../circuits/amp.sp
+
+.param vcm=0.3
+
+* SUPPLIES AND BIAS
+Vdd vdd 0 {vdd}
+Vamp vdda 0 {vdd}
+Ib vdd ibias 100n
+
+* INPUTS
+* Vp is moved by the control section to set the differential input.
+Vp inps 0 dc {vcm} ac 1
+Vn inns 0 dc {vcm}
+Rp inps inp 10k
+Rn inns inn 10k
+
+* CONTROLS THROUGH KIT BUFFERS
+Vd5 d5s 0 {vdd}
+Vd4 d4s 0 0
+Vd3 d3s 0 0
+Vd2 d2s 0 0
+Vd1 d1s 0 0
+Vd0 d0s 0 0
+Vhalf halfs 0 0
+Vcc ccs 0 {vdd}
+Vrst rsts 0 pwl(0 0 1u 0 1.01u {vdd} 10u {vdd} 10.01u 0)
+Xb5 d5 d5s vdd 0 sg13g2_buf_1
+Xb4 d4 d4s vdd 0 sg13g2_buf_1
+Xb3 d3 d3s vdd 0 sg13g2_buf_1
+Xb2 d2 d2s vdd 0 sg13g2_buf_1
+Xb1 d1 d1s vdd 0 sg13g2_buf_1
+Xb0 d0 d0s vdd 0 sg13g2_buf_1
+Xbh half halfs vdd 0 sg13g2_buf_1
+Xbc cc ccs vdd 0 sg13g2_buf_1
+Xbr rst1 rsts vdd 0 sg13g2_buf_1
+
+* AMPLIFIER AND LOAD
+Xdut vdda 0 inp inn out ibias cc rst1 d5 d4 d3 d2 d1 d0 half amp
+Cg out 0 3p
+XMlatch 0 out 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+.control
+let vdd = @vdd[dc]
+let vcm = 0.3
+let vg = vdd - 0.45
+let vmid = vdd / 2
+
+* CODE SWEEP FOR STEP AND FULL SCALE
+* Each code is set by altering the bit sources, then the input that puts out at the G level is found.
+let codes = vector(4)
+let codes[0] = 0
+let codes[1] = 31
+let codes[2] = 32
+let codes[3] = 63
+let vos = vector(4)
+let i = 0
+while i < 4
+  let rem = codes[i]
+  let lvl = vdd * (rem >= 32)
+  alter vd5 dc = $&lvl
+  let rem = rem - 32 * (rem >= 32)
+  let lvl = vdd * (rem >= 16)
+  alter vd4 dc = $&lvl
+  let rem = rem - 16 * (rem >= 16)
+  let lvl = vdd * (rem >= 8)
+  alter vd3 dc = $&lvl
+  let rem = rem - 8 * (rem >= 8)
+  let lvl = vdd * (rem >= 4)
+  alter vd2 dc = $&lvl
+  let rem = rem - 4 * (rem >= 4)
+  let lvl = vdd * (rem >= 2)
+  alter vd1 dc = $&lvl
+  let rem = rem - 2 * (rem >= 2)
+  let lvl = vdd * (rem >= 1)
+  alter vd0 dc = $&lvl
+  let lo = vcm - 0.03
+  let hi = vcm + 0.03
+  let n = 0
+  while n < 24
+    let vx = (lo + hi) / 2
+    alter vp dc = $&vx
+    op
+    if v(out) > vg
+      let hi = vx
+    else
+      let lo = vx
+    end
+    let n = n + 1
+  end
+  let vos[i] = vx - vcm
+  let i = i + 1
+end
+let step_mv = 1000 * (vos[1] - vos[2])
+let fullscale_mv = 1000 * (vos[0] - vos[3]) / 2
+let vos32_mv = 1000 * vos[2]
+echo "vos_code32_mv = $&vos32_mv"
+echo "step_mv = $&step_mv"
+echo "fullscale_mv = $&fullscale_mv"
+
+* OPEN-LOOP GAIN AT THE G LEVEL, CODE 32
+alter vd5 dc = $&vdd
+alter vd4 dc = 0
+alter vd3 dc = 0
+alter vd2 dc = 0
+alter vd1 dc = 0
+alter vd0 dc = 0
+let vbal = vcm + vos[2]
+alter vp dc = $&vbal
+ac dec 20 0.1 100meg
+let mag = abs(v(out))
+let ph = 180 / pi * cph(v(out))
+meas ac a0 find mag at=0.1
+meas ac ugf when mag=1 fall=1
+meas ac phu find ph when mag=1 fall=1
+let a0_db = 20 * log10(a0)
+let ugf_khz = ugf / 1000
+let pm = 180 + phu
+echo "a0_db = $&a0_db"
+echo "ugf_khz = $&ugf_khz"
+echo "pm = $&pm"
+* crossover of the reference loop, taken as 3.2 times the amplifier's gain
+meas ac floop when mag=0.3125 fall=1
+meas ac phl find ph when mag=0.3125 fall=1
+let loop_fc_khz = floop / 1000
+let loop_pm = 180 + phl
+echo "loop_fc_khz = $&loop_fc_khz"
+echo "loop_pm = $&loop_pm"
+meas ac a1 find vm(xdut.o1) at=0.1
+let a1_db = 20 * log10(a1)
+echo "a1_db = $&a1_db"
+
+* SUPPLY CURRENT AT THE G LEVEL
+tran 10n 0.9u
+meas tran iamp avg i(vamp) from=0.2u to=0.9u
+let idd_ua = -1e6 * iamp
+echo "idd_ua = $&idd_ua"
+
+* STAGE-1 RESET, SEARCH CONDITIONS
+* Cc out, trial code 32 with the half step, out balanced at mid supply. The reset is held from
+* 1 to 10 us, then out must reach the correct side of mid supply by 15 us.
+alter vcc dc = 0
+alter vhalf dc = $&vdd
+let lo = vcm - 0.03
+let hi = vcm + 0.03
+let n = 0
+while n < 24
+  let vx = (lo + hi) / 2
+  alter vp dc = $&vx
+  op
+  if v(out) > @vdd[dc] / 2
+    let hi = vx
+  else
+    let lo = vx
+  end
+  let n = n + 1
+end
+let vsearch_mv = 1000 * (vx - vcm)
+echo "vos_search_mv = $&vsearch_mv"
+let vres = vx + 0.2m
+alter vp dc = $&vres
+tran 20n 15.5u
+meas tran orel find v(out) at=10.02u
+meas tran opos find v(out) at=15.02u
+meas tran o1pos find v(xdut.o1) at=15.02u
+set orel_s = "$&orel"
+set opos_s = "$&opos"
+let vres = vx - 0.2m
+alter vp dc = $&vres
+tran 20n 15.5u
+meas tran oneg find v(out) at=15.02u
+meas tran o1neg find v(xdut.o1) at=15.02u
+set oneg_s = "$&oneg"
+let vmid = @vdd[dc] / 2
+let orel = $orel_s
+let opos = $opos_s
+let oneg = $oneg_s
+let rst_pos_margin_mv = 1000 * (opos - vmid)
+let rst_neg_margin_mv = 1000 * (vmid - oneg)
+let out_release_mv = 1000 * (orel - vmid)
+echo "out_release_mv = $&out_release_mv"
+echo "rst_pos_margin_mv = $&rst_pos_margin_mv"
+echo "rst_neg_margin_mv = $&rst_neg_margin_mv"
+.endc
+.end

@@ -1,0 +1,67 @@
+Core and start-up from a 10 us supply ramp, g held weakly by the bench
+
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../circuits/pair_array.sp
+.include ../circuits/res_string.sp
+.include ../circuits/core.sp
+.include ../circuits/startup.sp
+
+* SUPPLY RAMP
+Vdd vdd 0 pwl(0 0 10u {vdd})
+Vsupply_su vdd vdd_su 0
+
+* AMPLIFIER STAND-IN
+* 50 Mohm to vdd - 0.38 V (the balanced g of core_dc at tt) plus the 3 pF hold cap to vdd. It would start the core alone only
+* after several RC time constants (150 us), so a start within the ramp is the pump's work.
+Vg_bal g_bal 0 {vdd-0.38}
+Rhold g_bal g 50Meg
+XChold g vdd cap_cmim w=44.7u l=44.7u
+
+* CORE AND START-UP
+Xcore vdd 0 g a b vref isense ibias core
+Vsense isense isense_su 0
+Vpump g g_su 0
+Xstart vdd_su 0 g_su isense_su core_ok startup
+Xok_load ok_load core_ok vdd 0 sg13g2_inv_1
+
+* LOADS
+XCref vref 0 cap_cmim w=36.5u l=36.5u
+XMref 0 vref 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Vbias ibias bias_sink 0
+XMbias bias_sink bias_sink 0 0 sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* START-UP WITH NO CORE
+* Its sense input sees no current, so its core_ok must stay low.
+Xdead vdd 0 g_dead isense_dead core_ok_dead startup
+Cg_dead g_dead vdd 1p
+
+.save v(vdd) v(g) v(a) v(b) v(vref) v(core_ok) v(core_ok_dead) i(Vsupply_su) i(Vsense) i(Vpump) i(Vbias)
+
+.control
+tran 20n 100u
+let vdd_final = v(vdd)[length(v(vdd))-1]
+let vdd_half = vdd_final/2
+meas tran t_ok when v(core_ok)=$&vdd_half rise=1
+meas tran pump_after avg i(Vpump) from=80u to=100u
+meas tran su_after avg i(Vsupply_su) from=80u to=100u
+meas tran sense_after avg i(Vsense) from=80u to=100u
+meas tran vref_end find v(vref) at=100u
+meas tran g_end find v(g) at=100u
+meas tran dead_ok max v(core_ok_dead) from=10u to=100u
+let core_ok_time_us = 1e6*t_ok
+let pump_na_after = 1e9*abs(pump_after)
+let startup_ua = 1e6*su_after
+let sense_na_after = 1e9*sense_after
+let vref_end_mv = 1000*vref_end
+let g_end_mv = 1000*g_end
+let core_ok_dead_mv = 1000*dead_ok
+echo "core_ok_time_us = $&core_ok_time_us"
+echo "pump_na_after = $&pump_na_after"
+echo "startup_ua = $&startup_ua"
+echo "sense_na_after = $&sense_na_after"
+echo "vref_end_mv = $&vref_end_mv"
+echo "g_end_mv = $&g_end_mv"
+echo "core_ok_dead_mv = $&core_ok_dead_mv"
+.endc
+
+.end

@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design started, and later a second
+reading of the plan added one more case (S1). Each finding below has the case that fails, its
+severity, the fix taken into the design, and the test or run that covers it. The status column
+says what has been run on the schematic so far and what has not, with the reason.
+
+Runs outside CI are make targets (``make review-*``). Their results are recorded in
+:doc:`review_runs` with the commit they ran on, failures included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 25 20 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - D1
+     - A plain binary search stops on the code below the crossing, so the residual reaches a whole
+       step (0.38 mV at 27 C, 0.44 mV at 70 C) and the offset budget comes to 0.6 to 0.74 mV.
+     - serious
+     - An extra DAC unit (half a step) is steered during the search and parked after it, so the
+       search ends on the nearest code. Full scale about 10 mV at 27 C, unit device 40 um2.
+     - ``dac_codes`` over all 64 codes (``make review-dac``); the offset_after row over 10
+       mismatch samples at every corner in CI; the logic bench's quarter-step sweep.
+     - DAC bench run at tt and fast. The logic bench with its quarter-step sweep is not built
+       yet and is listed as pending.
+   * - D2
+     - Seven equal shares of the VREF spread give 2.65% at three sigma, dominated by MP3 against
+       MP1.
+     - serious
+     - MP units 13/10 um (130 um2) in moderate inversion, pair units 45.5 um2, rhigh 1 um wide,
+       M3 20.3 um2.
+     - The model prints each sigma of the spread; a 30-sample core run at the slow corner.
+     - Not run yet. The model is not built yet and is listed as pending.
+   * - D3
+     - The Miller zero and the loop crossover sit at nearly the same frequency for any Cc, and G
+       carries about 3 pF, so the phase margin comes to 35 to 46 degrees.
+     - serious
+     - Nulling resistor Rz of rhigh in series with Cc, loop switch below 50 k at the slow corner,
+       loop crossover below 100 kHz at the fast corner.
+     - ``loop`` (Tian injection at the amplifier output) at every corner in CI; one recorded
+       run with Rz shorted (``make review-rz``).
+     - In CI. The Rz-shorted run is recorded in :doc:`review_runs`.
+   * - D4
+     - With long-channel NMOS (VTH about 0.2 V) the diode M2 sits below 4·VT when fast and hot, and
+       the PTAT voltage collapses.
+     - serious
+     - Units are stacks of 22 devices of 11.5/0.18 um, which keep the short-channel VTH. The
+       choice comes from the VTH-against-L sweep in :doc:`core`.
+     - ``core_dc`` at ff, 1.32 V, 70 C and at ss, 0.9 V, 0 C, printing VGS1, VGS2/VT and I·R1
+       against n·VT·ln(24) (``make review-core``).
+     - Run at tt, slow and fast (see :doc:`core`).
+   * - D5
+     - With both clock edges in use, a decision could be registered before the latch had made it.
+     - serious
+     - Two rising edges a bit. The first registers the previous decision and resets stage 1, the
+       second releases the reset and enables the latch, which fires on the falling edge.
+     - powerup at the slow corner over 10 mismatch samples in CI; the logic bench with a 2 us
+       comparator delay and unknown start state.
+     - powerup in CI. The logic bench is not built yet and is listed as pending.
+   * - D6
+     - The DAC correction is PTAT while most of the offset is flat, so a trimmed large offset
+       drifts enough to break the temperature coefficient.
+     - serious
+     - Offset before trim held near 0.5 mV (input pair 60 um2 a side, load long and in strong
+       inversion).
+     - tempco on the sample with the largest offset before trim (``make review-tempco-worst``);
+       the model prints the spread of the TC.
+     - Not run yet, because the mismatch samples of powerup must name that sample first.
+   * - D7
+     - Switch leakage at 70 C discharges the held G by 5 to 40 mV over the open phase.
+     - moderate
+     - Loop switch of two small transmission gates in series, 1 pF cmim from G to vdd.
+     - ``hold`` at ff, 1.32 V, 70 C with the amplifier output at each rail
+       (``make review-hold``).
+     - Run at tt, slow and fast (see :doc:`amp`).
+   * - D8
+     - Shorting A to B through a switch carries current, so part of the offset survives the short
+       and is trimmed in.
+     - moderate
+     - During the search the + input is moved from B to A by a series switch, so no current
+       flows through any switch.
+     - powerup prints the mean and the peak of V(+in) − V(−in) during the search.
+     - In CI.
+   * - D9
+     - A fixed wait can end before the core has started at the slow corner.
+     - moderate
+     - The wait starts once core_ok from the start-up sense leg is high, through a two-flop
+       synchronizer, then 3 cycles.
+     - powerup prints the core current at the open edge over its final value; startup at every
+       corner in CI.
+     - In CI.
+   * - D10
+     - 36 calibration transients and faults that rerun them take CI past 30 minutes.
+     - moderate
+     - powerup within 2.5 CPU minutes at the slow corner; tempco runs a short search transient;
+       faults aim at short benches.
+     - One powerup at the slow corner timed by ngspice's rusage (``make review-cpu``).
+     - Recorded in :doc:`review_runs`.
+   * - S1
+     - The stage-1 load is in strong inversion while the second stage near weak inversion has its
+       gate about 0.1 V lower. If stage 1 is reset to the load's gate, it must slew that far in the
+       5 us before a decision, and the trim ends about 1 mV off.
+     - serious
+     - Stage 1 is reset to a replica of the second stage's gate bias (one second-stage unit as a
+       diode at the same current density). The remaining error, the distance of the second
+       stage's balance point from the mid tap divided by the gain reached in 5 us, is budgeted
+       against A2·gm1·t/C1, not A0.
+     - ``amp_ol`` prints the output margin 5 us after the reset with ±0.2 mV at the input;
+       powerup prints the closed-loop offset after the search.
+     - Both run at tt. The whole-circuit run shows a remaining search error of about 0.3 mV at
+       tt (see :doc:`review_runs`), which is still open.

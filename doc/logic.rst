@@ -1,0 +1,277 @@
+Calibration logic, latch and mid tap
+====================================
+
+The calibration trims the amplifier offset with a 6-bit successive approximation on the DAC
+code. A small state machine (sar_control) steps the amplifier through reset, open loop and
+search, and a clocked StrongARM latch compares the amplifier output with a half-supply tap. The
+state machine runs as compiled RTL inside the SPICE decks (XSPICE d_cosim with a Verilator
+model), and every signal that it sends to an analog block leaves through a kit standard cell.
+
+State machine
+-------------
+
+The state machine is clocked on the rising edge of clk and reset asynchronously by rst_n low.
+core_ok passes a two-flop synchronizer first. Every output is a flop, so the switches see no
+decode glitches and the state holds when the clock stops.
+
+.. list-table:: Sequence (clk 100 kHz)
+   :header-rows: 1
+
+   * - Step
+     - Cycles
+     - State
+   * - reset
+     - while rst_n is low
+     - loop=1, cc=1, sel=0, code 100000, half=0, mid_en=0, latch_en=0, rst1=0, cal_done=0
+   * - wait
+     - synchronizer, then 3
+     - core and loop settle
+   * - open
+     - 1
+     - loop=0, cc=0, sel=1, mid_en=1, rst1=1
+   * - search
+     - 12, two for each bit, MSB first
+     - first edge: the previous decision is registered (the previous trial bit is cleared when
+       dec=1), the next trial bit is set, half=1, rst1=1. Second edge: rst1=0, latch_en=1
+   * - close
+     - 2
+     - half=0, rst1=1, loop=1, cc=1, sel=0 (the LSB decision is registered on this edge), then
+       rst1=0, mid_en=0
+   * - done
+     - until the next reset
+     - cal_done=1, the clock may stop
+
+The latch clock is lclk = !clk & latch_en, so the StrongARM evaluates on the falling clk edge
+after the second edge of a bit, 5 us after rst1 is released. Its SR latch holds dec across the
+next rising edge, where the state machine registers it. dec=1 means the amplifier output is
+above vmid, so the trial code is too high and its bit is cleared. A new release of rst_n starts
+a new calibration.
+
+.. list-table:: sar_control ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - clk, rst_n, core_ok
+     - in
+     - system clock, active-low reset, start-up done
+   * - dec
+     - in
+     - latch decision, 1 when the amplifier output is above vmid
+   * - code[5:0]
+     - out
+     - DAC code (d5..d0)
+   * - half, loop, sel, cc, rst1, mid_en
+     - out
+     - analog controls, as in the sequence table
+   * - latch_en
+     - out
+     - enables lclk for the next low half of clk
+   * - cal_done
+     - out
+     - calibration finished
+
+d_cosim sees the wrapper sar_control_cosim, which has one input and one output vector because
+vlnggen reorders ports. The first pin on the instance is the most significant bit.
+
+.. list-table:: d_cosim vectors
+   :header-rows: 1
+
+   * - Vector
+     - Bits, first pin first
+   * - ins[3:0]
+     - clk, rst_n, core_ok, dec
+   * - outs[13:0]
+     - d5, d4, d3, d2, d1, d0, half, loop, sel, cc, rst1, latch_en, mid_en, cal_done
+
+The library is built by ``make cosim`` (build/sar_control.so). Synthesis of sar_control with
+Yosys gives 29 flops and about 45 gates.
+
+Interface cell (logic_if)
+-------------------------
+
+logic_if holds the d_cosim instance. clk, rst_n, core_ok and dec each pass a sg13g2_buf_1
+before an adc_bridge, so every external input loads exactly one kit cell input. Each output
+leaves a dac_bridge into a sg13g2_buf_1 powered from vdd and vss, so no analog block is driven
+by a bridge. latch_en is inverted by a sg13g2_inv_1 and combined with the buffered clock in a
+sg13g2_nor2_1 that drives lclk. The bridge thresholds (vdd/2) and the high level (vdd) are
+brace expressions of the supply parameter, which ngspice accepts in a .model inside the
+subcircuit, as is the d_cosim .model card itself.
+
+logic_if is not a library cell. Decks include it, because its model names the library through
+$ROOT.
+
+Latch
+-----
+
+The latch is an NMOS-input StrongARM followed by an SR latch. The input common mode is vdd/2,
+only 0.45 V at 0.9 V, so the input pair uses L = 0.5 um, whose VTH is lower than at minimum
+length. The comparator is in precharge while clk is low and draws only leakage then.
+
+.. list-table:: Latch devices
+   :header-rows: 1
+
+   * - Device
+     - W/L (um)
+     - Role
+   * - XM0
+     - 0.3/0.13
+     - tail switch on clk
+   * - XM11
+     - 0.3/2, gate on vdd
+     - tail current limiter
+   * - XM1, XM2
+     - 0.5/0.5
+     - input pair (inp, inn)
+   * - XM3, XM4
+     - 0.5/0.13
+     - NMOS cross-coupled pair
+   * - XM5, XM6
+     - 0.5/0.13
+     - PMOS cross-coupled pair
+   * - XM7 to XM10
+     - 0.3/0.13 PMOS
+     - precharge of outn, outp, p, q
+   * - Xsetn, Xresetn, Xq, Xqn
+     - sg13g2_inv_1, sg13g2_nor2_1
+     - equal loads on outn and outp, NOR SR latch driving dec
+
+Both inputs are high-impedance nets in the system, so the bench feeds them through 1 Mohm with
+5 fF on each. The input-referred offset is divided by the amplifier gain, so we sized the pair
+for low kickback rather than for matching (sigma(VTH) about 8 mV per device). The tail limiter
+makes the integration slow enough that the inputs recover from the clock kick before the
+decision.
+
+.. list-table:: Latch bench, schematic, +-10 mV overdrive at vdd/2
+   :header-rows: 1
+
+   * - Corner
+     - t_decide +10 mV (ns)
+     - t_decide -10 mV (ns)
+     - iq with clk low (nA)
+     - kick on inp (mV)
+   * - tt
+     - 2.37
+     - 2.27
+     - 0.35
+     - 4.7
+   * - slow
+     - 9.23
+     - 8.98
+     - 0.035
+     - 3.2
+   * - fast
+     - 1.77
+     - 1.71
+     - 11.0
+     - 5.4
+
+The decision time is taken from lclk at vdd/2 to dec at 90 % (rising) or 10 % (falling), and the
+idle current is averaged over 3 us of a transient with clk low. dec reaches the rails at every
+corner. In hand runs of the same bench the latch still decided correctly at +-1 mV at all three
+corners, and failed at +-0.25 mV at tt and fast, so its systematic offset lies between 0.25 mV
+and 1 mV.
+
+Mid tap
+-------
+
+The mid tap is a stack of two equal long PMOS diodes, each with its body on its own source,
+with a PMOS switch above and an NMOS switch below. The symmetry puts vmid at vdd/2 without body
+effect at any corner. The switches open both ends when en=0, and a sg13g2_inv_1 makes the
+complement for the top switch. The diodes are 0.3/36 um, and their gate capacitance also
+steadies vmid against the latch kick.
+
+.. list-table:: Mid tap bench, schematic
+   :header-rows: 1
+
+   * - Corner
+     - vmid (mV)
+     - vmid - vdd/2 (mV)
+     - on (nA)
+     - off (nA)
+     - settling to 2 mV (us)
+   * - tt
+     - 599.98
+     - -0.017
+     - 30.3
+     - 0.058
+     - 0.62
+   * - slow
+     - 450.00
+     - -0.002
+     - 2.2
+     - 0.004
+     - 2.06
+   * - fast
+     - 659.98
+     - -0.019
+     - 66.0
+     - 1.66
+     - 0.56
+
+vmid has 25 us from mid_en to the first decision, so the slow settling leaves a wide margin. The
+off current at fast is mostly leakage of the enable inverter.
+
+Sequence bench
+--------------
+
+The logic_seq bench drives logic_if with clk at 100 kHz (first rising edge at 2.5 us), rst_n
+released at 15 us and core_ok rising at 30 us, each through 1 kohm with 20 ns edges. An ideal
+comparator reads the trial code back from the kit-cell outputs d5..d0, compares it with K + 0.5
+and is held on each rising lclk edge by an XSPICE flip-flop, as the SR latch would hold it. The
+clock stops after 24 periods to show that the state holds.
+
+.. list-table:: logic_seq, schematic
+   :header-rows: 1
+
+   * - Run
+     - Final code
+     - open (us)
+     - search cycles
+     - cal_done (us)
+   * - tt, K = 37
+     - 37
+     - 72.5
+     - 12
+     - 222.5
+   * - tt, K = 26
+     - 26
+     - 72.5
+     - 12
+     - 222.5
+   * - slow, K = 37
+     - 37
+     - 72.5
+     - 12
+     - 222.5
+   * - fast, K = 37
+     - 37
+     - 72.5
+     - 12
+     - 222.5
+
+Runs at tt with K = 0 and K = 63 ended on codes 0 and 63. Every run showed six lclk pulses and seven rst1 pulses, loop and cc high a few nanoseconds after time zero (they are 0 in the operating point, before the model's first output), and
+cal_done still high with the clock stopped. A run takes about 35 s of CPU time.
+
+Design failures
+---------------
+
+- vlnggen names its library after a source ending in .v and gives any other source an empty
+  stem, so rtl/sar_control.sv built a hidden file ".so". The build now compiles a link named
+  sar_control.v in build/cosim.
+- The compiled model starts every flop at zero and sees no reset edge at time zero, so loop and
+  cc stayed low until the first clock edge. The cosim wrapper now loads the nonzero reset values
+  in an initial block. The synthesised module is unchanged.
+- A comment beginning with the word Verilator is read as a pragma and stops the build. It was
+  reworded.
+- The first latch (tail 1/0.13 um, input pair 1/0.5 um) decided +10 mV for -10 mV at tt. The clock
+  edge kicked both inputs by about 160 mV through their 1 Mohm sources, and the differential part
+  exceeded the overdrive. We halved the input pair and limited the tail current.
+- A long clocked tail switch (0.3/4 um) bootstrapped the tail node to 3.3 V at fast on the clock
+  edge. The tail is now a minimum switch under a long limiter whose gate is on vdd.
+- With nand gates on the comparator outputs, the input load of the SR latch changed with the
+  stored bit and the latch read every input as positive at fast. Kit inverters now load both
+  outputs equally and feed a NOR latch.
+- The first mid tap (diodes 0.5/20 um) drew 86 nA at tt and 178 nA at fast. The diodes are now
+  0.3/36 um.
