@@ -25,6 +25,8 @@ XCWb b 0 cparasitic c=5f
 XCWinp inp 0 cparasitic c=5f
 XCWout outb 0 cparasitic c=5f
 
+* The reference has a zero-current state, so the operating point is started near the live one.
+.nodeset v(g)={vdd-0.38}
 .control
 op
 alter vprobe ac = 1

@@ -5,6 +5,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from mysticnull import measure  # noqa: E402
 
@@ -22,6 +24,8 @@ def figures(wave, vdd):
     closed = measure.crossing(t, wave["v(xdut.sel)"], half, rising=False, after=opened)
     plus, minus = wave["v(xdut.inp)"], wave["v(xdut.a)"]
     core = wave["v(xdut.b)"] - wave["v(xdut.xcore.x)"]
+    core_ok = measure.crossing(t, wave["v(xdut.core_ok)"], half)
+    gate = wave["v(xdut.g)"] - measure.mean(t, wave["v(xdut.g)"], *IDLE)
     bits = [wave[f"v(xdut.d{k})"][-1] > half for k in range(6)]
     return {
         "settle_us": measure.ready_time(t, wave["v(vref)"], wave["v(cal_done)"], 0.0, half) * 1e6,
@@ -31,7 +35,9 @@ def figures(wave, vdd):
         "offset_after_mv": measure.offset(t, plus, minus, *IDLE, magnitude=True) * 1e3,
         "idd_ua": -measure.mean(t, wave["i(vsup)"], *IDLE) * 1e6,
         "code": sum(bit << k for k, bit in enumerate(bits)),
+        "core_ok_ratio": float(np.interp(core_ok, t, core)) / measure.mean(t, core, *IDLE),
         "core_open_ratio": measure.mean(t, core, opened - 1e-6, opened) / measure.mean(t, core, *IDLE),
+        "close_g_step_mv": measure.extreme(t, gate, closed, done) * 1e3,
         "search_input_mv": measure.mean(t, plus - minus, opened + 1e-6, closed - 0.5e-6) * 1e3,
         "search_input_peak_mv": measure.extreme(t, plus - minus, opened + 1e-6, closed - 0.5e-6) * 1e3,
     }

@@ -9,7 +9,7 @@ Xdut vdd 0 vref 0 0 cal_done mystic_null
 XCload vref 0 cap_cmim w=36.5u l=36.5u $ 2 pF load of the port table
 XMgate 0 vref 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one gate of the load
 
-.dc temp 0 70 5
+.dc temp 70 0 -5
 .control
 run
 meas dc vref_max max v(vref)

@@ -21,9 +21,9 @@ DUMMY_UNITS = 24
 # One rhigh unit segment of about 45 k, repeated.
 SEGMENT = "w=1u l=30.5u b=0"
 R1_SEGMENTS = 10
-R2_SEGMENTS = 12
-RA_SEGMENTS = 41
-RB_SEGMENTS = 69
+R2_SEGMENTS = 14
+RA_SEGMENTS = 43
+RB_SEGMENTS = 68
 DUMMY_SEGMENTS = 4
 
 

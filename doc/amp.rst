@@ -10,11 +10,12 @@ source in the amplifier is a repeated copy of that 50 nA unit, so the tail (200 
 second-stage load (300 nA), the reset replica (100 nA), the park replica (50 nA) and the DAC units
 all follow one gate voltage.
 
-Stage 1 is a PMOS pair (input_pair) with an NMOS mirror load. The pair is in weak inversion, so its
-source sits low enough for the tail to fit above an input common mode of 0.39 V at 0.9 V. The load
-is kept in strong inversion with stacks of six 1/10 um devices, which holds its mismatch to about
-0.22 mV at the input. The output of stage 1 (o1) drives a common-source NMOS second stage with a
-PMOS load. Out rises when inp is above inn.
+Stage 1 is a PMOS pair (input_pair) with an NMOS mirror load. The load is a stack of four
+1.5/10 um devices a side (60 um2). The second stage is three copies of that stack at three times
+the load current, so o1 balances at the level of dn at every corner and temperature, and the
+load's output side stays in saturation. The pair's W/L (4 fingers of 3/5 um) sets its source high
+enough above dn at fast and 70 C, and low enough below vdd for the tail at 0.9 V and 0 C. Out
+rises when inp is above inn.
 
 Sizes
 ~~~~~
@@ -27,40 +28,46 @@ Sizes
      - Size
    * - Input pair
      - 4 fingers a side, ABBA BAAB
-     - 7.5/2 um a finger, 60 um2 a side
+     - 3/5 um a finger, 60 um2 a side
    * - Tail
      - 4 PMOS units
      - 10/3 um each, 200 nA
    * - Stage-1 load
-     - 6 in series a side
-     - 1/10 um each (1/60 um), 60 um2
+     - 4 in series a side
+     - 1.5/10 um each (1.5/40 um), 60 um2
    * - Second stage
-     - 3 NMOS units
-     - 1/16 um each, 300 nA
+     - 3 copies of the load stack
+     - 1.5/40 um each, 300 nA
    * - Second-stage load
      - 6 PMOS units
      - 10/3 um each
    * - Reset replica
-     - 2 PMOS units, 1 NMOS unit as a diode
+     - 2 PMOS units, 1 load stack as a diode
      - 100 nA
+   * - Park replica
+     - 1 PMOS unit, a 0.75/40 um stack as a diode
+     - 50 nA
    * - Cc
-     - 4 cmim plates
-     - 55 x 55 um each, about 18 pF
+     - 6 cmim plates
+     - 55 x 55 um each, about 27 pF
    * - Rz
      - rhigh
-     - 1 x 140 um, about 190 kohm
+     - 1 x 180 um, about 240 kohm
    * - Bias mirror
      - NMOS
      - 1/30 um
    * - DAC unit
      - PMOS, gate pb
-     - 1/40 um (40 um2), about 0.5 nA
+     - 1/46 um (46 um2), about 0.44 nA
    * - DAC switches
      - PMOS
-     - 1/0.5 um
+     - 0.3/0.5 um
    * - Loop switch
      - two transmission gates in series
-     - NMOS 2/0.5 um, PMOS 4/0.5 um
+     - NMOS 2.5/0.5 um, PMOS 4/0.5 um
+   * - Loop switch clamp and dummy
+     - NMOS mid to b, PMOS dummy on G
+     - 0.5/0.5 um, 2/0.5 um
    * - Hold capacitor
      - cmim, g to vdd
      - 26 x 26 um, 1 pF
@@ -71,10 +78,11 @@ Sizes
 Compensation
 ~~~~~~~~~~~~
 
-The reference loop crosses over at about 3.2 times the amplifier's unity-gain frequency, and the
-crossover must stay at or below 100 kHz at the fast corner. Cc is therefore about 18 pF, which
-puts the amplifier's unity-gain frequency near 30 kHz. Rz is about 1.2/gm2, so the zero cancels
-the output pole at 3 pF. The bottom plates of Cc sit on the Rz side, so their parasitic loads
+The crossover of the reference loop must stay at or below 100 kHz at the fast corner. The
+second stage now has about 1.5 pF of gate on o1 and a lower gm2 than a weak-inversion device, so
+the output pole sits near the crossover. Cc is about 27 pF and Rz about 240 kohm, which puts the
+zero on the output pole. Rz was chosen in the loop bench, because a larger Rz raises the
+crossover and a smaller one costs margin at fast. The bottom plates of Cc sit on the Rz side, so their parasitic loads
 neither G nor stage 1 during the search. Cc is switched in by an NMOS on the o1 side (cc=1). While
 cc=0 the free end of the network is parked on its own replica of the second-stage bias, so
 closing Cc barely kicks o1.
@@ -103,7 +111,9 @@ Calibration switches
 ~~~~~~~~~~~~~~~~~~~~
 
 The loop switch is two transmission gates in series between out and g, with 0.5 um channels for a
-lower threshold at 0.9 V. The hold capacitor is a 1 pF cmim from g to vdd. The input select uses
+lower threshold at 0.9 V. While the loop is open, a small NMOS pulls the middle node down to b, so
+both devices next to G are cut off by about 0.4 V whatever out does. A half-size PMOS dummy on G,
+driven in antiphase, takes back the PMOS channel charge, which dominates at the G level. The hold capacitor is a 1 pF cmim from g to vdd. The input select uses
 one NMOS for b (sel=0) and one for a (sel=1). No current flows through these, so they are small.
 Every complement is made inside by kit inverters.
 
@@ -127,73 +137,62 @@ Ports
 Results
 -------
 
-All figures come from schematic simulations through ``signoff sim`` (benches amp_ol, dac_codes and
-hold). The amplifier bench takes ibias from a 100 nA bench source, so its currents do not follow
-temperature as they do in the core.
+All figures come from schematic simulations through ``signoff sim``. The amplifier bench takes
+ibias from a 100 nA bench source, so its currents do not follow temperature as they do in the core.
+Corners are tt (1.2 V, 27 C), slow (ss, 0.9 V, 0 C, wcs) and fast (ff, 1.32 V, 70 C, bcs).
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure (bench)
      - tt
      - slow
      - fast
    * - A0 (amp_ol)
-     - 84.6 dB
-     - 85.9 dB
-     - 64.6 dB
-   * - Unity-gain frequency into 3 pF
-     - 29.5 kHz
-     - 29.1 kHz
-     - 26.2 kHz
-   * - Phase margin, amplifier alone
-     - 81 deg
-     - 97 deg
-     - 68 deg
-   * - Loop crossover estimate (gain 1/3.2)
-     - 88 kHz
-     - 130 kHz
-     - 88 kHz
-   * - Step, code 31 to 32
-     - 0.320 mV
-     - 0.275 mV
-     - 0.380 mV
-   * - Full scale
-     - +-10.1 mV
-     - +-8.8 mV
-     - +-12.3 mV
-   * - Amplifier supply current (without ibias)
+     - 87.9 dB
+     - 87.2 dB
+     - 83.2 dB
+   * - Amplifier supply current without ibias (amp_ol)
      - 0.83 uA
      - 0.77 uA
      - 0.88 uA
-   * - Reset case, margin at 5 us, +0.2 mV / -0.2 mV
-     - 506 / 504 mV
-     - 391 / 365 mV
-     - 299 / 319 mV
+   * - Reset case, margin at 5 us, +0.2 mV / -0.2 mV (amp_ol)
+     - 516 / 479 mV
+     - 381 / 342 mV
+     - 554 / 517 mV
+   * - Loop phase margin (loop)
+     - 67.4 deg
+     - no operating point
+     - 53.7 deg
+   * - Loop crossover (loop)
+     - 74.5 kHz
+     - no operating point
+     - 88.3 kHz
    * - DAC unit (dac_codes)
-     - 0.50 nA
+     - 0.433 nA
      -
-     - 0.54 nA
-   * - DAC largest DNL / INL
-     - 0.002 / 0.001 LSB
+     - 0.469 nA
+   * - Leakage of all off switches into outn (dac_codes)
+     - 0.23 % of a unit
      -
-     - 0.013 / 0.016 LSB
-   * - Leakage of all off switches into outn
-     - 0.7 % of a unit
+     - 2.0 % of a unit
+   * - Worst loop switch resistance, G from 0.35 V to vdd - 0.3 V (hold)
      -
-     - 6.2 % of a unit
-   * - Loop switch resistance at the G level (hold)
-     - 6.6 kohm
-     - 28.7 kohm
-     - 4.4 kohm
-   * - Worst loop switch resistance, G from 0.35 V to vdd - 0.3 V
-     - 6.8 kohm
-     - 48.3 kohm
-     - 4.8 kohm
-   * - Droop of G over 10 us, out high / out low
-     - 1.9 / 1.9 mV
-     - 0.5 / 0.5 mV
-     - 3.8 / 8.7 mV
+     - 41.4 kohm
+     - 4.7 kohm
+   * - Droop of G over 10 us, out high / out low (hold)
+     -
+     - 0.13 / 0.13 mV
+     - 0.11 / 0.11 mV
+
+The slow loop run stops on an operating point that cannot be found, with singular-matrix warnings
+on nodes inside the resistor string. A hand run of the same deck with the kit's corner sections
+gave 54 deg and 118 kHz at slow, which is not a signoff figure.
+
+In tc_sweep (tt, 1.2 V) VREF moves 2.6 mV over 0 to 70 C (122 ppm/C), and at fast with 1.2 V it
+moves 2.1 mV (106 ppm/C). Hand DC sweeps of the same circuit give a largest V(inp) - V(a) of
+0.07 mV (fast, 1.32 V), 0.11 mV (fast, 0.9 V), 0.10 mV (tt, 0.9 V) and 0.07 mV (slow process,
+1.32 V) over 0 to 70 C. At slow, 0.9 V and at tt, 1.2 V the hand sweep finds no operating point.
 
 Design failures
 ---------------
@@ -210,10 +209,35 @@ Design failures
 - The free end of the Cc network was first parked on vrst. While out slewed during the search,
   current through Cc moved vrst and so the reset level. It now has its own park replica.
 - The first DAC unit (1/30 um) gave 0.75 nA and a full scale of 13.7 mV. The unit is now 1/40 um.
-- The loop switch with 0.5 um NMOS leaks about 3.5 nA from G at ff, 1.32 V, 70 C with out at vss,
-  and charge injection adds 3 mV, so the droop is 8.7 mV against 2 mV allowed. Minimum-length NMOS
-  cut the leakage but raised the resistance at the slow corner to 290 kohm. This is still open.
-- At the fast corner stage 1 balances with o1 0.16 V below dn (0.22 V against 0.38 V), so the
-  output side of the load leaves saturation and the pair's dn side has only 90 mV across it. A1
-  falls to 26 dB and A0 to 64.6 dB, and the loop estimate keeps only 21 deg. The second stage
-  must sit closer to 0.1 V below dn at every corner. This is still open.
+- The loop switch with 0.5 um NMOS leaked about 3.5 nA from G at ff, 1.32 V, 70 C with out at vss,
+  and charge injection added 3 mV, so the droop was 8.7 mV against 2 mV allowed. Minimum-length
+  NMOS cut the leakage but raised the resistance at the slow corner to 290 kohm. Pulling the
+  middle node to vdd while open made the droop equal for both rails but left 4.7 mV (PMOS leakage
+  at zero VSG and a 3 mV pedestal). Pulling it to b instead and adding a PMOS dummy on G gives
+  0.11 mV.
+- At the fast corner stage 1 balanced with o1 0.16 V below dn, so the output side of the load left
+  saturation. A0 fell to 64.6 dB, and in the whole circuit V(inp) - V(a) grew to 58 mV at 70 C. The
+  second stage is now made of copies of the load stack at the load's current density.
+- With 1/60 um load stacks and the old pair (7.5/2 um fingers) the pair's source sat only 10 to
+  80 mV above dn at fast and 70 C, because the input common mode falls to 0.26 V there. The load
+  went to 1.5/40 um (dn about 0.34 V at every corner) and the pair to 3/5 um fingers.
+- The larger o1 capacitance of the new second stage cut the loop margin to 39 deg at tt with the
+  old Cc and Rz. Six plates and 180 um of Rz restored it.
+- The lower gm1 of the new pair raised the trim step to 0.37 mV at tt. The DAC unit went to
+  1/46 um.
+- The DAC leakage at ff, 70 C scales with the switch width (6.2 % at 1 um). The switches are now
+  0.3 um wide.
+- The whole-circuit DC sweeps at slow and the slow loop run stopped without an operating point,
+  with singular-matrix warnings inside the resistor string. The temperature sweeps now start at
+  70 C and the loop bench sets a nodeset on G near its live value, and both converge at every
+  corner.
+- In the whole-circuit power-up the search ended one code off at tt and fast (0.39 and 0.49 mV
+  after trim). Cc stayed on out during the search, with only its stage-1 side switched, so out
+  could swing a few tens of mV in 5 us and each decision followed out's starting level rather
+  than the residual. A second switch (a 4/1 um and 8/1 um transmission gate, long for a low VTH
+  at mid-rail) now takes Cc off out as well.
+- With Cc off out, the residual error was set by the gain that stage 1 reaches in 5 us, which the
+  1.5 pF of second-stage gate on o1 held to about 8. The second stage and both replicas now use
+  the load's W/L at half its length (0.75/5 um devices), a quarter of the gate area. The residual
+  after trim fell to 0.14, 0.06 and 0.09 mV at tt, slow and fast (powerup, nominal, schematic),
+  and the loop margin rose to 73, 73 and 59 degrees.

@@ -1,8 +1,11 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design started, and later a second
-reading of the plan added one more case (S1). Each finding below has the case that fails, its
+The plan was reviewed against the specification before design started, and a second reading
+of the plan added one more case (S1). The first cut changed the plan (an unequal divider with
+a lower R2/R1, stacked short devices in the pair and M3, an amplifier biased from the core, and
+the stage-1 reset to a replica), so the changed plan was reviewed again by a reviewer who had no
+part in it and read only the specification and the plan (A1 to A14). Each finding below has the case that fails, its
 severity, the fix taken into the design, and the test or run that covers it. The status column
 says what has been run on the schematic so far and what has not, with the reason.
 
@@ -115,3 +118,87 @@ Runs outside CI are make targets (``make review-*``). Their results are recorded
        powerup prints the closed-loop offset after the search.
      - Both run at tt. The whole-circuit run shows a remaining search error of about 0.3 mV at
        tt (see :doc:`review_runs`), which is still open.
+   * - A1
+     - The PTAT share moves with the rhigh corner while the CTAT slope of M3 moves with its current, so at the crossing of fast transistors and slow resistors VREF changes by 5.5 mV over 0 to 70 C (296 ppm/C, reviewer's idealized core).
+     - serious
+     - R2/R1 re-centred at 1.4 from the whole circuit at tt (7.8 ppm/C there). Crossings are next to run; a PTAT-gain trim is the later remedy.
+     - ``tc_sweep`` at the nine pairings of MOS and resistor corners.
+     - Not run yet. The crossings belong to the corner work that follows the first cut.
+   * - A2
+     - At ss with bcs resistors and 0 C, VA reaches 403 mV, above the 0.39 V window, and at ff with wcs resistors and 70 C VGS2 falls to 3.5·VT.
+     - moderate
+     - None yet. The input pair was moved to 3/5 um fingers, which raises its source and gains headroom.
+     - ``core_dc`` and ``amp_ol`` at those two crossings.
+     - Not run yet, for the same reason as A1.
+   * - A3
+     - The offset multiplier is about 1.0, not 0.75, because M3's own 1/gm adds to R2.
+     - moderate
+     - Plan corrected. The model takes the multiplier from a core run at each corner.
+     - Model printout, and a core run with 1 mV in series with +in.
+     - Plan corrected. The model is not built yet.
+   * - A4
+     - G carries 4.3 pF and the plan gave no Cc, so the phase margin could not be checked from it.
+     - moderate
+     - Cc about 27 pF, Rz about 240 k of rhigh, sized with the real load at G.
+     - ``loop`` at every corner in CI.
+     - In CI: 67 degrees at tt, 54 at slow and fast.
+   * - A5
+     - At ss, 0.9 V, 0 C a minimum-length transmission gate at mid-rail measures 253 k, so two in series exceed 50 k.
+     - minor
+     - Loop switch with 0.5 um devices, NMOS 2.5 um and PMOS 4 um wide, and a half-size PMOS dummy on G.
+     - ``hold`` at slow prints the worst resistance over the range of G.
+     - Run: 41.4 k at slow (see :doc:`amp`).
+   * - A6
+     - The DAC correction is PTAT while the offset it cancels is flat, so a 4 mV offset trimmed at 27 C drifts by 0.93 mV over 0 to 70 C (44 ppm/C).
+     - moderate
+     - None yet. Mirroring the DAC unit from a copy of the divider current would make the correction flat.
+     - Model over mismatch samples; one transistor run calibrated at 27 C and swept with the code frozen.
+     - Not run yet. Same case as D6.
+   * - A7
+     - The close step holds stage 1 at its reset for a whole cycle with the loop closed, so the second stage drives G open loop and a replica mismatch can move G by about 170 mV.
+     - moderate
+     - None yet. The sequence holds the reset while the loop switch closes, because the output sits at a rail after the search.
+     - powerup prints the largest step of G during the close (close_g_step_mv) over the mismatch samples in CI.
+     - In CI. At tt the step is about 0.1 V and VREF settles at 240 us.
+   * - A8
+     - With Cc out, the second stage's gate-drain capacitance and the open Cc switch load stage 1 by the Miller effect, which lowers the gain reached in 5 us and raises the decision error.
+     - moderate
+     - Cc parked on its own replica while it is out. The decision error is budgeted against A2·gm1·t/C1.
+     - powerup prints the offset after calibration over the mismatch samples in CI; an amp run over seeds at slow.
+     - In CI. The amp run over seeds is not run yet.
+   * - A9
+     - A half unit worth Iu/2 would be only a quarter step and leave 0.27 mV of quantization at 70 C.
+     - moderate
+     - Already handled: the half unit is one whole unit Iu, half of the step of 2·Iu.
+     - ``dac_codes``; the logic bench's quarter-step sweep.
+     - DAC bench run. The logic bench is not built yet.
+   * - A10
+     - If each bit's first edge registers the previous decision, the last bit's decision is never registered.
+     - minor
+     - Already handled: the first close edge registers bit 0 before the half unit is parked.
+     - ``logic_seq`` with codes whose last bit ends at 0 and at 1 (37 and 26).
+     - Run (see :doc:`logic`).
+   * - A11
+     - A reset during the search could leave stage 1 clamped with the loop closed.
+     - minor
+     - Already handled: reset forces rst1 released, the loop closed and the latch disabled.
+     - The Icarus reset test with a reset in every state.
+     - The reset test is not built yet.
+   * - A12
+     - 1100 PSP devices in the core (stacks and dummies) would take the powerup run past its CPU budget.
+     - moderate
+     - Each M2 level is one kit device with m=24 (the 24 units are joined level by level), the dummy ring is one device line.
+     - ``make review-cpu``.
+     - Recorded in :doc:`review_runs`.
+   * - A13
+     - The thick-oxide start-up sink ranges from 8.5 to 91 nA over the corners, so core_ok can rise at 5% of the core current at the slow corner.
+     - minor
+     - None yet. The wait after core_ok lets the loop settle.
+     - powerup prints the core current when core_ok rises and at the open edge, against its final value.
+     - In CI.
+   * - A14
+     - VREF moves with process (261 to 333 mV over the corners) and no row binds the process part of the spread.
+     - minor
+     - The spread is taken about each corner's mean; the later PTAT-gain trim takes up the process shift.
+     - The model prints each corner's mean with its three-sigma spread.
+     - The model is not built yet.
