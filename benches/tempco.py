@@ -87,7 +87,8 @@ def sweep(folder, netlist, code):
     body = "\n".join([pinned_logic(code), *map(project_file, PARENTS), """
 Vsup vdd 0 {vdd}
 Xdut vdd 0 vref 0 0 cal_done mystic_null
-""" + LOAD + """.dc temp 0 70 2
+""" + LOAD + """* The sweep runs down from 70 C, where the operating point converges at every corner.
+.dc temp 70 0 -2
 .control
 set wr_singlescale
 set wr_vecnames
@@ -97,7 +98,7 @@ wrdata sweep.txt v(vref)
 """])
     run(folder, "sweep", body, netlist)
     wave = measure.read_table(folder / "sweep.txt")
-    return wave[next(iter(wave))], wave["v(vref)"]
+    return wave[next(iter(wave))][::-1], wave["v(vref)"][::-1]
 
 
 def main():

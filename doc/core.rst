@@ -38,13 +38,14 @@ Sizing
 Device           Size                                                    Reason
 ================ ======================================================= ===========================================
 M1, M2 unit      22 devices in series, each W/L = 11.5/0.18 um           45.5 um2, W/L(eff) = 2.9, weak inversion
+M2               22 levels of 24 devices (m=24), units joined level by level one line a level keeps the run time of the whole circuit low
 M3               24 devices in series, each W/L = 6.5/0.13 um            20.3 um2, highest VTH for the CTAT term
 MP1 to MP3, MPS  13/10 um                                                130 um2, moderate inversion at 250 nA
 MPB (ibias)      5.2/10 um                                               0.4 of a unit, 100 nA at tt
 rhigh segment    w = 1 um, l = 30.5 um, b = 0                            about 45 k at tt
 R1               10 segments (about 450 k)                               I = 250 nA at tt
-R2               30 segments (R2/R1 = 3)                                 VREF = 0.300 V at tt
-RA, RB           70 segments each (about 3.2 M)                          divider current 95 nA at tt
+R2               14 segments (R2/R1 = 1.4)                               flat VZ, about 0.49 V
+RA, RB           43 and 68 segments (about 5 M in all)                   VREF = 0.300 V at tt, divider 98 nA
 Start-up sink    10 sg13_hv_nmos in series, each 0.3/10 um, gate vdd      about 50 nA at tt
 Start-up pump    2 devices in series, each W/L = 0.5/0.13 um             short L for a low off-state leakage
 Sense node cap   cmim 26 x 26 um (1 pF)                                  holds the sense node low during the ramp
@@ -99,7 +100,7 @@ devices came out 35 mV higher at every corner and failed at slow, and 0.2 um dev
 Operating point
 ---------------
 
-Figures from the schematic, bench ``core_dc`` (``g`` swept by a bench source, balance where
+Figures from the schematic, bench ``core_dc`` (``make review-core``) (``g`` swept by a bench source, balance where
 V(a) = V(b)), at each corner. n is the slope dVGS1/d(ln I) of M1 at the balance point divided by VT.
 It is larger than the pair's own average n (I·R1/(VT·ln 24), 1.37 at tt) because M1 sits at the edge
 of moderate inversion.
@@ -111,18 +112,19 @@ vgs1_mv                   322.7    386.0    255.0
 vgs2_over_vt              8.12     12.30    4.22
 ir1_mv                    112.6    96.4     130.3
 nvtln24_mv                120.7    102.6    143.1
-vz_mv                     602.3    610.7    593.8
-vref_mv                   301.2    305.3    296.9
+vz_mv                     489.8    520.9    456.8
+vref_mv                   300.1    319.1    279.8
 i_core_na                 248.8    160.3    423.6
-vsd_mp3_headroom_mv       476.9    183.5    580.9
+vsd_mp3_headroom_mv       589.4    273.2    717.9
 g at balance (mV)         820.7    478.4    985.7
 isense (nA)               248.9    160.6    423.7
 ibias (nA)                103.9    66.8     177.4
 ========================= ======== ======== ========
 
 The window holds at both ends: VGS2 = 4.22·VT at fast (VGS1 = 255 mV), and VA = 386 mV at slow. The
-headroom of MP3 (VDD − VZ − VSD,sat, with VSD,sat the model's vdss) is 183 mV at slow against 50 mV
-required.
+headroom of MP3 (VDD − VZ − VSD,sat, with VSD,sat the model's vdss) is 273 mV at slow against 50 mV
+required. The table was run with R2/R1 = 1.4 and the 43/68 divider, on the commit that adds this
+note.
 
 Start-up
 --------
@@ -154,13 +156,16 @@ Design failures met
 * Single long NMOS units left VGS2 at 7 to 41 mV at fast, far below 4·VT. Fix: series stacks of
   0.18 um devices, which keep the short-channel VTH.
 * The flat-TC point of VZ lies below 0.6 V. With M3 from sg13_lv_nmos, VGS3 extrapolates to only
-  about 0.55 V at 0 K (hand runs of M3 candidates at tt with an ideal amplifier closing the loop), and the divider current taken from ``z`` lowers the flat VZ further by
-  1 + R2/(RA + RB). A flat VZ therefore comes out near 0.5 V (VREF near 0.25 V). We kept R2/R1 = 3
-  for VREF = 0.300 V at tt, and VZ then rises with temperature. In an ideal-amplifier hand run at tt
-  (not a project bench), VREF was 296.2, 304.0 and 311.7 mV at 0, 35 and 70 C, about 730 ppm/C. This
-  is still open. By the same extrapolation an sg13_hv_nmos M3 would flatten VZ near 0.79 V, which is too high for the 0.9 V supply.
-  A VGS multiplier at M3 (gate on a tap of its own divider) or an unequal RA:RB would reach 0.6 V.
-  Both change a fixed interface.
+  about 0.55 V at 0 K, and the divider current taken from ``z`` lowers the flat VZ further. With
+  R2/R1 = 3 and RA = RB, VREF was 0.300 V at tt but rose by about 730 ppm/C (hand run with an ideal
+  amplifier). Fix: R2/R1 = 1.4, which makes VZ flat near 0.49 V, and an unequal divider
+  (RB/(RA + RB) = 0.613) for VREF = 0.300 V. With the whole reference closed by its own amplifier
+  and the code pinned at 100000, VREF now moves by 0.16, 0.65 and 0.63 mV from 0 to 70 C at tt,
+  slow and fast, 1.2 V (``tc_sweep``, schematic, about 8, 29 and 33 ppm/C).
+* The whole circuit with 22-device stacks in all 25 units and 24 dummy stacks held 1100 MOS in the
+  core. The 1.4 ms startup bench did not finish in 10 minutes. Fix: each level of M2 is one kit
+  device with m=24, which has the mismatch of the 24 devices together, and the dummy ring is one
+  device line. The layout must join the 24 stacks level by level to match.
 * The start-up sink's gate ramps with vdd and coupled the sense node up to about 0.7·vdd before the
   sink conducted, so ``core_ok`` rose during the ramp with no core present. Fix: a 1 pF cmim from
   the sense node to vss.
