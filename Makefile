@@ -34,7 +34,7 @@ clean:
 	rm -rf build
 
 # DESIGN-REVIEW RUNS
-# Runs outside CI. Their results, failures too, are recorded by hand in doc/review_runs.rst with
+# Runs outside CI. Their results, failures too, are recorded in the document Design-review runs with
 # the commit they ran on.
 REVIEW := build/review
 SIM := signoff sim signoff/mystic_null.toml

@@ -41,4 +41,6 @@ XCWd2 d2 vss cparasitic c=5f
 XCWd1 d1 vss cparasitic c=5f
 XCWd0 d0 vss cparasitic c=5f
 XCWcal_done cal_done vss cparasitic c=5f
+XCWclk clk vss cparasitic c=5f
+XCWrst_n rst_n vss cparasitic c=5f
 .ends mystic_null

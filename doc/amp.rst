@@ -11,9 +11,9 @@ second-stage load (300 nA), the reset replica (100 nA), the park replica (50 nA)
 all follow one gate voltage.
 
 Stage 1 is a PMOS pair (input_pair) with an NMOS mirror load. The load is a stack of four
-1.5/10 um devices a side (60 um2). The second stage is three copies of that stack at three times
-the load current, so o1 balances at the level of dn at every corner and temperature, and the
-load's output side stays in saturation. The pair's W/L (4 fingers of 3/5 um) sets its source high
+1.5/10 um devices a side (60 um2). The second stage is three stacks with the load's W/L at half
+its length, at three times the load current, so o1 balances near the level of dn at every corner
+and temperature, and the load's output side stays in saturation. The pair's W/L (4 fingers of 3/5 um) sets its source high
 enough above dn at fast and 70 C, and low enough below vdd for the tail at 0.9 V and 0 C. Out
 rises when inp is above inn.
 
@@ -36,17 +36,20 @@ Sizes
      - 4 in series a side
      - 1.5/10 um each (1.5/40 um), 60 um2
    * - Second stage
-     - 3 copies of the load stack
-     - 1.5/40 um each, 300 nA
+     - 3 stacks of 4 in series, the load's W/L at half its length
+     - 0.75/5 um each (0.75/20 um a stack), 300 nA
    * - Second-stage load
      - 6 PMOS units
      - 10/3 um each
    * - Reset replica
-     - 2 PMOS units, 1 load stack as a diode
+     - 2 PMOS units, 1 second-stage stack as a diode
      - 100 nA
    * - Park replica
-     - 1 PMOS unit, a 0.75/40 um stack as a diode
+     - 1 PMOS unit, a 0.375/20 um stack as a diode
      - 50 nA
+   * - Cc switches
+     - NMOS on the o1 side; transmission gate on the out side
+     - 2/0.3 um; NMOS 4/1 um, PMOS 8/1 um
    * - Cc
      - 6 cmim plates
      - 55 x 55 um each, about 27 pF
@@ -93,8 +96,8 @@ Trim DAC
 The DAC has 64 unit PMOS sources on pb. Bit k steers 2^k units to outp when dk=1 and to outn
 otherwise. The half unit goes to outn while half=1 and to vss while half=0. Outp feeds the mirror
 diode (dn) and outn feeds o1, so raising the code raises out. Each bit has two kit inverters, one
-for each switch, which keeps the two gate edges close in time. The unit is 40 um2, which gives
-sigma(Iu)/Iu of about 1.1 % in weak inversion.
+for each switch, which keeps the two gate edges close in time. The unit is 46 um2, which gives
+sigma(Iu)/Iu of about 1 % in weak inversion.
 
 Stage-1 reset
 ~~~~~~~~~~~~~

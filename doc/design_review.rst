@@ -27,11 +27,11 @@ Runs outside CI are make targets (``make review-*``). Their results are recorded
        step (0.38 mV at 27 C, 0.44 mV at 70 C) and the offset budget comes to 0.6 to 0.74 mV.
      - serious
      - An extra DAC unit (half a step) is steered during the search and parked after it, so the
-       search ends on the nearest code. Full scale about 10 mV at 27 C, unit device 40 um2.
+       search ends on the nearest code. Full scale about 10 mV at 27 C, unit device 46 um2.
      - ``dac_codes`` over all 64 codes (``make review-dac``); the offset_after row over 10
        mismatch samples at every corner in CI; the logic bench's quarter-step sweep.
-     - DAC bench run at tt and fast. The logic bench with its quarter-step sweep is not built
-       yet and is listed as pending.
+     - DAC bench run at tt and fast (see :doc:`review_runs`). The logic bench with its
+       quarter-step sweep is not built yet and is listed as pending.
    * - D2
      - Seven equal shares of the VREF spread give 2.65% at three sigma, dominated by MP3 against
        MP1.
@@ -48,7 +48,8 @@ Runs outside CI are make targets (``make review-*``). Their results are recorded
        loop crossover below 100 kHz at the fast corner.
      - ``loop`` (Tian injection at the amplifier output) at every corner in CI; one recorded
        run with Rz shorted (``make review-rz``).
-     - In CI. The Rz-shorted run is recorded in :doc:`review_runs`.
+     - In CI. With Rz shorted the loop is unstable at tt and fast (−36 and −34 degrees), see
+       :doc:`review_runs`.
    * - D4
      - With long-channel NMOS (VTH about 0.2 V) the diode M2 sits below 4·VT when fast and hot, and
        the PTAT voltage collapses.
@@ -81,7 +82,7 @@ Runs outside CI are make targets (``make review-*``). Their results are recorded
      - Loop switch of two small transmission gates in series, 1 pF cmim from G to vdd.
      - ``hold`` at ff, 1.32 V, 70 C with the amplifier output at each rail
        (``make review-hold``).
-     - Run at tt, slow and fast (see :doc:`amp`).
+     - Run at tt, slow and fast (see :doc:`review_runs`).
    * - D8
      - Shorting A to B through a switch carries current, so part of the offset survives the short
        and is trimmed in.

@@ -1,0 +1,92 @@
+Design-review runs
+==================
+
+These runs stay outside CI. Each is a make target that calls ``signoff sim`` on the schematic and
+writes its log under build/review/. The figures below are copied from those logs, with the commit
+whose circuits and benches they ran on. Failures are kept as they came out.
+
+Core operating window (D4)
+--------------------------
+
+``make review-core``, bench ``core_dc``, commit d966abd, schematic.
+
+=========================== ======== ======== ========
+Figure                      tt       slow     fast
+=========================== ======== ======== ========
+VGS1 (mV)                   322.7    386.0    255.0
+VGS2/VT                     8.12     12.30    4.22
+I·R1 (mV)                   112.6    96.4     130.3
+n·VT·ln(24) (mV)            120.7    102.6    143.1
+VREF at balance (mV)        300.1    319.1    279.8
+Headroom of MP3 (mV)        589.4    273.2    717.9
+=========================== ======== ======== ========
+
+The window holds at both ends. VGS2 stays above 4·VT at fast, and VA (VGS1) stays below 0.39 V at
+slow.
+
+VTH against L (D4)
+------------------
+
+``make review-vth``, bench ``vth_sweep``, commit VTH_COMMIT, schematic. The sweep and the choice of
+the unit length it led to are in the core note (section VTH against L).
+
+VTH_TABLE
+
+Trim DAC over all 64 codes (D1, A9)
+-----------------------------------
+
+``make review-dac``, bench ``dac_codes``, commit d966abd, schematic. The slow corner is not run,
+because its switch leakage is the lowest of the three corners.
+
+======================================== ======== ========
+Figure                                   tt       fast
+======================================== ======== ========
+Unit (nA)                                0.433    0.469
+Largest DNL (LSB)                        0.0023   0.011
+Largest INL (LSB)                        0.0033   0.012
+Leakage of all off switches (% of unit)  0.23     2.0
+======================================== ======== ========
+
+Hold of G (D7, A5)
+------------------
+
+``make review-hold``, bench ``hold``, commit d966abd, schematic. The droop is taken over 10 us
+with the loop open and the amplifier output at either rail.
+
+======================================== ======== ======== ========
+Figure                                   tt       slow     fast
+======================================== ======== ======== ========
+Loop switch at the G level (kohm)        6.0      22.0     4.1
+Worst over G, 0.35 V to vdd − 0.3 V      6.5      41.4     4.7
+Droop, out high (mV)                     0.046    0.131    0.110
+Droop, out low (mV)                      0.046    0.131    0.110
+Pedestal as the loop opens (mV)          0.088    −0.130   0.405
+======================================== ======== ======== ========
+
+The droop is the same for both rails, because the middle node of the switch is held at b while
+the loop is open, so out does not reach G.
+
+Loop with Rz shorted (D3)
+-------------------------
+
+``make review-rz``, bench ``loop`` on a copy of the tree whose nulling resistor is a short,
+commit d966abd, schematic.
+
+======================== ========== ========== ==========
+Figure                   tt         slow       fast
+======================== ========== ========== ==========
+Phase margin (deg)       −36.1      96.6       −34.1
+Crossover (kHz)          110.7      53.3       135.7
+Gain margin (dB)         −2.59      27.5       −2.60
+======================== ========== ========== ==========
+
+Without Rz the loop is unstable at tt and at fast, which confirms the finding. With Rz in place
+the loop bench in CI gives the margins of the amplifier note.
+
+CPU time of one power-up (D10, A12)
+-----------------------------------
+
+``make review-cpu``, bench ``powerup`` at the slow corner without mismatch samples, commit
+CPU_COMMIT, schematic, one ngspice thread.
+
+CPU_TABLE

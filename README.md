@@ -27,8 +27,8 @@ search, so that the offset, which the PTAT gain carries into VREF, is nulled to 
  clk, rst_n ───────────────── logic_if (SAR state machine, d_cosim) ┴── switches, DAC code, cal_done
 ```
 
-The blocks, their ports and budgets are in [doc/architecture.rst](doc/architecture.rst), and
-the findings of the design review with their tests in [doc/design_review.rst](doc/design_review.rst).
+The blocks, their ports and budgets are in [Architecture](doc/architecture.rst), and the
+findings of the design review with their tests in [Design review](doc/design_review.rst).
 
 ## Results
 
@@ -58,7 +58,7 @@ machine. Only the last line of `signoff run`, `SIGNOFF PASS`, counts as signed o
 |---|---|
 | `make sim` | builds the logic model and runs the whole-circuit power-up at the typical corner, printing VREF, the trim code and the time of cal_done |
 | `make test` | builds everything from source, runs the Python tests, then `signoff run` on each configuration in `signoff/` |
-| `make review` | the design-review runs that stay outside CI; their results are kept in doc/review_runs.rst |
+| `make review` | the design-review runs that stay outside CI; their results are kept in [Design-review runs](doc/review_runs.rst) |
 | `make cases` | writes the synthetic waveforms of the measurement tests again |
 
 `.ci/run` installs what the project uses and calls `make test`.
