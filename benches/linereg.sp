@@ -9,12 +9,13 @@ Xdut vdd 0 vref 0 0 cal_done mystic_null
 XCload vref 0 cap_cmim w=36.5u l=36.5u $ 2 pF load of the port table
 XMgate 0 vref 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one gate of the load
 
-* The sweep runs downward from the top of the range, where the loop starts most readily.
-.dc Vsup 1.32 0.9 -0.01
+* The first point lies outside the range and is not measured, because ngspice may reach it through
+* its transient operating point, which stops before the loop has settled.
+.dc Vsup 0.89 1.32 0.01
 .control
 run
-meas dc vref_max max v(vref)
-meas dc vref_min min v(vref)
+meas dc vref_max max v(vref) from=0.9 to=1.32
+meas dc vref_min min v(vref) from=0.9 to=1.32
 let line = (vref_max - vref_min) * 1000
 echo "line_mv = $&line"
 .endc

@@ -13,6 +13,14 @@ Rrst rst_src rst_n 1k
 Vclk clk_src 0 PULSE(0 {vdd} 20u 20n 20n 4.98u 10u 27)
 Rclk clk_src clk 1k
 
+* STEP CONTROL
+* Every clock edge starts 40 ns of vertices 2 ns apart on an idle source, so that ngspice lands on
+* short steps while the logic and its switches change. Without them some mismatch samples stopped
+* at a clock edge with NaN on nearly every node, which ngspice keeps for every retry.
+Vsteps steps 0 PWL(0 0 2n 0 4n 0 6n 0 8n 0 10n 0 12n 0 14n 0 16n 0 18n 0 20n 0 22n 0 24n 0 26n 0
++ 28n 0 30n 0 32n 0 34n 0 36n 0 38n 0 40n 0 5u 0) td=20u r=0
+Rsteps steps 0 1k
+
 * DEVICE AND LOADS
 Xdut vdd 0 vref clk rst_n cal_done mystic_null
 XCload vref 0 cap_cmim w=36.5u l=36.5u $ 2 pF load of the port table
@@ -25,7 +33,8 @@ Xdone_load done_out cal_done vdd 0 sg13g2_buf_1
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+* 15 digits, because the short steps at the clock edges lie closer than 10 digits resolve
+option numdgt=15
 run
 wrdata powerup.txt v(vdd) v(vref) v(cal_done) v(clk) i(vsup) v(xdut.inp) v(xdut.a) v(xdut.b) v(xdut.sel) v(xdut.out) v(xdut.xcore.x) v(xdut.g) v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0) v(xdut.core_ok)
 rusage everything

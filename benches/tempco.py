@@ -87,8 +87,9 @@ def sweep(folder, netlist, code):
     body = "\n".join([pinned_logic(code), *map(project_file, PARENTS), """
 Vsup vdd 0 {vdd}
 Xdut vdd 0 vref 0 0 cal_done mystic_null
-""" + LOAD + """* The sweep runs down from 70 C, where the operating point converges at every corner.
-.dc temp 70 0 -2
+""" + LOAD + """* The first point, 72 C, is outside the range and is dropped. At slow the operating point at
+* 70 C was not found, while the one at 72 C was, and every later point starts from its neighbour.
+.dc temp 72 0 -2
 .control
 set wr_singlescale
 set wr_vecnames
@@ -98,7 +99,9 @@ wrdata sweep.txt v(vref)
 """])
     run(folder, "sweep", body, netlist)
     wave = measure.read_table(folder / "sweep.txt")
-    return wave[next(iter(wave))][::-1], wave["v(vref)"][::-1]
+    temperature, vref = wave[next(iter(wave))][::-1], wave["v(vref)"][::-1]
+    inside = temperature <= 70
+    return temperature[inside], vref[inside]
 
 
 def main():

@@ -142,7 +142,9 @@ Results
 
 All figures come from schematic simulations through ``signoff sim``. The amplifier bench takes
 ibias from a 100 nA bench source, so its currents do not follow temperature as they do in the core.
-Corners are tt (1.2 V, 27 C), slow (ss, 0.9 V, 0 C, wcs) and fast (ff, 1.32 V, 70 C, bcs).
+Corners are tt (1.2 V, 27 C), slow (ss, 0.9 V, 0 C, wcs) and fast (ff, 1.32 V, 70 C, bcs). The
+amp_ol and loop figures ran on commit 55a1728, the dac_codes and hold figures on commit d966abd,
+whose amplifier, DAC and switches are the same.
 
 .. list-table::
    :header-rows: 1
@@ -152,25 +154,33 @@ Corners are tt (1.2 V, 27 C), slow (ss, 0.9 V, 0 C, wcs) and fast (ff, 1.32 V, 7
      - slow
      - fast
    * - A0 (amp_ol)
-     - 87.9 dB
-     - 87.2 dB
-     - 83.2 dB
+     - 87.5 dB
+     - 86.5 dB
+     - 82.9 dB
    * - Amplifier supply current without ibias (amp_ol)
-     - 0.83 uA
+     - 0.82 uA
      - 0.77 uA
      - 0.88 uA
    * - Reset case, margin at 5 us, +0.2 mV / -0.2 mV (amp_ol)
-     - 516 / 479 mV
-     - 381 / 342 mV
-     - 554 / 517 mV
+     - 473 / 442 mV
+     - 371 / 290 mV
+     - 497 / 485 mV
+   * - Trim step at code 32 (amp_ol)
+     - 0.317 mV
+     - 0.277 mV
+     - 0.381 mV
    * - Loop phase margin (loop)
-     - 67.4 deg
-     - no operating point
-     - 53.7 deg
+     - 73.2 deg
+     - 72.9 deg
+     - 59.2 deg
    * - Loop crossover (loop)
-     - 74.5 kHz
-     - no operating point
-     - 88.3 kHz
+     - 70.6 kHz
+     - 132 kHz
+     - 84.8 kHz
+   * - Loop gain margin (loop)
+     - 20.5 dB
+     - 15.1 dB
+     - 13.9 dB
    * - DAC unit (dac_codes)
      - 0.433 nA
      -
@@ -180,22 +190,16 @@ Corners are tt (1.2 V, 27 C), slow (ss, 0.9 V, 0 C, wcs) and fast (ff, 1.32 V, 7
      -
      - 2.0 % of a unit
    * - Worst loop switch resistance, G from 0.35 V to vdd - 0.3 V (hold)
-     -
+     - 6.5 kohm
      - 41.4 kohm
      - 4.7 kohm
    * - Droop of G over 10 us, out high / out low (hold)
-     -
+     - 0.05 / 0.05 mV
      - 0.13 / 0.13 mV
      - 0.11 / 0.11 mV
 
-The slow loop run stops on an operating point that cannot be found, with singular-matrix warnings
-on nodes inside the resistor string. A hand run of the same deck with the kit's corner sections
-gave 54 deg and 118 kHz at slow, which is not a signoff figure.
-
-In tc_sweep (tt, 1.2 V) VREF moves 2.6 mV over 0 to 70 C (122 ppm/C), and at fast with 1.2 V it
-moves 2.1 mV (106 ppm/C). Hand DC sweeps of the same circuit give a largest V(inp) - V(a) of
-0.07 mV (fast, 1.32 V), 0.11 mV (fast, 0.9 V), 0.10 mV (tt, 0.9 V) and 0.07 mV (slow process,
-1.32 V) over 0 to 70 C. At slow, 0.9 V and at tt, 1.2 V the hand sweep finds no operating point.
+The 100 kHz bound on the crossover applies at the fast corner. At slow the crossover is higher,
+and the margin there is 73 degrees.
 
 Design failures
 ---------------
@@ -231,9 +235,12 @@ Design failures
 - The DAC leakage at ff, 70 C scales with the switch width (6.2 % at 1 um). The switches are now
   0.3 um wide.
 - The whole-circuit DC sweeps at slow and the slow loop run stopped without an operating point,
-  with singular-matrix warnings inside the resistor string. The temperature sweeps now start at
-  70 C and the loop bench sets a nodeset on G near its live value, and both converge at every
-  corner.
+  with singular-matrix warnings inside the resistor string. The loop bench now sets a nodeset on G
+  near its live value. The first operating point of a sweep stays fragile at slow. linereg at
+  1.32 V and tempco at 70 C found none in a whole signoff run, and at 0.9 V ngspice reached one
+  only through its transient operating point, which stopped 28 mV short of the settled VREF. Both
+  sweeps now begin one step outside the range (linereg upward from 0.89 V, tempco downward from
+  72 C) and drop that point. Every later point starts from its neighbour.
 - In the whole-circuit power-up the search ended one code off at tt and fast (0.39 and 0.49 mV
   after trim). Cc stayed on out during the search, with only its stage-1 side switched, so out
   could swing a few tens of mV in 5 us and each decision followed out's starting level rather

@@ -10,7 +10,7 @@ severity, the fix taken into the design, and the test or run that covers it. The
 says what has been run on the schematic so far and what has not, with the reason.
 
 Runs outside CI are make targets (``make review-*``). Their results are recorded in
-:doc:`review_runs` with the commit they ran on, failures included.
+*Design-review runs* with the commit they ran on, failures included.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ Runs outside CI are make targets (``make review-*``). Their results are recorded
        search ends on the nearest code. Full scale about 10 mV at 27 C, unit device 46 um2.
      - ``dac_codes`` over all 64 codes (``make review-dac``); the offset_after row over 10
        mismatch samples at every corner in CI; the logic bench's quarter-step sweep.
-     - DAC bench run at tt and fast (see :doc:`review_runs`). The logic bench with its
+     - DAC bench run at tt and fast (see *Design-review runs*). The logic bench with its
        quarter-step sweep is not built yet and is listed as pending.
    * - D2
      - Seven equal shares of the VREF spread give 2.65% at three sigma, dominated by MP3 against
@@ -49,16 +49,16 @@ Runs outside CI are make targets (``make review-*``). Their results are recorded
      - ``loop`` (Tian injection at the amplifier output) at every corner in CI; one recorded
        run with Rz shorted (``make review-rz``).
      - In CI. With Rz shorted the loop is unstable at tt and fast (−36 and −34 degrees), see
-       :doc:`review_runs`.
+       *Design-review runs*.
    * - D4
      - With long-channel NMOS (VTH about 0.2 V) the diode M2 sits below 4·VT when fast and hot, and
        the PTAT voltage collapses.
      - serious
      - Units are stacks of 22 devices of 11.5/0.18 um, which keep the short-channel VTH. The
-       choice comes from the VTH-against-L sweep in :doc:`core`.
+       choice comes from the VTH-against-L sweep in *Core and start-up*.
      - ``core_dc`` at ff, 1.32 V, 70 C and at ss, 0.9 V, 0 C, printing VGS1, VGS2/VT and I·R1
        against n·VT·ln(24) (``make review-core``).
-     - Run at tt, slow and fast (see :doc:`core`).
+     - Run at tt, slow and fast (see *Core and start-up*).
    * - D5
      - With both clock edges in use, a decision could be registered before the latch had made it.
      - serious
@@ -82,7 +82,7 @@ Runs outside CI are make targets (``make review-*``). Their results are recorded
      - Loop switch of two small transmission gates in series, 1 pF cmim from G to vdd.
      - ``hold`` at ff, 1.32 V, 70 C with the amplifier output at each rail
        (``make review-hold``).
-     - Run at tt, slow and fast (see :doc:`review_runs`).
+     - Run at tt, slow and fast (see *Design-review runs*).
    * - D8
      - Shorting A to B through a switch carries current, so part of the offset survives the short
        and is trimmed in.
@@ -105,7 +105,7 @@ Runs outside CI are make targets (``make review-*``). Their results are recorded
      - powerup within 2.5 CPU minutes at the slow corner; tempco runs a short search transient;
        faults aim at short benches.
      - One powerup at the slow corner timed by ngspice's rusage (``make review-cpu``).
-     - Recorded in :doc:`review_runs`.
+     - Recorded in *Design-review runs*.
    * - S1
      - The stage-1 load is in strong inversion while the second stage near weak inversion has its
        gate about 0.1 V lower. If stage 1 is reset to the load's gate, it must slew that far in the
@@ -117,8 +117,9 @@ Runs outside CI are make targets (``make review-*``). Their results are recorded
        against A2·gm1·t/C1, not A0.
      - ``amp_ol`` prints the output margin 5 us after the reset with ±0.2 mV at the input;
        powerup prints the closed-loop offset after the search.
-     - Both run at tt. The whole-circuit run shows a remaining search error of about 0.3 mV at
-       tt (see :doc:`review_runs`), which is still open.
+     - Run in CI. With the second stage shortened and Cc taken off out during the search, the
+       offset after calibration is 0.14, 0.06 and 0.09 mV at tt, slow and fast (powerup,
+       nominal) and OFFSET_SAMPLES over the mismatch samples.
    * - A1
      - The PTAT share moves with the rhigh corner while the CTAT slope of M3 moves with its current, so at the crossing of fast transistors and slow resistors VREF changes by 5.5 mV over 0 to 70 C (296 ppm/C, reviewer's idealized core).
      - serious
@@ -142,13 +143,13 @@ Runs outside CI are make targets (``make review-*``). Their results are recorded
      - moderate
      - Cc about 27 pF, Rz about 240 k of rhigh, sized with the real load at G.
      - ``loop`` at every corner in CI.
-     - In CI: 67 degrees at tt, 54 at slow and fast.
+     - In CI: 73 degrees at tt, 73 at slow and 59 at fast.
    * - A5
      - At ss, 0.9 V, 0 C a minimum-length transmission gate at mid-rail measures 253 k, so two in series exceed 50 k.
      - minor
      - Loop switch with 0.5 um devices, NMOS 2.5 um and PMOS 4 um wide, and a half-size PMOS dummy on G.
      - ``hold`` at slow prints the worst resistance over the range of G.
-     - Run: 41.4 k at slow (see :doc:`amp`).
+     - Run: 41.4 k at slow (see *Amplifier, trim DAC and calibration switches*).
    * - A6
      - The DAC correction is PTAT while the offset it cancels is flat, so a 4 mV offset trimmed at 27 C drifts by 0.93 mV over 0 to 70 C (44 ppm/C).
      - moderate
@@ -160,7 +161,7 @@ Runs outside CI are make targets (``make review-*``). Their results are recorded
      - moderate
      - None yet. The sequence holds the reset while the loop switch closes, because the output sits at a rail after the search.
      - powerup prints the largest step of G during the close (close_g_step_mv) over the mismatch samples in CI.
-     - In CI. At tt the step is about 0.1 V and VREF settles at 240 us.
+     - In CI. The largest step of G is CLOSE_STEP, and VREF settles at 210 us at every corner.
    * - A8
      - With Cc out, the second stage's gate-drain capacitance and the open Cc switch load stage 1 by the Miller effect, which lowers the gain reached in 5 us and raises the decision error.
      - moderate
@@ -178,7 +179,7 @@ Runs outside CI are make targets (``make review-*``). Their results are recorded
      - minor
      - Already handled: the first close edge registers bit 0 before the half unit is parked.
      - ``logic_seq`` with codes whose last bit ends at 0 and at 1 (37 and 26).
-     - Run (see :doc:`logic`).
+     - Run (see *Calibration logic, latch and mid tap*).
    * - A11
      - A reset during the search could leave stage 1 clamped with the loop closed.
      - minor
@@ -190,7 +191,7 @@ Runs outside CI are make targets (``make review-*``). Their results are recorded
      - moderate
      - Each M2 level is one kit device with m=24 (the 24 units are joined level by level), the dummy ring is one device line.
      - ``make review-cpu``.
-     - Recorded in :doc:`review_runs`.
+     - Recorded in *Design-review runs*.
    * - A13
      - The thick-oxide start-up sink ranges from 8.5 to 91 nA over the corners, so core_ok can rise at 5% of the core current at the slow corner.
      - minor

@@ -275,14 +275,15 @@ Design failures
   outputs equally and feed a NOR latch.
 - The first mid tap (diodes 0.5/20 um) drew 86 nA at tt and 178 nA at fast. The diodes are now
   0.3/36 um.
-- Some mismatch samples of powerup at tt stop with "Timestep too small" a few nanoseconds into a
-  rising clock edge (sample 1 at 170.007 us in the first runs). ngspice's debug output shows the
-  node clk as NaN, and after the stop nearly every node is NaN. ngspice's transient loop starts a
-  retry from the last Newton iterate, not from the last accepted solution, so a NaN from one bad
-  iterate stays through every retry down to the smallest step. Each change only moved the stop to
-  another edge or sample. Trapezoidal integration stopped tt samples 2 and 7, a largest step of
-  100 ns or a 1e14 ohm shunt on every node stopped sample 1 at an earlier edge, a 1e12 ohm shunt
-  stopped sample 9, and a counted PULSE in place of a clock gated by a behavioural source stopped
-  sample 2. With the pin wire loads below, sample 7 stops at 90.006 us. The cause is not found
-  yet, and the rows that this run leaves unmeasured are listed as pending.
+- Some mismatch samples of powerup stopped with "Timestep too small" at a clock edge (tt sample 1
+  at 170.007 us in the first runs). ngspice's debug output showed NaN on nearly every node.
+  ngspice's transient loop starts a retry from the last Newton iterate, not from the last
+  accepted solution, so a NaN from one bad iterate stays through every retry down to the smallest
+  step. The last accepted point lay 6.6 ns into the edge, before the kit buffer on clk switched,
+  so the failing step was the one that carried the buffer, the bridge event and the logic's
+  outputs. Simulator settings only moved the stop to another edge or sample. Trapezoidal
+  integration stopped tt samples 2 and 7, a largest step of 100 ns or a 1e14 ohm shunt on every
+  node stopped tt sample 1 at an earlier edge, and a 1e12 ohm shunt stopped tt sample 9 and slow
+  sample 10. The bench now holds an idle PWL source with vertices 2 ns apart over the first 40 ns
+  of every clock edge, so ngspice lands on short steps there. POWERUP_STEPS_RESULT
 - The pin nets clk and rst_n carried no wire load. They now carry the 5 fF of a net between blocks.

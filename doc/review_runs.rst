@@ -27,10 +27,23 @@ slow.
 VTH against L (D4)
 ------------------
 
-``make review-vth``, bench ``vth_sweep``, commit VTH_COMMIT, schematic. The sweep and the choice of
-the unit length it led to are in the core note (section VTH against L).
+``make review-vth``, bench ``vth_sweep``, commit 55a1728, schematic. VTH is VGS of a
+diode-connected sg13_lv_nmos at 100 nA·W/L with W = 10 um. Every value agrees to the millivolt
+with the table in *Core and start-up* (section VTH against L), which explains the choice of the
+unit length.
 
-VTH_TABLE
+======== ========== ========== ==========
+L (um)   tt (mV)    slow (mV)  fast (mV)
+======== ========== ========== ==========
+0.13     373.1      448.2      288.7
+0.18     314.2      388.7      229.4
+0.5      212.6      281.6      132.2
+1        180.7      245.7      104.1
+10       127.4      179.3      65.5
+======== ========== ========== ==========
+
+At the core currents the chosen stacks of 0.18 um devices give VGS1 = 322.9, 400.6 and 231.8 mV
+and VGS2 = 210.3, 302.8 and 104.5 mV at tt, slow and fast.
 
 Trim DAC over all 64 codes (D1, A9)
 -----------------------------------
