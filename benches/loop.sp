@@ -28,7 +28,14 @@ XCWout outb 0 cparasitic c=5f
 * The reference has a zero-current state, so the operating point is started near the live one.
 .nodeset v(g)={vdd-0.38}
 .control
+* At slow the operating point is found only by ngspice's transient operating point, whose default
+* 10 us stop before the loop has settled. It runs for 2 ms here.
+optran 1 1 1 1u 2m 0
 op
+let vref_op_mv = v(vref) * 1000
+let offset_op_mv = (v(inp) - v(a)) * 1000
+echo "vref_op_mv = $&vref_op_mv"
+echo "offset_op_mv = $&offset_op_mv"
 alter vprobe ac = 1
 alter iprobe ac = 0
 ac dec 40 10 100meg

@@ -143,7 +143,7 @@ Results
 All figures come from schematic simulations through ``signoff sim``. The amplifier bench takes
 ibias from a 100 nA bench source, so its currents do not follow temperature as they do in the core.
 Corners are tt (1.2 V, 27 C), slow (ss, 0.9 V, 0 C, wcs) and fast (ff, 1.32 V, 70 C, bcs). The
-amp_ol and loop figures ran on commit 55a1728, the dac_codes and hold figures on commit d966abd,
+amp_ol figures ran on commit 55a1728, the loop figures on commit LOOP_COMMIT, the dac_codes and hold figures on commit d966abd,
 whose amplifier, DAC and switches are the same.
 
 .. list-table::
@@ -171,15 +171,15 @@ whose amplifier, DAC and switches are the same.
      - 0.381 mV
    * - Loop phase margin (loop)
      - 73.2 deg
-     - 72.9 deg
+     - 81.3 deg
      - 59.2 deg
    * - Loop crossover (loop)
      - 70.6 kHz
-     - 132 kHz
+     - 53.0 kHz
      - 84.8 kHz
    * - Loop gain margin (loop)
      - 20.5 dB
-     - 15.1 dB
+     - 23.0 dB
      - 13.9 dB
    * - DAC unit (dac_codes)
      - 0.433 nA
@@ -198,8 +198,9 @@ whose amplifier, DAC and switches are the same.
      - 0.13 / 0.13 mV
      - 0.11 / 0.11 mV
 
-The 100 kHz bound on the crossover applies at the fast corner. At slow the crossover is higher,
-and the margin there is 73 degrees.
+At slow the loop bench finds its operating point only through ngspice's transient operating
+point, which it runs for 2 ms. With the default 10 us the loop was still moving, and the bench
+gave 72.9 deg at 132 kHz there.
 
 Design failures
 ---------------
@@ -250,4 +251,4 @@ Design failures
   1.5 pF of second-stage gate on o1 held to about 8. The second stage and both replicas now use
   the load's W/L at half its length (0.75/5 um devices), a quarter of the gate area. The residual
   after trim fell to 0.14, 0.06 and 0.09 mV at tt, slow and fast (powerup, nominal, schematic),
-  and the loop margin rose to 73, 73 and 59 degrees.
+  and the loop margin rose to 73 and 59 degrees at tt and fast.

@@ -105,7 +105,7 @@ Runs outside CI are make targets (``make review-*``). Their results are recorded
      - powerup within 2.5 CPU minutes at the slow corner; tempco runs a short search transient;
        faults aim at short benches.
      - One powerup at the slow corner timed by ngspice's rusage (``make review-cpu``).
-     - Recorded in *Design-review runs*.
+     - Run: 98 s of analysis at slow, one thread (see *Design-review runs*).
    * - S1
      - The stage-1 load is in strong inversion while the second stage near weak inversion has its
        gate about 0.1 V lower. If stage 1 is reset to the load's gate, it must slew that far in the
@@ -119,7 +119,8 @@ Runs outside CI are make targets (``make review-*``). Their results are recorded
        powerup prints the closed-loop offset after the search.
      - Run in CI. With the second stage shortened and Cc taken off out during the search, the
        offset after calibration is 0.14, 0.06 and 0.09 mV at tt, slow and fast (powerup,
-       nominal) and OFFSET_SAMPLES over the mismatch samples.
+       nominal) and at most 0.19, 0.24 and 0.22 mV over the 10 mismatch samples of each corner
+       (commit 42c384a).
    * - A1
      - The PTAT share moves with the rhigh corner while the CTAT slope of M3 moves with its current, so at the crossing of fast transistors and slow resistors VREF changes by 5.5 mV over 0 to 70 C (296 ppm/C, reviewer's idealized core).
      - serious
@@ -143,7 +144,7 @@ Runs outside CI are make targets (``make review-*``). Their results are recorded
      - moderate
      - Cc about 27 pF, Rz about 240 k of rhigh, sized with the real load at G.
      - ``loop`` at every corner in CI.
-     - In CI: 73 degrees at tt, 73 at slow and 59 at fast.
+     - In CI: 73 degrees at tt, 81 at slow and 59 at fast.
    * - A5
      - At ss, 0.9 V, 0 C a minimum-length transmission gate at mid-rail measures 253 k, so two in series exceed 50 k.
      - minor
@@ -161,7 +162,9 @@ Runs outside CI are make targets (``make review-*``). Their results are recorded
      - moderate
      - None yet. The sequence holds the reset while the loop switch closes, because the output sits at a rail after the search.
      - powerup prints the largest step of G during the close (close_g_step_mv) over the mismatch samples in CI.
-     - In CI. The largest step of G is CLOSE_STEP, and VREF settles at 210 us at every corner.
+     - In CI. The step of G is −4.3, −7.7 and −7.5 mV at tt, slow and fast (nominal) and
+       at most 23 mV over the mismatch samples, and VREF settles at 210 us at every corner
+       (commit 42c384a).
    * - A8
      - With Cc out, the second stage's gate-drain capacitance and the open Cc switch load stage 1 by the Miller effect, which lowers the gain reached in 5 us and raises the decision error.
      - moderate
@@ -191,7 +194,7 @@ Runs outside CI are make targets (``make review-*``). Their results are recorded
      - moderate
      - Each M2 level is one kit device with m=24 (the 24 units are joined level by level), the dummy ring is one device line.
      - ``make review-cpu``.
-     - Recorded in *Design-review runs*.
+     - Run: 98 s of analysis at slow, one thread (see *Design-review runs*).
    * - A13
      - The thick-oxide start-up sink ranges from 8.5 to 91 nA over the corners, so core_ok can rise at 5% of the core current at the slow corner.
      - minor

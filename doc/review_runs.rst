@@ -100,6 +100,17 @@ CPU time of one power-up (D10, A12)
 -----------------------------------
 
 ``make review-cpu``, bench ``powerup`` at the slow corner without mismatch samples, commit
-CPU_COMMIT, schematic, one ngspice thread.
+42c384a, schematic, one ngspice thread. The figures are ngspice's own rusage printout. Seven other
+ngspice runs shared the eight cores while it ran.
 
-CPU_TABLE
+==================================== ==========
+Figure                               slow
+==================================== ==========
+Total analysis time (s)              98.2
+Total elapsed time (s)               99.7
+Accepted / rejected timepoints       17994 / 1863
+==================================== ==========
+
+One power-up at the slow corner takes 98 s of analysis against the budget of 2.5 CPU minutes
+(150 s). In tt sample 7 run to 175 us, the short steps at the clock edges added 9 % of analysis
+time.
