@@ -12,7 +12,7 @@ include mk/cosim.mk
 
 # WHOLE-CIRCUIT POWER-UP AT TT
 sim: cosim
-	signoff sim signoff/mystic_null.toml powerup --corner tt | tee build/sim.log
+	signoff sim signoff/mystic_null.toml powerup --corner tt --samples 0 | tee build/sim.log
 	@grep -E "vref_mv|code|cal_done_us" build/sim.log >/dev/null || { echo "sim: the powerup bench printed no figures" >&2; exit 1; }
 
 # TESTS AND SIGN-OFF

@@ -44,6 +44,10 @@ Cg out 0 3p
 XMlatch 0 out 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .control
+* Operating points that ngspice finds only by its transient operating point run it for 2 ms. With
+* the default 10 us the bias of the DAC units was still settling at slow, and the reset case
+* started from it.
+optran 1 1 1 1u 2m 0
 let vdd = @vdd[dc]
 let vcm = 0.3
 let vg = vdd - 0.45
@@ -184,5 +188,10 @@ let out_release_mv = 1000 * (orel - vmid)
 echo "out_release_mv = $&out_release_mv"
 echo "rst_pos_margin_mv = $&rst_pos_margin_mv"
 echo "rst_neg_margin_mv = $&rst_neg_margin_mv"
+let rst_margin_mv = rst_pos_margin_mv
+if rst_neg_margin_mv < rst_margin_mv
+  let rst_margin_mv = rst_neg_margin_mv
+end
+echo "rst_margin_mv = $&rst_margin_mv"
 .endc
 .end

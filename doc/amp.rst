@@ -143,7 +143,7 @@ Results
 All figures come from schematic simulations through ``signoff sim``. The amplifier bench takes
 ibias from a 100 nA bench source, so its currents do not follow temperature as they do in the core.
 Corners are tt (1.2 V, 27 C), slow (ss, 0.9 V, 0 C, wcs) and fast (ff, 1.32 V, 70 C, bcs). The
-amp_ol figures ran on commit 55a1728, the loop figures on commit LOOP_COMMIT, the dac_codes and hold figures on commit d966abd,
+amp_ol figures ran on commit 55a1728, the loop figures on commit 739011f, the dac_codes and hold figures on commit d966abd,
 whose amplifier, DAC and switches are the same.
 
 .. list-table::
@@ -162,9 +162,13 @@ whose amplifier, DAC and switches are the same.
      - 0.77 uA
      - 0.88 uA
    * - Reset case, margin at 5 us, +0.2 mV / -0.2 mV (amp_ol)
-     - 473 / 442 mV
-     - 371 / 290 mV
+     - 472 / 443 mV
+     - 354 / 307 mV
      - 497 / 485 mV
+   * - Reset case, smallest margin over 10 mismatch samples (amp_ol)
+     - 422 mV
+     - 285 mV
+     - 467 mV
    * - Trim step at code 32 (amp_ol)
      - 0.317 mV
      - 0.277 mV
@@ -252,3 +256,9 @@ Design failures
   the load's W/L at half its length (0.75/5 um devices), a quarter of the gate area. The residual
   after trim fell to 0.14, 0.06 and 0.09 mV at tt, slow and fast (powerup, nominal, schematic),
   and the loop margin rose to 73 and 59 degrees at tt and fast.
+- The reset case of amp_ol with mismatch first failed at slow sample 4, where out stayed 427 mV on
+  the wrong side of mid supply 5 us after the reset with +0.2 mV at the input. The bench found its
+  operating points only through ngspice's transient operating point, which stops after 10 us. The
+  bias of the DAC units (about 3000 um2 of gate on pb) was still settling, and vrst started at
+  0.18 V and was still rising through 0.32 V at 15 us. With the transient operating point run for 2 ms, the same sample
+  decides correctly with 338 mV to spare.

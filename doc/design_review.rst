@@ -48,7 +48,7 @@ Runs outside CI are make targets (``make review-*``). Their results are recorded
        loop crossover below 100 kHz at the fast corner.
      - ``loop`` (Tian injection at the amplifier output) at every corner in CI; one recorded
        run with Rz shorted (``make review-rz``).
-     - In CI. With Rz shorted the loop is unstable at tt and fast (−36 and −34 degrees), see
+     - In CI. With Rz shorted the loop is unstable at every corner (−36 degrees at tt), see
        *Design-review runs*.
    * - D4
      - With long-channel NMOS (VTH about 0.2 V) the diode M2 sits below 4·VT when fast and hot, and
@@ -115,9 +115,10 @@ Runs outside CI are make targets (``make review-*``). Their results are recorded
        diode at the same current density). The remaining error, the distance of the second
        stage's balance point from the mid tap divided by the gain reached in 5 us, is budgeted
        against A2·gm1·t/C1, not A0.
-     - ``amp_ol`` prints the output margin 5 us after the reset with ±0.2 mV at the input;
-       powerup prints the closed-loop offset after the search.
-     - Run in CI. With the second stage shortened and Cc taken off out during the search, the
+     - The project's own row reset_decision: in ``amp_ol`` the output must stand at least
+       100 mV from mid supply 5 us after the reset with ±0.2 mV at the input, at every corner
+       over 10 mismatch samples. powerup prints the closed-loop offset after the search.
+     - Run in CI. The smallest reset_decision margin is 285 mV (slow sample 5). With the second stage shortened and Cc taken off out during the search, the
        offset after calibration is 0.14, 0.06 and 0.09 mV at tt, slow and fast (powerup,
        nominal) and at most 0.19, 0.24 and 0.22 mV over the 10 mismatch samples of each corner
        (commit 42c384a).

@@ -83,18 +83,23 @@ Loop with Rz shorted (D3)
 -------------------------
 
 ``make review-rz``, bench ``loop`` on a copy of the tree whose nulling resistor is a short,
-commit d966abd, schematic.
+commit 739011f, schematic.
 
 ======================== ========== ========== ==========
 Figure                   tt         slow       fast
 ======================== ========== ========== ==========
-Phase margin (deg)       −36.1      96.6       −34.1
-Crossover (kHz)          110.7      53.3       135.7
-Gain margin (dB)         −2.59      27.5       −2.60
+Phase margin (deg)       −36.1      (−54.0)    −34.1
+Crossover (kHz)          110.7      (102.4)    135.7
+Gain margin (dB)         −2.59      (−4.46)    −2.60
+VREF at the op (mV)      299.9      343.6      279.7
 ======================== ========== ========== ==========
 
-Without Rz the loop is unstable at tt and at fast, which confirms the finding. With Rz in place
-the loop bench in CI gives the margins of the amplifier note.
+Without Rz the loop is unstable at every corner. At slow the 2 ms transient operating point ended
+39 mV away from balance, because the loop does not settle, so the slow figures in parentheses are
+taken about a point that is not a DC solution. An earlier run on commit d966abd, whose loop bench
+stopped the transient operating point after 10 us, gave the same tt and fast figures and 96.6 deg
+at slow from an unsettled point. With Rz in place the loop bench in CI gives the margins of the
+amplifier note.
 
 CPU time of one power-up (D10, A12)
 -----------------------------------

@@ -32,10 +32,28 @@ findings of the design review with their tests in [Design review](doc/design_rev
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic (transistor level with estimated wire loads), from `signoff run` on
+commit 42c384a, except the phase margin, which is from the loop bench on commit 739011f. Corners
+are tt (1.2 V, 27 C), slow (ss, 0.9 V, 0 C) and fast (ff, 1.32 V, 70 C). The two offset rows
+cover the nominal run and 10 fixed-seed mismatch samples at each corner.
 
-Every figure above comes from the schematic (transistor level with estimated wire loads); no
-block is drawn yet. Rows that are not met, and parts not built yet, are listed in
+| Row | Limit | Worst figure | tt / slow / fast | Bench |
+|---|---|---|---|---|
+| Settle time after the supply ramp | at most 300 us | 210.02 us (slow) | 210.01 / 210.02 / 210.01 us | powerup |
+| VREF at the typical corner | 294 to 306 mV | 299.9 mV | 299.9 mV | powerup |
+| VREF at every corner | 270 to 330 mV | 279.65 mV (fast) | 299.9 / 319.2 / 279.65 mV | powerup |
+| Offset after calibration, with mismatch | at most 0.5 mV | 0.237 mV (slow sample 8) | 0.14 / 0.06 / 0.09 mV nominal | powerup |
+| Offset before trim, with mismatch (printed) | none | 1.02 to 7.67 mV | 4.85 / 6.89 / 1.73 mV nominal | powerup |
+| Supply current, clock stopped | at most 4 uA | 1.75 uA (tt) | 1.75 uA | powerup |
+| Start-up of core and loop | at most 100 us | 67.6 us (slow) | 56.2 / 67.6 / 41.7 us | startup |
+| Loop phase margin | at least 50 deg | 59.2 deg (fast) | 73.2 / 81.3 / 59.2 deg | loop |
+| Temperature coefficient, 0 to 70 C at 1.2 V | at most 150 ppm/C (goal 100) | 33.7 ppm/C (fast) | 7.8 / 26.8 / 33.7 ppm/C | tempco |
+| Line regulation, 0.9 to 1.32 V | at most 4 mV | 0.186 mV (slow) | 0.178 / 0.186 / 0.123 mV | linereg |
+| Supply rejection at 1 kHz (stretch) | at least 40 dB | 20.7 dB (slow), missed | 24.7 / 20.7 / 28.4 dB | psrr |
+
+The spread and model rows, the logic bench, the reset test and the flow are not built yet.
+
+No block is drawn yet. Rows that are not met, and parts not built yet, are listed in
 `signoff/pending` with their figures and reasons.
 
 ## Ports
