@@ -143,8 +143,8 @@ Results
 All figures come from schematic simulations through ``signoff sim``. The amplifier bench takes
 ibias from a 100 nA bench source, so its currents do not follow temperature as they do in the core.
 Corners are tt (1.2 V, 27 C), slow (ss, 0.9 V, 0 C, wcs) and fast (ff, 1.32 V, 70 C, bcs). The
-amp_ol figures ran on commit 55a1728, the loop figures on commit 739011f, the dac_codes and hold figures on commit d966abd,
-whose amplifier, DAC and switches are the same.
+amp_ol figures ran on commit 1802842, the loop figures on commit 739011f, the dac_codes and hold
+figures on commit d966abd, whose amplifier, DAC and switches are the same.
 
 .. list-table::
    :header-rows: 1

@@ -33,9 +33,10 @@ findings of the design review with their tests in [Design review](doc/design_rev
 ## Results
 
 Figures from the schematic (transistor level with estimated wire loads), from `signoff run` on
-commit 42c384a, except the phase margin, which is from the loop bench on commit 739011f. Corners
-are tt (1.2 V, 27 C), slow (ss, 0.9 V, 0 C) and fast (ff, 1.32 V, 70 C). The two offset rows
-cover the nominal run and 10 fixed-seed mismatch samples at each corner.
+commit 42c384a, except the phase margin, from the loop bench on commit 739011f, and the reset
+decision, from the amplifier bench on commit 1802842. Corners are tt (1.2 V, 27 C), slow (ss, 0.9 V,
+0 C) and fast (ff, 1.32 V, 70 C). The two offset rows cover the nominal run and 10 fixed-seed
+mismatch samples at each corner.
 
 | Row | Limit | Worst figure | tt / slow / fast | Bench |
 |---|---|---|---|---|
@@ -49,6 +50,7 @@ cover the nominal run and 10 fixed-seed mismatch samples at each corner.
 | Loop phase margin | at least 50 deg | 59.2 deg (fast) | 73.2 / 81.3 / 59.2 deg | loop |
 | Temperature coefficient, 0 to 70 C at 1.2 V | at most 150 ppm/C (goal 100) | 33.7 ppm/C (fast) | 7.8 / 26.8 / 33.7 ppm/C | tempco |
 | Line regulation, 0.9 to 1.32 V | at most 4 mV | 0.186 mV (slow) | 0.178 / 0.186 / 0.123 mV | linereg |
+| Decision 5 us after the stage-1 reset, ±0.2 mV, with mismatch (own row) | at least 100 mV | 285 mV (slow sample 5) | 422 / 285 / 467 mV | amp_ol (commit 1802842) |
 | Supply rejection at 1 kHz (stretch) | at least 40 dB | 20.7 dB (slow), missed | 24.7 / 20.7 / 28.4 dB | psrr |
 
 The spread and model rows, the logic bench, the reset test and the flow are not built yet.
