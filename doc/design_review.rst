@@ -118,10 +118,10 @@ Runs outside CI are make targets (``make review-*``). Their results are recorded
      - The project's own row reset_decision: in ``amp_ol`` the output must stand at least
        100 mV from mid supply 5 us after the reset with ±0.2 mV at the input, at every corner
        over 10 mismatch samples. powerup prints the closed-loop offset after the search.
-     - Run in CI. The smallest reset_decision margin is 285 mV (slow sample 5). With the second stage shortened and Cc taken off out during the search, the
-       offset after calibration is 0.14, 0.06 and 0.09 mV at tt, slow and fast (powerup,
-       nominal) and at most 0.19, 0.24 and 0.22 mV over the 10 mismatch samples of each corner
-       (commit 42c384a).
+     - Run in CI. The smallest reset_decision margin is 285 mV (slow sample 5, commit 1802842).
+       With the second stage shortened and Cc taken off out during the search, the offset after
+       calibration is 0.14, 0.06 and 0.09 mV at tt, slow and fast (powerup, nominal) and at most
+       0.19, 0.24 and 0.22 mV over the 10 mismatch samples of each corner (commit 42c384a).
    * - A1
      - The PTAT share moves with the rhigh corner while the CTAT slope of M3 moves with its current, so at the crossing of fast transistors and slow resistors VREF changes by 5.5 mV over 0 to 70 C (296 ppm/C, reviewer's idealized core).
      - serious
