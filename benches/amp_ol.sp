@@ -44,10 +44,6 @@ Cg out 0 3p
 XMlatch 0 out 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .control
-* Operating points that ngspice finds only by its transient operating point run it for 2 ms. With
-* the default 10 us the bias of the DAC units was still settling at slow, and the reset case
-* started from it.
-optran 1 1 1 1u 2m 0
 let vdd = @vdd[dc]
 let vcm = 0.3
 let vg = vdd - 0.45

@@ -9,8 +9,9 @@ Xdut vdd 0 vref 0 0 cal_done mystic_null
 XCload vref 0 cap_cmim w=36.5u l=36.5u $ 2 pF load of the port table
 XMgate 0 vref 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one gate of the load
 
-* The first point lies outside the range and is not measured, because ngspice may reach it through
-* its transient operating point, which stops before the loop has settled.
+* The first point lies outside the range and is not measured. At slow ngspice reaches it only
+* through its transient operating point, which need not match the DC solution that every later
+* point reaches from its neighbour.
 .dc Vsup 0.89 1.32 0.01
 .control
 run

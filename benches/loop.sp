@@ -28,9 +28,6 @@ XCWout outb 0 cparasitic c=5f
 * The reference has a zero-current state, so the operating point is started near the live one.
 .nodeset v(g)={vdd-0.38}
 .control
-* At slow the operating point is found only by ngspice's transient operating point, whose default
-* 10 us stop before the loop has settled. It runs for 2 ms here.
-optran 1 1 1 1u 2m 0
 op
 let vref_op_mv = v(vref) * 1000
 let offset_op_mv = (v(inp) - v(a)) * 1000

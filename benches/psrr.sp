@@ -11,9 +11,6 @@ XMgate 0 vref 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68
 
 .ac dec 10 10 1meg
 .control
-* At slow the operating point is found only by ngspice's transient operating point, whose default
-* 10 us stop before the loop has settled. It runs for 2 ms here.
-optran 1 1 1 1u 2m 0
 run
 meas ac gain_1k find vdb(vref) at=1k
 let psrr = -gain_1k

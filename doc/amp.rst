@@ -10,11 +10,11 @@ source in the amplifier is a repeated copy of that 50 nA unit, so the tail (200 
 second-stage load (300 nA), the reset replica (100 nA), the park replica (50 nA) and the DAC units
 all follow one gate voltage.
 
-Stage 1 is a PMOS pair (input_pair) with an NMOS mirror load. The load is a stack of four
-1.5/10 um devices a side (60 um2). The second stage is three stacks with the load's W/L at half
-its length, at three times the load current, so o1 balances near the level of dn at every corner
-and temperature, and the load's output side stays in saturation. The pair's W/L (4 fingers of 3/5 um) sets its source high
-enough above dn at fast and 70 C, and low enough below vdd for the tail at 0.9 V and 0 C. Out
+Stage 1 is a PMOS pair (input_pair) with an NMOS mirror load. The load is a stack of four 1.5/10 um
+devices a side (60 um2). The second stage is three stacks with the load's W/L at half its length, at
+three times the load current, so o1 balances near the level of dn at every corner and temperature,
+and the load's output side stays in saturation. The pair's W/L (4 fingers of 3/5 um) sets its source
+high enough above dn at fast and 70 C, and low enough below vdd for the tail at 0.9 V and 0 C. Out
 rises when inp is above inn.
 
 Sizes
@@ -203,8 +203,7 @@ figures on commit d966abd, whose amplifier, DAC and switches are the same.
      - 0.11 / 0.11 mV
 
 At slow the loop bench finds its operating point only through ngspice's transient operating
-point, which it runs for 2 ms. With the default 10 us the loop was still moving, and the bench
-gave 72.9 deg at 132 kHz there.
+point, which every bench runs for 2 ms.
 
 Design failures
 ---------------
@@ -260,5 +259,11 @@ Design failures
   the wrong side of mid supply 5 us after the reset with +0.2 mV at the input. The bench found its
   operating points only through ngspice's transient operating point, which stops after 10 us. The
   bias of the DAC units (about 3000 um2 of gate on pb) was still settling, and vrst started at
-  0.18 V and was still rising through 0.32 V at 15 us. With the transient operating point run for 2 ms, the same sample
-  decides correctly with 338 mV to spare.
+  0.18 V and was still rising through 0.32 V at 15 us. With the transient operating point run for
+  2 ms, the same sample decides correctly with 338 mV to spare.
+- The loop and psrr benches at slow took their operating point from the same 10 us transient
+  operating point. In psrr VREF sat at 293.5 mV with A and B 29 mV apart, and the bench gave
+  25.8 dB. The loop bench gave 72.9 deg at 132 kHz. Run for 2 ms, the operating point has VREF at
+  318.8 mV with A and B 0.2 mV apart (the untrimmed offset at code 32), and the benches give
+  20.7 dB and 81.3 deg at 53 kHz. The 2 ms setting is now made once for every bench in the
+  signoff configuration.

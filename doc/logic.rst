@@ -285,8 +285,8 @@ Design failures
   integration stopped tt samples 2 and 7, a largest step of 100 ns or a 1e14 ohm shunt on every
   node stopped tt sample 1 at an earlier edge, and a 1e12 ohm shunt stopped tt sample 9 and slow
   sample 10. A counted PULSE in place of a clock gated by a behavioural source stopped tt
-  sample 2, and the counted PULSE stayed. The bench now holds an idle PWL source with vertices 2 ns apart over the first 40 ns
-  of every clock edge, so ngspice lands on short steps there. With it all 33 runs of powerup on
+  sample 2, and the counted PULSE stayed. The bench now holds an idle PWL source with vertices
+  2 ns apart over the first 40 ns of every clock edge, so ngspice lands on short steps there. With it all 33 runs of powerup on
   commit 42c384a went through. The waveform is now written with 15 digits of time, because with
   10 digits two of the closer points printed the same time and the post script stopped.
 - The pin nets clk and rst_n carried no wire load. They now carry the 5 fF of a net between blocks.
