@@ -21,7 +21,10 @@ test: cosim pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The pending list is printed first, so that signoff's verdict stays the last line.
 signoff: cosim
+	@echo "signoff/pending, the rows not met and the parts not built yet:"
+	@cat signoff/pending
 	@for config in $(SIGNOFF_CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
