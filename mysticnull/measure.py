@@ -122,6 +122,17 @@ def box_tc(temperature, vref):
 
 # WAVEFORM FILES
 
+class Table(dict):
+    """Columns by name. A column that the file does not hold is a MeasureError that names it."""
+
+    def __init__(self, path, columns):
+        super().__init__(columns)
+        self.path = path
+
+    def __missing__(self, name):
+        raise MeasureError(f"read_table: {self.path} has no column {name} (it has {', '.join(self)})")
+
+
 def read_table(path):
     """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale, by name."""
     try:
@@ -141,4 +152,4 @@ def read_table(path):
         except ValueError:
             raise MeasureError(f"read_table: {path} line {number} holds a word that is not a number") from None
     data = np.array(rows)
-    return {name.lower(): data[:, i] for i, name in enumerate(names)}
+    return Table(path, {name.lower(): data[:, i] for i, name in enumerate(names)})

@@ -20,13 +20,13 @@ def table(name):
 def test_settle_time_of_known_curves(name):
     wave = table(f"{name}.txt")
     found = measure.settle_time(wave["time"], wave["v(vref)"], ANSWERS[name]["start"])
-    assert found == pytest.approx(ANSWERS[name]["answer"], rel=0.005)
+    assert found == pytest.approx(ANSWERS[name]["answer"], rel=1e-4)
 
 
 def test_settle_time_counts_from_the_start_given():
     wave = table("settle_rising.txt")
     found = measure.settle_time(wave["time"], wave["v(vref)"], 5e-6)
-    assert found == pytest.approx(ANSWERS["settle_rising"]["answer"] - 5e-6, rel=0.005)
+    assert found == pytest.approx(ANSWERS["settle_rising"]["answer"] - 5e-6, rel=1e-4)
 
 
 def test_settle_time_fails_when_still_moving():
@@ -39,13 +39,41 @@ def test_settle_time_fails_when_still_moving():
 def test_ready_time_takes_the_later_event(name):
     wave = table(f"{name}.txt")
     found = measure.ready_time(wave["time"], wave["v(vref)"], wave["v(cal_done)"], 0.0, 0.6)
-    assert found == pytest.approx(ANSWERS[name]["answer"], rel=0.005)
+    # the 20 ns edge of cal_done falls between two samples 100 ns apart, so up to 40 ns of interpolation
+    assert found == pytest.approx(ANSWERS[name]["answer"], abs=50e-9)
 
 
 def test_ready_time_fails_without_cal_done():
     wave = table("settle_rising.txt")
     with pytest.raises(measure.MeasureError, match="never rises"):
         measure.ready_time(wave["time"], wave["v(vref)"], np.zeros_like(wave["time"]), 0.0, 0.6)
+
+
+# EDGES AND AVERAGES
+
+def test_crossing_finds_each_edge_of_two_pulses():
+    wave = table("two_pulses.txt")
+    answer = ANSWERS["two_pulses"]
+    t, done = wave["time"], wave["v(cal_done)"]
+    assert measure.crossing(t, done, 0.6) == pytest.approx(answer["rises"][0], abs=1e-9)
+    assert measure.crossing(t, done, 0.6, rising=False) == pytest.approx(answer["falls"][0], abs=1e-9)
+    assert measure.crossing(t, done, 0.6, after=answer["between"]) == pytest.approx(answer["rises"][1], abs=1e-9)
+    assert measure.crossing(t, done, 0.6, rising=False, after=answer["between"]) == pytest.approx(answer["falls"][1], abs=1e-9)
+
+
+def test_crossing_fails_when_no_edge_follows():
+    wave = table("two_pulses.txt")
+    with pytest.raises(measure.MeasureError, match="never falls"):
+        measure.crossing(wave["time"], wave["v(cal_done)"], 0.6, rising=False, after=90e-6)
+
+
+def test_mean_keeps_the_window_ends():
+    wave = table("square_law.txt")
+    answer = ANSWERS["square_law"]
+    exact = (answer["stop"] ** 3 - answer["start"] ** 3) / 3 / (answer["stop"] - answer["start"])
+    # the trapezoid over a 0.1 s grid of t^2 errs by (0.1)^2 / 6 at most
+    found = measure.mean(wave["time"], wave["v(vref)"], answer["start"], answer["stop"])
+    assert found == pytest.approx(exact, abs=0.1 ** 2 / 6)
 
 
 # OFFSET
@@ -55,11 +83,11 @@ def test_offset_sign_and_magnitude(name, sign):
     wave = table(name)
     answer = ANSWERS["offset"]
     after = measure.offset(wave["time"], wave["v(inp)"], wave["v(a)"], answer["start"], answer["stop"])
-    assert after == pytest.approx(sign * answer["after"], rel=0.01)
+    assert after == pytest.approx(sign * answer["after"], rel=1e-6)
     size = measure.offset(wave["time"], wave["v(inp)"], wave["v(a)"], answer["start"], answer["stop"], magnitude=True)
-    assert size == pytest.approx(answer["after"], rel=0.01)
+    assert size == pytest.approx(answer["after"], rel=1e-6)
     before = measure.offset(wave["time"], wave["v(inp)"], wave["v(a)"], answer["before_start"], answer["before_stop"])
-    assert before == pytest.approx(sign * answer["before"], rel=0.01)
+    assert before == pytest.approx(sign * answer["before"], rel=1e-6)
 
 
 def test_offset_window_outside_the_run_fails():
@@ -78,13 +106,13 @@ def test_extreme_keeps_the_sign_of_the_largest():
 
 def test_box_tc_of_a_bowl():
     wave = table("tc_bowl.txt")
-    assert measure.box_tc(wave["temp"], wave["v(vref)"]) == pytest.approx(ANSWERS["tc_bowl"]["answer"], rel=0.01)
+    assert measure.box_tc(wave["temp"], wave["v(vref)"]) == pytest.approx(ANSWERS["tc_bowl"]["answer"], rel=1e-3)
 
 
 @pytest.mark.parametrize("name", ["tc_rising.txt", "tc_falling.txt"])
 def test_box_tc_of_a_line_either_way(name):
     wave = table(name)
-    assert measure.box_tc(wave["temp"], wave["v(vref)"]) == pytest.approx(ANSWERS["tc_line"]["answer"], rel=0.01)
+    assert measure.box_tc(wave["temp"], wave["v(vref)"]) == pytest.approx(ANSWERS["tc_line"]["answer"], rel=1e-6)
 
 
 def test_box_tc_needs_a_rising_sweep():
@@ -103,6 +131,12 @@ def test_box_tc_needs_a_rising_sweep():
 def test_garbled_files_fail_clearly(name, message):
     with pytest.raises(measure.MeasureError, match=message):
         measure.read_table(CASES / name)
+
+
+def test_missing_column_fails_clearly():
+    wave = table("settle_rising.txt")
+    with pytest.raises(measure.MeasureError, match=r"no column v\(cal_done\)"):
+        wave["v(cal_done)"]
 
 
 def test_nan_in_a_waveform_fails():

@@ -79,6 +79,28 @@ write("offset_negative.txt", {"time": t, "v(inp)": minus - difference, "v(a)": m
 answers["offset"] = {"start": 200e-6, "stop": 300e-6, "after": 0.3e-3, "before_start": 20e-6, "before_stop": 90e-6,
                      "before": -2e-3}
 
+# TWO PULSES
+# Two pulses of 1.2 V with straight 2 us edges on a coarse 0.5 us grid, so an edge time is found only by
+# interpolating between samples. Each answer is the time at which an edge passes 0.6 V.
+t = np.linspace(0, 100e-6, 201)
+
+
+def pulse(rise, fall):
+    up = np.clip((t - rise) / 2e-6, 0, 1)
+    down = np.clip((t - fall) / 2e-6, 0, 1)
+    return 1.2 * (up - down)
+
+
+write("two_pulses.txt", {"time": t, "v(cal_done)": pulse(10.3e-6, 30.1e-6) + pulse(60.7e-6, 80.9e-6)})
+answers["two_pulses"] = {"rises": [11.3e-6, 61.7e-6], "falls": [31.1e-6, 81.9e-6], "between": 45e-6}
+
+# MEAN OVER A WINDOW BETWEEN SAMPLES
+# y = t^2 on a 0.1 s grid, averaged from 0.25 to 0.75 s: (0.75^3 - 0.25^3) / 3 / 0.5 = 0.2708. The window
+# ends fall between samples, so a mean that drops them is off by several percent.
+t = np.linspace(0, 1, 11)
+write("square_law.txt", {"time": t, "v(vref)": t ** 2})
+answers["square_law"] = {"start": 0.25, "stop": 0.75}
+
 # BOX TC
 # A parabola 0.3 V + a (T - 35)^2 over 0 to 70 C: max - min = a 35^2 and the mean is 0.3 + a 35^2 / 3.
 a = 1e-6

@@ -71,7 +71,7 @@ No block is drawn yet. Rows that are not met, and parts not built yet, are liste
 ## Using the repository
 
 The project needs ngspice 45 with XSPICE d_cosim and vlnggen, Verilator, the IHP SG13G2 kit
-under `PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the sign-off command of this
+under `PDK_ROOT`, Python 3 with NumPy 2 (the measurements use `np.trapezoid`) and pytest, and `signoff`, the sign-off command of this
 machine. Only the last line of `signoff run`, `SIGNOFF PASS`, counts as signed off.
 
 | Command | What it does |
