@@ -42,7 +42,7 @@ clean:
 REVIEW := build/review
 SIM := signoff sim signoff/mystic_null.toml
 
-.PHONY: review review-core review-vth review-dac review-hold review-rz review-cpu
+.PHONY: review review-core review-vth review-dac review-hold review-rz review-cpu review-powerup-100
 
 review: review-core review-vth review-dac review-hold review-rz review-cpu
 
@@ -56,7 +56,7 @@ review-vth: | $(REVIEW)
 	for corner in tt slow fast; do $(SIM) vth_sweep --corner $$corner; done | tee $(REVIEW)/vth_sweep.log
 
 review-dac: | $(REVIEW)
-	for corner in tt fast; do $(SIM) dac_codes --corner $$corner; done | tee $(REVIEW)/dac_codes.log
+	for corner in tt fast; do $(SIM) dac_codes --corner $$corner --samples 10; done | tee $(REVIEW)/dac_codes.log
 
 review-hold: | $(REVIEW)
 	for corner in tt slow fast; do $(SIM) hold --corner $$corner; done | tee $(REVIEW)/hold.log
@@ -72,3 +72,8 @@ review-rz: | $(REVIEW)
 review-cpu: cosim | $(REVIEW)
 	$(SIM) powerup --corner slow --samples 0 | tee $(REVIEW)/cpu.log
 	grep -h -E "Total (elapsed|analysis) time" build/signoff/mystic_null.sim.powerup/spec/powerup/slow/run.log | tee -a $(REVIEW)/cpu.log
+
+# The whole-circuit power-up over 100 fixed-seed mismatch samples at slow and at fast, beyond the 10 of
+# CI. About 200 runs of 2 CPU minutes each.
+review-powerup-100: cosim | $(REVIEW)
+	$(SIM) powerup --corner slow,fast --samples 100 --out $(REVIEW)/powerup100 | tee $(REVIEW)/powerup100.log
