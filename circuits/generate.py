@@ -43,16 +43,12 @@ def stack(prefix, top, copies, reason):
 
 
 def pair_array():
-    m1, m1_nodes = stack("XM1S", "a", 1, f"{LEVELS} x {UNIT_W}/{UNIT_L} um in series, 45.5 um2, short-L VTH")
-    m2, m2_nodes = stack("XM2S", "x", M2_UNITS, f"{M2_UNITS} units joined level by level, each as M1")
+    m1, _ = stack("XM1S", "a", 1, f"{LEVELS} x {UNIT_W}/{UNIT_L} um in series, 45.5 um2, short-L VTH")
+    m2, _ = stack("XM2S", "x", M2_UNITS, f"{M2_UNITS} units joined level by level, each as M1")
     lines = [STAMP, ".subckt pair_array a x vss", "", "* M1, CENTRE UNIT", *m1, "",
              "* M2, THE 24 UNITS AROUND IT", *m2, "",
              "* DUMMY RING",
              mos("XMDUM", "vss", "vss", "vss", DUMMY_UNITS * LEVELS, f"{DUMMY_UNITS} dummy units, every terminal on vss"),
-             "", "* WIRE LOADS",
-             "XCWA a vss cparasitic c=2f $ one unit",
-             f"XCWX x vss cparasitic c={2 * (2 * M2_UNITS - 1)}f $ gates and drains of the 24 units and R1",
-             *[f"XCWM2N{level:02d} {node} vss cparasitic c={2 * (M2_UNITS - 1)}f" for level, node in enumerate(m2_nodes, 1)],
              ".ends pair_array", ""]
     return "\n".join(lines)
 
@@ -64,17 +60,14 @@ def chain(prefix, start, end, count, label):
 
 def res_string():
     lines = [STAMP, ".subckt res_string b x z d vref vss", ""]
-    inner = []
     for title, prefix, start, end, count, label in (("R1", "XR1S", "b", "x", R1_SEGMENTS, "r1"),
                                                     ("R2", "XR2S", "z", "d", R2_SEGMENTS, "r2"),
                                                     ("RA", "XRAS", "z", "vref", RA_SEGMENTS, "ra"),
                                                     ("RB", "XRBS", "vref", "vss", RB_SEGMENTS, "rb")):
-        parts, nodes = chain(prefix, start, end, count, label)
+        parts, _ = chain(prefix, start, end, count, label)
         parts[0] += f" $ {count} unit segments of about 45 k"
         lines += [f"* {title}", *parts, ""]
-        inner += nodes
     lines += ["* DUMMIES", *[f"XRD{index} vss vss vss rhigh {SEGMENT} $ edge dummy" for index in range(1, DUMMY_SEGMENTS + 1)], ""]
-    lines += ["* WIRE LOADS", *[f"XCW{node} {node} vss cparasitic c=2f" for node in ("b", "x", "z", "d", "vref", *inner)]]
     lines += [".ends res_string", ""]
     return "\n".join(lines)
 

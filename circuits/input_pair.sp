@@ -10,10 +10,4 @@ XMA3 dp inp cs cs sg13_lv_pmos w=3.5u l=6u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.
 XMA4 dp inp cs cs sg13_lv_pmos w=3.5u l=6u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u $ A, four fingers give 84 um2 for a sigma near 0.39 mV
 XMB4 dn inn cs cs sg13_lv_pmos w=3.5u l=6u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u $ B, four fingers give 84 um2 for a sigma near 0.39 mV
 
-* WIRE LOADS
-XCW1 inp 0 cparasitic c=6f $ four gates
-XCW2 inn 0 cparasitic c=6f $ four gates
-XCW3 dp 0 cparasitic c=6f $ four drains
-XCW4 dn 0 cparasitic c=6f $ four drains
-XCW5 cs 0 cparasitic c=14f $ eight sources and the well
 .ends input_pair
