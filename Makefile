@@ -72,3 +72,20 @@ review-rz: | $(REVIEW)
 review-cpu: cosim | $(REVIEW)
 	$(SIM) powerup --corner slow --samples 0 | tee $(REVIEW)/cpu.log
 	grep -h -E "Total (elapsed|analysis) time" build/signoff/mystic_null.sim.powerup/spec/powerup/slow/run.log | tee -a $(REVIEW)/cpu.log
+
+# LAYOUT
+# The drawn leaves, the project's own LU.b and wide-metal check on them, and their pictures in doc/.
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+LAYOUT_GDS := $(foreach cell,pair_array res_string input_pair,build/gds/$(cell).gds)
+
+.PHONY: layout pictures
+
+layout: $(LAYOUT_GDS)
+	$(PYTHON) layout/rules.py $(LAYOUT_GDS)
+
+$(LAYOUT_GDS) &: layout/draw.py circuits/generate.py
+	$(KLAYOUT) -r layout/draw.py
+	@for gds in $(LAYOUT_GDS); do test -f $$gds || { echo "layout: $$gds was not written" >&2; exit 1; }; done
+
+pictures: $(LAYOUT_GDS)
+	$(KLAYOUT) -r layout/pictures.py

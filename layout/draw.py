@@ -39,11 +39,12 @@ class Drawing:
         self.top.shapes(self.layout.layer(*LABEL[layer])).insert(pya.DText(text, pya.DTrans(pya.DVector(x, y))))
 
     def place(self, device, x, y, **params):
+        # klayout -zz exits 0 on SystemExit, so failures raise RuntimeError.
         key = (device, tuple(sorted(params.items())))
         if key not in self.variants:
             self.variants[key] = self.layout.create_cell(device, "SG13_dev", params)
             if self.variants[key] is None:
-                raise SystemExit(f"the PCell {device} of SG13_dev is missing: is KLAYOUT_PATH the kit's?")
+                raise RuntimeError(f"the PCell {device} of SG13_dev is missing: is KLAYOUT_PATH the kit's?")
         self.top.insert(pya.DCellInstArray(self.variants[key].cell_index(), pya.DTrans(pya.DVector(x, y))))
         return self.variants[key].dbbox()
 
