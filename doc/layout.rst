@@ -1,0 +1,173 @@
+Layout of the drawn leaves
+==========================
+
+Design
+------
+
+Three leaves of the core and the amplifier are drawn: the pair array, the resistor string and the
+input pair. ``layout/draw.py`` draws all three with klayout.db from the kit's PCells (library
+SG13_dev), placed one instance at a time, and writes ``build/gds/CELL.gds``. It takes the stack
+depth, the unit sizes and the segment counts from ``circuits/generate.py``, so a change of the
+string's ratios there is drawn again by ``make layout``. The GDS is never committed.
+
+Every port is labelled on metal in the top cell. The benches of the whole circuit simulate the
+netlists that signoff extracts from these layouts, through the ``[[cell]]`` entries of
+``signoff/mystic_null.toml``.
+
+=============== =================================== ===========================================
+Block           Port labels                         Notes
+=============== =================================== ===========================================
+``pair_array``  ``a`` (Metal3), ``x`` (Metal3),      ``a`` and ``x`` end at the top edge
+                ``vss`` (Metal1 tie ring)
+``res_string``  ``b x z d vref`` (Metal2), ``vss``   on the routing tracks above and below the row
+                (Metal1 tie ring)
+``input_pair``  ``inp inn`` (Metal2), ``dp dn``      ``cs`` is the well tie ring
+                (Metal3), ``cs`` (Metal1)
+=============== =================================== ===========================================
+
+Pair array
+~~~~~~~~~~
+
+.. image:: pair_array.png
+
+Each unit is one nmos PCell of 22 fingers, 11.5/0.18 um a finger. The PCell draws no contact
+between neighbouring source/drain strips, so its fingers form the series stack, and strip k is
+level k of the stack. A poly bar with a contact on every finger joins the gates above the active,
+and strip 0 (the drain) is tied to that bar. The 7 by 7 array puts M1 in the centre, the 24 units
+of M2 around it and a ring of 24 dummy units outside, with every strip and the gate of a dummy on
+vss.
+
+The 22 upper levels of each M2 unit reach 22 horizontal Metal2 tracks that run across its row of
+units, one via on strip k to track k. Over the right-hand dummy column, 22 Metal3 lines join each
+track to the same track of the other four rows, so the 24 stacks are joined level by level as in
+the schematic. The tracks cross M1 without a via. M1's drain and gate leave through a via stack on
+its gate bar and a Metal3 line to the top edge.
+
+A substrate tie row runs under every row of units and above the top row, and two Metal1 straps
+join the rows at the sides. The sources (strip 22) of every unit are tied to the row below, so
+no unit is farther than about 13 um from a tie.
+
+Resistor string
+~~~~~~~~~~~~~~~
+
+.. image:: res_string.png
+
+The string is one row of rhigh segments (w = 1 um, l = 30.5 um, b = 0) at a pitch of 1.9 um, two
+dummies at each end. The segments of R1, R2, RA and RB are spread evenly over the row: segment i of
+a resistor with n segments is placed at (i + 0.5)/n of the row, so every resistor's centroid lies
+within 0.1 of a segment pitch of the row's centre. Each resistor is a serpentine, joined at the top
+and the bottom ends in turn. The links and ports are Metal2 tracks in a channel above and below the
+row, packed by a left-edge assignment, reached by Metal1 stubs from the segment ends. A net with
+ends on both sides is joined by a Metal3 line at the right edge. The dummies' ends and the end of
+RB run straight to the substrate tie ring around the row.
+
+Input pair
+~~~~~~~~~~
+
+.. image:: input_pair.png
+
+The eight fingers (3.5/6 um) sit in two rows, ABBA above BAAB, so both sides have their centroid in
+the middle. The gates are contacted on poly beyond the active towards the channel between the
+rows, where the tracks ``inp`` and ``inn`` run. Over each row, three Metal2 tracks take the drains
+(``dp``, ``dn``) and the sources (``cs``). Two Metal3 lines at the right join the drain tracks of the
+two rows. The devices share one n-well, which an ntap row above and below (1 um wide, because the
+ntap1 PCell draws nBuLay) and two Metal1 straps tie to ``cs``. The block has no substrate tie,
+since it has no vss port and no N+ active outside the well.
+
+Areas and matching
+------------------
+
+Figures from the extracted layouts. Areas are ``CELL.area_um2`` from the report of
+``signoff run signoff/CELL.toml``, and the tt column is the row as that run judged it (30 samples,
+commit 69a7239). ``signoff run`` draws the samples at the typical corner only, because the rows
+name no corners. The slow and fast columns come from ``signoff sim signoff/CELL.toml BENCH
+--corner C`` on the same commit and are printed, not judged.
+
+============== =========== ===================== ========= ============ ======== ======== ========
+Block          Area (um2)  Row                   Limit     Bench        tt       slow     fast
+============== =========== ===================== ========= ============ ======== ======== ========
+pair_array     9237        pair_mismatch         0.85 mV   pair         0.800    0.814    0.784
+res_string     10547       string_mismatch       0.71 mV   string       0.327    0.313    0.347
+input_pair     530         pair_offset           0.43 mV   input_pair   0.326    0.326    0.326
+============== =========== ===================== ========= ============ ======== ======== ========
+
+The pair's sigma is 0.80 mV against the 0.59 mV that the core note estimates by averaging the VTH
+of a stack's 22 devices evenly. The margin to the 0.85 mV row is therefore small.
+
+Benches
+~~~~~~~
+
+Each bench is a plain deck that feeds the block through source impedances and prints its row's
+figure. Levels that differ by corner are taken from the core's DC bench (tt, slow, fast) and picked
+by the corner's supply.
+
+* ``pair``: M1 and M2 each take the core's leg current (249, 160 and 424 nA) from a current source
+  with 1 GΩ beside it, and the deck prints VGS1 − VGS2 (``dvgs_mv``) and VGS1.
+* ``string``: x is held at M2's level and b at the pair's PTAT voltage above it, each through
+  1 kΩ. A current-controlled source outside the block copies R1's current into z, and d is held at
+  M3's level through 1 kΩ. The deck prints the tap (``vref_mv``), VZ and R1's current. At tt the
+  tap is at 300 mV, as in the core.
+* ``input_pair``: 200 nA into the common source, the drains held at 0.34 V, the inputs at VA
+  through 450 kΩ and 130 kΩ (the resistances of b and a). A DC sweep of the input difference in
+  20 uV steps finds where the drain currents are equal (``offset_mv``).
+
+Whole circuit with the layouts
+------------------------------
+
+Figures at tt with the three extracted leaves in and every other block from its schematic, from
+``signoff sim signoff/mystic_null.toml BENCH --corner tt`` on commit 69a7239.
+
+=========== ==================================== ===================================
+Bench       With the three layouts                From the schematic (README, tt)
+=========== ==================================== ===================================
+loop        PM 72.98 deg, UGF 70.6 kHz,           PM 73.2 deg
+            gain margin 19.3 dB, VREF 299.9 mV
+linereg     0.178 mV                              0.178 mV
+=========== ==================================== ===================================
+
+The extraction does not merge parallel devices. The extracted pair array has 1078 MOS lines (22 of
+M1, 528 of M2, 528 of the dummies), where the schematic has one line a level with m=24 for M2 and
+one m=528 line for the dummies. It also holds 800 capacitors. The extracted string has its 139
+segments, and the input pair its 8 fingers.
+
+Own rule check
+--------------
+
+``layout/rules.py`` measures two kit rules on each GDS and is run by ``make layout``. It fails on a
+missing file, a file with other than one top cell, or a file with no Activ or Metal1.
+
+* LU.b: every part of an N+ active outside an n-well lies within 20 um of a substrate tie (P+
+  active outside a well). The reach is a 64-sided polygon inside the 20 um circle, so it errs
+  short.
+* Wide-metal spacing: 0.22 um on Metal1 beside parts wider than 0.3 um, 0.24 um on Metal2 to
+  Metal5 beside parts wider than 0.39 um, each over a parallel run above 1 um; 0.6 um where width
+  and run exceed 10 um; 5 um on TopMetal2 beside parts wider than 5 um over a run above 50 um.
+
+``tests/test_layout_rules.py`` writes a clean block and copies of it with one planted violation of
+each rule, a short run beside a wide line that must pass, a missing file and a file with no Activ.
+
+Planted fault
+-------------
+
+``tests/faults/pair_tap_row.patch`` leaves out the tie row under the centre row of the pair array.
+The sources of that row's units and its two dummies are then cut off from vss. ``signoff run
+signoff/pair_array.toml`` reports it caught by LVS.
+
+Design failures met
+-------------------
+
+* The ptap1 and ntap1 PCells take w along x and l along y. With the two exchanged, the tie bars
+  came out 1 um wide and 30 um tall, with contact bars (CntB) where contacts were meant and LU.a
+  errors. The script now passes the horizontal size as w.
+* The ptap1 PCell covers only the middle 0.26 um of a 0.6 um tie with Metal1. Strips drawn to the
+  edge of the tie's active missed it, so the dummies and the sources floated and LVS failed. The
+  script now draws Metal1 over the whole tie.
+* The level tracks of the pair array were spaced by 10.8/21 um and fell off the 5 nm grid. They are
+  rounded to 10 nm.
+* rhigh segments at a 1.8 um pitch left 0.40 um between their SalBlock shapes (Sal.b, 0.42 um). The
+  pitch is 1.9 um.
+* A net with one pin on a side got a track only as long as its via, under the Metal2 minimum area
+  (M2.d). Tracks are at least 0.35 um longer than a pad.
+* ``klayout -zz -r`` exits with status 0 on SystemExit, so a failure in the script would have left
+  ``make layout`` passing. The scripts raise RuntimeError, and the make rule checks that each GDS
+  exists.
