@@ -127,8 +127,25 @@ linereg     0.178 mV                              0.178 mV
 
 The extraction does not merge parallel devices. The extracted pair array has 1078 MOS lines (22 of
 M1, 528 of M2, 528 of the dummies), where the schematic has one line a level with m=24 for M2 and
-one m=528 line for the dummies. It also holds 800 capacitors. The extracted string has its 139
-segments, and the input pair its 8 fingers.
+one m=528 line for the dummies. The whole circuit then holds 1214 MOS lines instead of 181. The
+extracted string has its 139 segments and 1322 coupling capacitors between its nets, and the input
+pair its 8 fingers.
+
+This breaks the CPU budget of the power-up bench. ngspice's own figures for one power-up at tt
+without mismatch samples, one thread, the deck that ``signoff sim`` wrote on commit 69a7239:
+
+=========================================== ============= ============= ================
+Leaves simulated                            Analysis (s)  Load (s)      Equations
+=========================================== ============= ============= ================
+all from the schematic (``--schematic``)    137.8         115.5         2262
+string and input pair extracted             357.0         129.5         2402
+all three extracted (run outside signoff)   771.9         449.8         5501
+=========================================== ============= ============= ================
+
+All three runs take the same 20,700 time points, so the extra time is device evaluation (the
+pair array's 1033 further PSP instances) and the matrix solution (the string's coupling
+capacitors). ``signoff sim`` stops the third case at its 10-minute limit, so the power-up rows
+give no figure with the layouts in. The budget is 2.5 CPU minutes at the slow corner.
 
 Own rule check
 --------------
