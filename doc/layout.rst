@@ -79,7 +79,7 @@ Areas and matching
 
 Figures from the extracted layouts. Areas are ``CELL.area_um2`` from the report of
 ``signoff run signoff/CELL.toml``, and the tt column is the row as that run judged it (30 samples,
-commit 69a7239). ``signoff run`` draws the samples at the typical corner only, because the rows
+commit 03d5112). ``signoff run`` draws the samples at the typical corner only, because the rows
 name no corners. The slow and fast columns come from ``signoff sim signoff/CELL.toml BENCH
 --corner C`` on the same commit and are printed, not judged.
 
@@ -140,12 +140,15 @@ Leaves simulated                            Analysis (s)  Load (s)      Equation
 all from the schematic (``--schematic``)    137.8         115.5         2262
 string and input pair extracted             357.0         129.5         2402
 all three extracted (run outside signoff)   771.9         449.8         5501
+the same deck with ``.option klu``          450.8         395.0         5501
 =========================================== ============= ============= ================
 
 All three runs take the same 20,700 time points, so the extra time is device evaluation (the
 pair array's 1033 further PSP instances) and the matrix solution (the string's coupling
 capacitors). ``signoff sim`` stops the third case at its 10-minute limit, so the power-up rows
-give no figure with the layouts in. The budget is 2.5 CPU minutes at the slow corner.
+give no figure with the layouts in. The budget is 2.5 CPU minutes at the slow corner. KLU shortens
+the solution but not the device evaluation, and the kit notes warn that it breaks ``.noise``. No
+remedy is in place yet.
 
 Own rule check
 --------------
@@ -185,6 +188,10 @@ Design failures met
   pitch is 1.9 um.
 * A net with one pin on a side got a track only as long as its via, under the Metal2 minimum area
   (M2.d). Tracks are at least 0.35 um longer than a pad.
+* With the three layouts in, the whole-circuit power-up runs 5.6 times longer than from the
+  schematics and passes signoff's 10-minute limit at tt (see above). The cause is that the
+  extraction keeps the 24 parallel M2 devices of each level and the 528 dummies apart, and that
+  the string's coupling capacitors fill the matrix. This one is open.
 * ``klayout -zz -r`` exits with status 0 on SystemExit, so a failure in the script would have left
   ``make layout`` passing. The scripts raise RuntimeError, and the make rule checks that each GDS
   exists.
