@@ -12,7 +12,7 @@ OUT = ROOT / "build" / "gds"
 ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2, VIA2, METAL3, NWELL = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (31, 0)
 LABEL = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
 
-FINGER_PITCH = 0.56  # nmos PCell gate pitch with a contact row between gates
+FINGER_PITCH = round(generate.UNIT_L + 0.38, 3)  # nmos PCell gate pitch with a contact row between gates
 STRIP_OFFSET = 0.15  # centre of the first source/drain strip
 TRACK = 0.24
 PAD = 0.29
@@ -81,6 +81,9 @@ class Drawing:
 # Each unit is one nmos PCell with a finger per stack level. Its source/drain strips carry no
 # contact to each other, so the fingers form the series stack, and strip k is level k of the stack.
 def pair_array():
+    # The 7 by 7 array holds exactly M1, 24 M2 units and a ring of 24 dummies.
+    if (generate.M2_UNITS, generate.DUMMY_UNITS) != (24, 24):
+        raise RuntimeError("pair_array is drawn for 24 M2 units and 24 dummies; generate.py has other counts")
     drawing = Drawing("pair_array")
     levels = generate.LEVELS
     height = generate.UNIT_W
@@ -91,6 +94,8 @@ def pair_array():
     tap_low, tap_high = -1.10, -0.50
     bar = height + 0.30, height + 0.60  # gate poly bar
     tracks = [round(0.35 + level * (height - 0.7) / (levels - 1), 2) for level in range(levels)]
+    if tracks[1] - tracks[0] < TRACK + 0.21 + (PAD - TRACK) / 2:
+        raise RuntimeError(f"{levels} level tracks do not fit across a unit {height:g} um wide")
 
     def strip(level):
         return STRIP_OFFSET + level * FINGER_PITCH
