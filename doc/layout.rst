@@ -132,23 +132,29 @@ extracted string has its 139 segments and 1322 coupling capacitors between its n
 pair its 8 fingers.
 
 This breaks the CPU budget of the power-up bench. ngspice's own figures for one power-up at tt
-without mismatch samples, one thread, the deck that ``signoff sim`` wrote on commit 69a7239:
+without mismatch samples, one thread, on the decks that ``signoff sim`` wrote on commit 69a7239.
+The KLU rows are the same decks with ``klu`` added to their ``.option`` line, run by hand.
 
-=========================================== ============= ============= ================
-Leaves simulated                            Analysis (s)  Load (s)      Equations
-=========================================== ============= ============= ================
-all from the schematic (``--schematic``)    137.8         115.5         2262
-string and input pair extracted             357.0         129.5         2402
-all three extracted (run outside signoff)   771.9         449.8         5501
-the same deck with ``.option klu``          450.8         395.0         5501
-=========================================== ============= ============= ================
+=========================================== ============= ============= ============= =========
+Leaves simulated                            Solver        Analysis (s)  Load (s)      Equations
+=========================================== ============= ============= ============= =========
+all from the schematic (``--schematic``)    Sparse        137.8         115.5         2262
+all from the schematic                      KLU           102.1         88.2          2262
+string and input pair extracted             Sparse        357.0         129.5         2402
+string and input pair extracted             KLU           114.3         96.3          2402
+all three extracted (run outside signoff)   Sparse        771.9         449.8         5501
+all three extracted                         KLU           450.8         395.0         5501
+=========================================== ============= ============= ============= =========
 
-All three runs take the same 20,700 time points, so the extra time is device evaluation (the
-pair array's 1033 further PSP instances) and the matrix solution (the string's coupling
-capacitors). ``signoff sim`` stops the third case at its 10-minute limit, so the power-up rows
-give no figure with the layouts in. The budget is 2.5 CPU minutes at the slow corner. KLU shortens
-the solution but not the device evaluation, and the kit notes warn that it breaks ``.noise``. No
-remedy is in place yet.
+All six runs take the same 20,700 time points and give the same figures within 0.05 uV of the
+offset: settle 210.01 us, VREF 299.90 mV, offset after the trim 0.142 mV, supply current 1.750 uA
+and code 32 (``powerup_post.py`` on each run's output, printed, not judged). The string's coupling
+capacitors cost matrix solution time that KLU removes. The pair array's 1033 further PSP instances
+cost device evaluation that no solver removes, and they alone put the run at four times the
+budget of 2.5 CPU minutes (set for the slow corner). ``signoff sim`` stops the Sparse run with all
+three layouts at its 10-minute limit, so the power-up rows give no figure with the layouts in. The
+kit notes warn that KLU breaks ``.noise``, which the power-up deck does not run. No remedy is in
+place yet.
 
 Own rule check
 --------------
