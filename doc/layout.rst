@@ -150,8 +150,8 @@ All six runs take the same 20,700 time points and give the same figures, the off
 settle 210.01 us, VREF 299.90 mV, offset after the trim 0.142 mV, supply current 1.750 uA and code
 32 (``powerup_post.py`` on each run's output, printed, not judged). The string's coupling capacitors
 cost matrix solution time that KLU removes. The pair array's 1033 further PSP instances cost device
-evaluation that no solver removes, and they alone put the run at four times the budget of 2.5 CPU
-minutes (set for the slow corner). ``signoff sim`` stops the Sparse run with all three layouts at
+evaluation that no solver removes, and with KLU they still put the run at three times the budget of
+2.5 CPU minutes (set for the slow corner). ``signoff sim`` stops the Sparse run with all three layouts at
 its 10-minute limit, so the power-up rows give no figure with the layouts in. The kit notes warn
 that KLU breaks ``.noise``, which the power-up deck does not run. No remedy is in place yet.
 
