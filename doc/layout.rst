@@ -79,9 +79,9 @@ Areas and matching
 
 Figures from the extracted layouts. Areas are ``CELL.area_um2`` from the report of
 ``signoff run signoff/CELL.toml``, and the tt column is the row as that run judged it (30 samples,
-commit 03d5112). ``signoff run`` draws the samples at the typical corner only, because the rows
+commit a368ea9). ``signoff run`` draws the samples at the typical corner only, because the rows
 name no corners. The slow and fast columns come from ``signoff sim signoff/CELL.toml BENCH
---corner C`` on the same commit and are printed, not judged.
+--corner C`` on commit 03d5112, which draws the same GDS, and are printed, not judged.
 
 ============== =========== ===================== ========= ============ ======== ======== ========
 Block          Area (um2)  Row                   Limit     Bench        tt       slow     fast
