@@ -146,19 +146,20 @@ all three extracted (run outside signoff)   Sparse        771.9         449.8   
 all three extracted                         KLU           450.8         395.0         5501
 =========================================== ============= ============= ============= =========
 
+At tt, all six runs take the same 20,700 time points and give the same figures, the offset within
+0.1 uV: settle 210.01 us, VREF 299.90 mV, offset after the trim 0.142 mV, supply current 1.750 uA
+and code 32 (``powerup_post.py`` on each run's output, printed, not judged). The string's coupling
+capacitors cost matrix solution time that KLU removes. The pair array's 1033 further PSP instances
+cost device evaluation that no solver removes, and with KLU they still put the run at three times
+the budget of 2.5 CPU minutes (set for the slow corner). ``signoff sim`` stops the Sparse run with
+all three layouts at its 10-minute limit, so the power-up rows give no figure with the layouts in.
+The kit notes warn that KLU breaks ``.noise``, which the power-up deck does not run. No remedy is in
+place yet.
+
 At the slow corner, where the budget is set, the same decks with the slow corner's model sections,
 0 C and 0.9 V in their header (Sparse, run by hand) take 94.6 s from the schematics and 698.4 s
-(load 396.9 s) with all three layouts, both about 21,200 time points. Both give settle 215.4 and
-215.7 us, VREF 319.34 mV, offset after the trim 0.077 mV, supply current 1.137 uA and code 31.
-
-At tt, all six runs take the same 20,700 time points and give the same figures, the offset within 0.1 uV:
-settle 210.01 us, VREF 299.90 mV, offset after the trim 0.142 mV, supply current 1.750 uA and code
-32 (``powerup_post.py`` on each run's output, printed, not judged). The string's coupling capacitors
-cost matrix solution time that KLU removes. The pair array's 1033 further PSP instances cost device
-evaluation that no solver removes, and with KLU they still put the run at three times the budget of
-2.5 CPU minutes (set for the slow corner). ``signoff sim`` stops the Sparse run with all three layouts at
-its 10-minute limit, so the power-up rows give no figure with the layouts in. The kit notes warn
-that KLU breaks ``.noise``, which the power-up deck does not run. No remedy is in place yet.
+(load 396.9 s) with all three layouts, both about 21,200 time points. Settle comes out at 215.4 and
+215.7 us, and both give VREF 319.34 mV, offset after the trim 0.077 mV, supply current 1.137 uA and code 31.
 
 Own rule check
 --------------
