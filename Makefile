@@ -1,6 +1,7 @@
 # mystic-null: build, simulate and sign off
 
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -11,7 +12,7 @@ all: cosim
 include mk/cosim.mk
 
 # WHOLE-CIRCUIT POWER-UP AT TT
-sim: cosim
+sim: cosim layout
 	signoff sim signoff/mystic_null.toml powerup --corner tt --samples 0 | tee build/sim.log
 	@grep -E "vref_mv|code|cal_done_us" build/sim.log >/dev/null || { echo "sim: the powerup bench printed no figures" >&2; exit 1; }
 
@@ -22,7 +23,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # The pending list is printed first, so that signoff's verdict stays the last line.
-signoff: cosim
+signoff: cosim layout
 	@echo "signoff/pending, the rows not met and the parts not built yet:"
 	@cat signoff/pending
 	@for config in $(SIGNOFF_CONFIGS); do \
@@ -46,7 +47,7 @@ SIM := signoff sim signoff/mystic_null.toml
 
 review: review-core review-vth review-dac review-hold review-rz review-cpu
 
-$(REVIEW):
+$(REVIEW): cosim layout
 	mkdir -p $@
 
 review-core: | $(REVIEW)
@@ -69,11 +70,28 @@ review-rz: | $(REVIEW)
 	grep -q '^VRZ ' $(REVIEW)/rz_shorted/circuits/amp.sp
 	cd $(REVIEW)/rz_shorted && for corner in tt slow fast; do $(SIM) loop --corner $$corner; done | tee ../rz_shorted.log
 
-review-cpu: cosim | $(REVIEW)
+review-cpu: cosim layout | $(REVIEW)
 	$(SIM) powerup --corner slow --samples 0 | tee $(REVIEW)/cpu.log
 	grep -h -E "Total (elapsed|analysis) time" build/signoff/mystic_null.sim.powerup/spec/powerup/slow/run.log | tee -a $(REVIEW)/cpu.log
 
 # The whole-circuit power-up over 100 fixed-seed mismatch samples at slow and at fast, beyond the 10 of
 # CI. About 200 runs of 2 CPU minutes each.
-review-powerup-100: cosim | $(REVIEW)
+review-powerup-100: cosim layout | $(REVIEW)
 	$(SIM) powerup --corner slow,fast --samples 100 --out $(REVIEW)/powerup100 | tee $(REVIEW)/powerup100.log
+
+# LAYOUT
+# The drawn leaves, the project's own LU.b and wide-metal check on them, and their pictures in doc/.
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+LAYOUT_GDS := $(foreach cell,pair_array res_string input_pair,build/gds/$(cell).gds)
+
+.PHONY: layout pictures
+
+layout: $(LAYOUT_GDS)
+	$(PYTHON) layout/rules.py $(LAYOUT_GDS)
+
+$(LAYOUT_GDS) &: layout/draw.py circuits/generate.py
+	$(KLAYOUT) -r layout/draw.py
+	@for gds in $(LAYOUT_GDS); do test -f $$gds || { echo "layout: $$gds was not written" >&2; exit 1; }; done
+
+pictures: $(LAYOUT_GDS)
+	$(KLAYOUT) -r layout/pictures.py
