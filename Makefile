@@ -86,8 +86,13 @@ LAYOUT_GDS := $(foreach cell,pair_array res_string input_pair,build/gds/$(cell).
 
 .PHONY: layout pictures
 
-layout: $(LAYOUT_GDS)
+layout: $(LAYOUT_GDS) build/merged/pair_array.spice
 	$(PYTHON) layout/rules.py $(LAYOUT_GDS)
+
+# The whole circuit simulates the pair array from Magic's extraction with its parallel fingers merged.
+build/merged/pair_array.spice: build/gds/pair_array.gds layout/merge.py
+	signoff extract signoff/pair_array.toml pair_array
+	$(PYTHON) layout/merge.py build/extracted/pair_array.spice $@
 
 $(LAYOUT_GDS) &: layout/draw.py circuits/generate.py
 	$(KLAYOUT) -r layout/draw.py
