@@ -153,13 +153,31 @@ capacitors cost matrix solution time that KLU removes. The pair array's 1033 fur
 cost device evaluation that no solver removes, and with KLU they still put the run at three times
 the budget of 2.5 CPU minutes (set for the slow corner). ``signoff sim`` stops the Sparse run with
 all three layouts at its 10-minute limit, so the power-up rows give no figure with the layouts in.
-The kit notes warn that KLU breaks ``.noise``, which the power-up deck does not run. No remedy is in
-place yet.
+The kit notes warn that KLU breaks ``.noise``, which the power-up deck does not run.
 
 At the slow corner, where the budget is set, the same decks with the slow corner's model sections,
 0 C and 0.9 V in their header (Sparse, run by hand) take 94.6 s from the schematics and 698.4 s
 (load 396.9 s) with all three layouts, both about 21,200 time points. Settle comes out at 215.4 and
 215.7 us, and both give VREF 319.34 mV, offset after the trim 0.077 mV, supply current 1.137 uA and code 31.
+
+We therefore simulate the pair array in the whole circuit from a merged copy of Magic's netlist.
+``layout/merge.py`` joins every group of extracted devices that share terminals, model and size into
+one line with m set to their count, shares their junction areas out evenly so that each node keeps
+the total that Magic found, and keeps every capacitor. The 24 fingers of each M2 level and the 528
+dummy fingers merge, so the array comes back to 45 device lines, as in the schematic, with its 800
+extracted capacitors. ``make layout`` writes the copy to build/merged/ from ``signoff extract``, and
+the ``[[cell]]`` entry of the pair array names it as its ``extracted`` netlist, which signoff matches
+against the schematic. Every bench of the whole circuit runs KLU.
+
+Note that a merged group draws one mismatch sample for its m devices, as the schematic's m=24 lines
+do. The kit scales the threshold and mobility mismatch by sqrt(m) but not the width and length
+mismatch, so the whole circuit sees somewhat more M2 mismatch than the drawn array has. The pair's
+own row is judged on Magic's unmerged netlist.
+
+With the merged array, the extracted string and input pair, and KLU, one power-up at the slow corner
+takes 140.1 s of analysis (ngspice rusage, ``signoff sim signoff/mystic_null.toml powerup --corner
+slow --samples 0``, commit 44550db, circuits of the first cut), within the budget of 150 s. It gives settle 210.02 us, VREF
+319.2 mV, offset after the trim 0.062 mV and code 31, the figures of the schematic.
 
 Own rule check
 --------------
