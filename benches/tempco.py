@@ -65,6 +65,14 @@ Vrst rst_src 0 PWL(0 0 5u 0 5.02u {vdd})
 Rrst rst_src rst_n 1k
 Vclk clk_src 0 PULSE(0 {vdd} 10u 20n 20n 4.98u 10u)
 Rclk clk_src clk 1k
+
+* STEP CONTROL
+* Every clock edge starts 40 ns of vertices 2 ns apart on an idle source, so that ngspice takes
+* short steps while the logic and its switches change. Without them the search stopped with
+* "Timestep too small" at a clock edge at ss with wcs resistors, 1.2 V, 27 C.
+Vsteps steps 0 PWL(0 0 2n 0 4n 0 6n 0 8n 0 10n 0 12n 0 14n 0 16n 0 18n 0 20n 0 22n 0 24n 0 26n 0
++ 28n 0 30n 0 32n 0 34n 0 36n 0 38n 0 40n 0 5u 0) td=10u r=0
+Rsteps steps 0 1k
 Xdut vdd 0 vref clk rst_n cal_done mystic_null
 """ + LOAD + """Xdone_load done_out cal_done vdd 0 sg13g2_buf_1
 .save v(cal_done) v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0)
@@ -72,6 +80,8 @@ Xdut vdd 0 vref clk rst_n cal_done mystic_null
 .control
 set wr_singlescale
 set wr_vecnames
+* 15 digits, because the short steps at the clock edges lie closer than 10 digits resolve
+option numdgt=15
 run
 wrdata calibrate.txt v(cal_done) v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0)
 .endc
