@@ -21,9 +21,9 @@ DUMMY_UNITS = 24
 # One rhigh unit segment of about 45 k, repeated.
 SEGMENT = "w=1u l=30.5u b=0"
 R1_SEGMENTS = 10
-R2_SEGMENTS = 14
-RA_SEGMENTS = 43
-RB_SEGMENTS = 68
+R2_SEGMENTS = 26
+RA_SEGMENTS = 73
+RB_SEGMENTS = 57
 DUMMY_SEGMENTS = 4
 
 
