@@ -72,3 +72,40 @@ review-rz: | $(REVIEW)
 review-cpu: cosim | $(REVIEW)
 	$(SIM) powerup --corner slow --samples 0 | tee $(REVIEW)/cpu.log
 	grep -h -E "Total (elapsed|analysis) time" build/signoff/mystic_null.sim.powerup/spec/powerup/slow/run.log | tee -a $(REVIEW)/cpu.log
+
+# CORE CROSSINGS AND TEMPERATURE DRIFT
+# Runs outside CI, recorded in the documents Core and start-up and Crossings of the block benches.
+# Each target works in its own run folder, so that two can run side by side.
+PAIRINGS := tt tt_bcs tt_wcs ss_typ ss_bcs slow ff_typ fast ff_wcs
+
+.PHONY: review-tempco-pairings review-tempco-worst review-crossings
+
+# Tempco at the nine MOS and rhigh pairings, each calibrated at 27 C.
+review-tempco-pairings: cosim | $(REVIEW)
+	for corner in $(PAIRINGS); do \
+		$(SIM) tempco --corner $$corner --samples 0 --at temp=27 --out $(REVIEW)/tempco_pairings || exit 1; \
+	done | tee $(REVIEW)/tempco_pairings.log
+
+# Tempco over the ten fixed-seed mismatch samples of CI at slow and fast. The samples whose trim lies
+# furthest from code 32 carry the largest PTAT drift of the DAC correction.
+review-tempco-worst: cosim | $(REVIEW)
+	for corner in slow fast; do \
+		$(SIM) tempco --corner $$corner --samples 10 --out $(REVIEW)/tempco_worst || exit 1; \
+	done | tee $(REVIEW)/tempco_worst.log
+	grep -E "^tempco .*sample" $(REVIEW)/tempco_worst.log | \
+		sed -E 's/.*(slow|fast).*sample[ =]*([0-9]+).*code=([0-9]+).*tc_ppm=([-0-9.e+]+).*/\1 \2 \3 \4/' | \
+		awk '{ d = $$3 - 32; if (d < 0) d = -d; print $$1, "sample", $$2, "code", $$3, "|code-32|", d, "tc_ppm", $$4 }' | \
+		sort -k6,6nr | tee $(REVIEW)/tempco_worst.txt
+
+# core_dc at the nine pairings and at sf and fs, then each block's shortest bench slow and cold at
+# 1.32 V and fast and hot at 0.9 V.
+BLOCK_BENCHES := startup_block amp_ol dac_codes hold latch mid_tap logic_seq
+
+review-crossings: cosim | $(REVIEW)
+	for corner in $(PAIRINGS) sf fs; do \
+		$(SIM) core_dc --corner $$corner --samples 0 --out $(REVIEW)/crossings || exit 1; \
+	done | tee $(REVIEW)/crossings_core.log
+	for bench in $(BLOCK_BENCHES); do \
+		$(SIM) $$bench --corner slow --samples 0 --at vdd=1.32 --out $(REVIEW)/crossings; \
+		$(SIM) $$bench --corner fast --samples 0 --at vdd=0.9 --out $(REVIEW)/crossings; \
+	done | tee $(REVIEW)/crossings_blocks.log
