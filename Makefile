@@ -75,37 +75,41 @@ review-cpu: cosim | $(REVIEW)
 
 # CORE CROSSINGS AND TEMPERATURE DRIFT
 # Runs outside CI, recorded in the documents Core and start-up and Crossings of the block benches.
-# Each target works in its own run folder, so that two can run side by side.
+# Each target works in its own run folder and runs at most two simulations at a time, so that
+# make -j2 review-crossings runs its two halves side by side.
 PAIRINGS := tt tt_bcs tt_wcs ss_typ ss_bcs slow ff_typ fast ff_wcs
+BLOCK_BENCHES := startup_block amp_ol dac_codes hold latch mid_tap logic_seq
 
-.PHONY: review-tempco-pairings review-tempco-worst review-crossings
+.PHONY: review-tempco-pairings review-tempco-worst review-crossings review-crossings-core review-crossings-blocks
 
 # Tempco at the nine MOS and rhigh pairings, each calibrated at 27 C.
 review-tempco-pairings: cosim | $(REVIEW)
 	for corner in $(PAIRINGS); do \
-		$(SIM) tempco --corner $$corner --samples 0 --at temp=27 --out $(REVIEW)/tempco_pairings || exit 1; \
+		$(SIM) tempco -j 1 --corner $$corner --samples 0 --at temp=27 --out $(REVIEW)/tempco_pairings_$$corner || exit 1; \
 	done | tee $(REVIEW)/tempco_pairings.log
 
 # Tempco over the ten fixed-seed mismatch samples of CI at slow and fast. The samples whose trim lies
 # furthest from code 32 carry the largest PTAT drift of the DAC correction.
 review-tempco-worst: cosim | $(REVIEW)
 	for corner in slow fast; do \
-		$(SIM) tempco --corner $$corner --samples 10 --out $(REVIEW)/tempco_worst || exit 1; \
+		$(SIM) tempco -j 2 --corner $$corner --samples 10 --out $(REVIEW)/tempco_worst_$$corner || exit 1; \
 	done | tee $(REVIEW)/tempco_worst.log
-	grep -E "^tempco .*sample" $(REVIEW)/tempco_worst.log | \
-		sed -E 's/.*(slow|fast).*sample[ =]*([0-9]+).*code=([0-9]+).*tc_ppm=([-0-9.e+]+).*/\1 \2 \3 \4/' | \
-		awk '{ d = $$3 - 32; if (d < 0) d = -d; print $$1, "sample", $$2, "code", $$3, "|code-32|", d, "tc_ppm", $$4 }' | \
-		sort -k6,6nr | tee $(REVIEW)/tempco_worst.txt
+	grep -E "^tempco .*code=" $(REVIEW)/tempco_worst.log | \
+		sed -E 's/^tempco ([a-z_]+)( sample[ =]*([0-9]+))?.*code=([0-9]+), tc_ppm=([-0-9.e+]+).*/\1 \3 \4 \5/' | \
+		awk '{ d = $$3 - 32; if (d < 0) d = -d; print $$1, "sample", $$2, "code", $$3, "distance", d, "tc_ppm", $$4 }' | \
+		sort -k7,7nr | tee $(REVIEW)/tempco_worst.txt
 
 # core_dc at the nine pairings and at sf and fs, then each block's shortest bench slow and cold at
-# 1.32 V and fast and hot at 0.9 V.
-BLOCK_BENCHES := startup_block amp_ol dac_codes hold latch mid_tap logic_seq
+# 1.32 V and fast and hot at 0.9 V. A bench that fails is logged and the next one runs.
+review-crossings: review-crossings-core review-crossings-blocks
 
-review-crossings: cosim | $(REVIEW)
+review-crossings-core: | $(REVIEW)
 	for corner in $(PAIRINGS) sf fs; do \
-		$(SIM) core_dc --corner $$corner --samples 0 --out $(REVIEW)/crossings || exit 1; \
-	done | tee $(REVIEW)/crossings_core.log
+		$(SIM) core_dc -j 1 --corner $$corner --samples 0 --out $(REVIEW)/crossings_core_$$corner; \
+	done 2>&1 | tee $(REVIEW)/crossings_core.log
+
+review-crossings-blocks: cosim | $(REVIEW)
 	for bench in $(BLOCK_BENCHES); do \
-		$(SIM) $$bench --corner slow --samples 0 --at vdd=1.32 --out $(REVIEW)/crossings; \
-		$(SIM) $$bench --corner fast --samples 0 --at vdd=0.9 --out $(REVIEW)/crossings; \
-	done | tee $(REVIEW)/crossings_blocks.log
+		$(SIM) $$bench -j 1 --corner slow --samples 0 --at vdd=1.32 --out $(REVIEW)/crossings_$${bench}_slow; \
+		$(SIM) $$bench -j 1 --corner fast --samples 0 --at vdd=0.9 --out $(REVIEW)/crossings_$${bench}_fast; \
+	done 2>&1 | tee $(REVIEW)/crossings_blocks.log

@@ -8,8 +8,10 @@ The core is a MOS-only sub-bandgap cell. Three matched PMOS (MP1 to MP3, gate ``
 core current. MP1 feeds the single-unit NMOS diode M1 at ``a``. MP2 feeds ``b``, and the current passes
 R1 into the 24-unit diode M2 at ``x``. The amplifier sets ``g`` so that V(a) = V(b), which forces
 I·R1 = VGS1 − VGS2 = n·VT·ln(24), a PTAT current. MP3 feeds ``z``, from which R2 leads to the CTAT diode
-M3 at ``d``, and the divider RA, RB gives VREF = VZ/2. Two further PMOS on ``g`` give the start-up sense
-copy (``isense``) and the amplifier bias (``ibias``).
+M3 at ``d``, and the divider RA, RB gives VREF = 0.44·VZ. M3 is a thick-oxide NMOS (sg13_hv_nmos), so
+VZ sits flat near 0.68 V and the corner shift of its threshold is a smaller share of VREF than with a
+thin-oxide diode. Two further PMOS on ``g`` give the start-up sense copy (``isense``) and the amplifier
+bias (``ibias``).
 
 The start-up compares ``isense`` with a fixed sink of about 50 nA. While the core current is below the
 sink, the sense node stays low, ``core_off`` is high and a two-device NMOS pump pulls ``g`` to ground.
@@ -39,13 +41,13 @@ Device           Size                                                    Reason
 ================ ======================================================= ===========================================
 M1, M2 unit      22 devices in series, each W/L = 11.5/0.18 um           45.5 um2, W/L(eff) = 2.9, weak inversion
 M2               22 levels of 24 devices (m=24), units joined level by level one line a level keeps the run time of the whole circuit low
-M3               24 devices in series, each W/L = 6.5/0.13 um            20.3 um2, highest VTH for the CTAT term
+M3               2 sg13_hv_nmos in series, each W/L = 20/1 um             40 um2, σ(VTH) 1.1 mV, VTH spread 5.7 % of its 0 K value
 MP1 to MP3, MPS  13/10 um                                                130 um2, moderate inversion at 250 nA
 MPB (ibias)      5.2/10 um                                               0.4 of a unit, 100 nA at tt
 rhigh segment    w = 1 um, l = 30.5 um, b = 0                            about 45 k at tt
 R1               10 segments (about 450 k)                               I = 250 nA at tt
-R2               14 segments (R2/R1 = 1.4)                               flat VZ, about 0.49 V
-RA, RB           43 and 68 segments (about 5 M in all)                   VREF = 0.300 V at tt, divider 98 nA
+R2               26 segments (R2/R1 = 2.6)                               flat VZ, about 0.68 V
+RA, RB           73 and 57 segments (about 5.9 M in all)                 VREF = 0.299 V at tt, divider 116 nA
 Start-up sink    10 sg13_hv_nmos in series, each 0.3/10 um, gate vdd      about 50 nA at tt
 Start-up pump    2 devices in series, each W/L = 0.5/0.13 um             short L for a low off-state leakage
 Sense node cap   cmim 26 x 26 um (1 pF)                                  holds the sense node low during the ramp
@@ -112,19 +114,85 @@ vgs1_mv                   322.7    386.0    255.0
 vgs2_over_vt              8.12     12.30    4.22
 ir1_mv                    112.6    96.4     130.3
 nvtln24_mv                120.7    102.6    143.1
-vz_mv                     489.8    520.9    456.8
-vref_mv                   300.1    319.1    279.8
+vz_mv                     681.7    691.6    660.4
+vref_mv                   298.9    303.3    289.6
 i_core_na                 248.8    160.3    423.6
-vsd_mp3_headroom_mv       589.4    273.2    717.9
+vsd_mp3_headroom_mv       397.6    102.5    514.2
 g at balance (mV)         820.7    478.4    985.7
 isense (nA)               248.9    160.6    423.7
 ibias (nA)                103.9    66.8     177.4
 ========================= ======== ======== ========
 
 The window holds at both ends: VGS2 = 4.22·VT at fast (VGS1 = 255 mV), and VA = 386 mV at slow. The
-headroom of MP3 (VDD − VZ − VSD,sat, with VSD,sat the model's vdss) is 273 mV at slow against 50 mV
-required. The table was run with R2/R1 = 1.4 and the 43/68 divider, on the commit that adds this
-note.
+headroom of MP3 (VDD − VZ − VSD,sat, with VSD,sat the model's vdss) is 102 mV at slow against 50 mV
+required. The table was run on commit a323667 (thick-oxide M3, R2/R1 = 2.6, divider 73/57).
+
+Corner crossings
+----------------
+
+The locked corners pair ff with bcs rhigh and ss with wcs rhigh, where the MOS and the resistor
+shifts partly cancel. Both act on VREF through M3. A MOS corner moves the threshold of M3, and with
+a thin-oxide diode it also changed the slope of its VGS (about +46 uV/K at ss for the 0.13 um
+stack at a fixed PTAT current). The pair adds about −3.5 % of PTAT slope at ff, because VGS2 falls
+to 3.8·VT at 70 C. An rhigh corner scales every core current by 1/R, so VGS3 moves by n·VT·ln(R/Rtyp)
+and its slope by n·(k/q)·ln(R/Rtyp), about +30 uV/K at bcs and −22 uV/K at wcs.
+
+Tempco at the nine pairings, 1.2 V, each search at 27 C, schematic (``make review-tempco-pairings``).
+The first pair of columns is the core of commit 11bba63 with the tempco step control of commit
+0148fb5, the second is commit a323667.
+
+========== ====================== ========== ====================== ==========
+Pairing    VREF, 11bba63 (mV)     TC (ppm/C) VREF, a323667 (mV)     TC (ppm/C)
+========== ====================== ========== ====================== ==========
+tt/typ     299.75 to 299.92       7.8        298.43 to 298.70       13.0
+tt/bcs     306.42 to 308.10       78.5       302.94 to 304.31       64.3
+tt/wcs     293.73 to 294.88       55.7       294.17 to 295.22       51.0
+ss/typ     323.76 to 325.50       76.5       307.00 to 307.28       13.1
+ss/bcs     330.00 to 333.33       143.5      311.59 to 313.02       65.7
+ss/wcs     319.22 to 319.82       26.8       302.79 to 303.69       42.7
+ff/typ     270.89 to 272.31       74.4       283.11 to 284.23       56.2
+ff/bcs     279.12 to 279.78       33.6       288.50 to 289.48       48.7
+ff/wcs     264.34 to 267.31       159.0      278.48 to 280.82       119.1
+========== ====================== ========== ====================== ==========
+
+Every pairing now meets 270 to 330 mV and 150 ppm/C. The MOS corner moves VREF by +8 and −10 mV
+instead of +25 and −28 mV, and the TC by at most about 45 ppm/C instead of 75. The resistor corner
+still adds +50 to +65 ppm/C at bcs and −40 to −50 ppm/C at wcs. ff with wcs rhigh stays the worst
+pairing and misses the stretch goal of 100 ppm/C.
+
+Candidates were compared in hand runs of the core alone with a bench loop (the deck that is kept as
+bench ``core_tc``), with R2 re-centred for a flat VZ at tt and the divider for 300 mV. The columns give
+the change of TC from tt/typ at the four outer pairings, the VREF shift at ss/bcs and ff/wcs, and the
+headroom of MP3 at ss, 0.9 V, 0 C with wcs and bcs rhigh (window: at least 50 mV).
+
+======================================== ======= =============== =============== ============= ==========
+M3 and counts                            VZ (mV) ss, ff (ppm/C)  bcs, wcs at tt  ss/bcs, ff/wcs headroom
+                                                                                (mV)          (mV)
+======================================== ======= =============== =============== ============= ==========
+24 x 6.5/0.13 lv, divider 111 (11bba63)  490     +77, −69        +77, −57        +31.2, −33.1  273, 248
+20 x 6.5/0.15 lv, divider 222            517     +56, −62        +81, −59        +30.8, −32.9  246, 219
+17 x 6.5/0.18 lv, divider 222            494     +45, −63        +86, −63        +31.6, −33.6  270, 244
+24 x 6.5/0.13 lv, MP3 two units, div. 55 447     +121, −90       +87, −64        +36.8, −37.9  not run
+6 x 5/1 hv, divider 222                  750     −2, −29         +93, −66        +18.5, −20.9  27, −3
+3 x 10/1 hv, divider 74                  602     +101, −78       +74, −55        +13.2, −18.4  187, 165
+2 x 20/1 hv, divider 130 (a323667)       682     +1, −43         +66, −48        +13.4, −18.0  103, 78
+======================================== ======= =============== =============== ============= ==========
+
+Longer thin-oxide devices remove the slope change at ss but lower VZ, which raises the resistor
+share, and no thin-oxide device changes the VREF shift, which is about 8.5 % of VZ at every length.
+The thick-oxide diode has the same slope at every MOS corner and a threshold spread of 5.7 % of its
+0 K value. With a divider of 222 segments its VZ sits near 0.75 V and MP3 runs out of headroom at
+slow. The divider current, which rises with T through the rhigh temperature coefficient, pulls the
+flat VZ down, to 0.66 V with 111 segments and 0.68 V with 130 segments (116 nA), which also gave the
+smaller MOS shift of the two (+1 and −43 ppm/C against +8 and −47). A divider of 74 segments
+lowers VZ further but makes the current of M3 a small difference, which brings the slope change at ss
+back. A current-mode output (thick-oxide diode at ``z``, PTAT current injected into the divider by a
+further PMOS) gave the same VREF shifts but +173 ppm/C at ss in a first hand run, so it was not taken
+further.
+
+The resistor share is n·(k/q)·ln(R/Rtyp) divided by VZ. It is about the same for every diode tried,
+because a higher VZ comes with a larger n, so no choice of M3 removes it while every current of the
+core follows 1/R1.
 
 Start-up
 --------
@@ -175,3 +243,16 @@ Design failures met
   tunnelling, because all its gates sit at vdd over a grounded channel. Fix: 10 thick-oxide
   (sg13_hv_nmos) devices, which leak no gate current. The sink now spans 8 nA (slow) to 86 nA (fast),
   well below the core current at each corner.
+* With the thin-oxide M3 (24 x 6.5/0.13 um) the crossings missed two rows. ff with wcs rhigh gave
+  264.3 to 267.3 mV and 159 ppm/C, ss with bcs rhigh 330.0 to 333.3 mV and 143.5 ppm/C (tempco, 1.2 V,
+  11bba63). The MOS corner moved the threshold of M3 by about 8.5 % of VZ and, at ss, its slope, and
+  the rhigh corner added its own slope through the core current. Fix: M3 of two sg13_hv_nmos 20/1 um
+  in series, R2 of 26 segments and a 73/57 divider (see Corner crossings).
+* The same thick-oxide diode with a divider of 222 segments put VZ near 0.75 V, which left MP3 27 mV
+  of headroom at ss, wcs, 0.9 V, 0 C (hand run). Fix: the divider of 130 segments, whose current
+  pulls the flat VZ down to 0.68 V.
+* ``tc_sweep`` stopped at ss with typ and bcs rhigh, because the operating point at 70 C was not
+  found from scratch. Fix: the sweep starts at 72 C, outside the range, as the tempco sweep does.
+* The tempco calibration transient stopped with "Timestep too small" at a clock edge at ss, wcs,
+  1.2 V, 27 C (commit 67916e6). Fix: the idle source with short steps at every clock edge that the
+  powerup bench has. On 11bba63 the same run already finished without it.
