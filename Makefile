@@ -92,12 +92,12 @@ review-tempco-pairings: cosim | $(REVIEW)
 # furthest from code 32 carry the largest PTAT drift of the DAC correction.
 review-tempco-worst: cosim | $(REVIEW)
 	for corner in slow fast; do \
-		$(SIM) tempco -j 2 --corner $$corner --samples 10 --out $(REVIEW)/tempco_worst_$$corner || exit 1; \
+		$(SIM) tempco -j 2 --corner $$corner --samples 10 --out $(REVIEW)/tempco_worst_$$corner; \
 	done | tee $(REVIEW)/tempco_worst.log
-	grep -E "^tempco .*code=" $(REVIEW)/tempco_worst.log | \
-		sed -E 's/^tempco ([a-z_]+)( sample[ =]*([0-9]+))?.*code=([0-9]+), tc_ppm=([-0-9.e+]+).*/\1 \3 \4 \5/' | \
-		awk '{ d = $$3 - 32; if (d < 0) d = -d; print $$1, "sample", $$2, "code", $$3, "distance", d, "tc_ppm", $$4 }' | \
-		sort -k7,7nr | tee $(REVIEW)/tempco_worst.txt
+	for run in $(REVIEW)/tempco_worst_*/spec/tempco/*/command.log; do \
+		code=$$(sed -n 's/^code = //p' $$run); tc=$$(sed -n 's/^tc_ppm = //p' $$run); \
+		echo "$$(basename $$(dirname $$run)) code $${code:-none} distance $$( [ -n "$$code" ] && echo $$(( code > 32 ? code - 32 : 32 - code )) || echo none) tc_ppm $${tc:-none}"; \
+	done | sort -k5,5nr | tee $(REVIEW)/tempco_worst.txt
 
 # core_dc at the nine pairings and at sf and fs, then each block's shortest bench slow and cold at
 # 1.32 V and fast and hot at 0.9 V. A bench that fails is logged and the next one runs.

@@ -99,6 +99,8 @@ Vsup vdd 0 {vdd}
 Xdut vdd 0 vref 0 0 cal_done mystic_null
 """ + LOAD + """* The first point, 72 C, is outside the range and is dropped. At slow the operating point at
 * 70 C was not found, while the one at 72 C was, and every later point starts from its neighbour.
+* At slow, mismatch sample 7 needed more than the default 50 iterations at 6 C.
+.options itl2=400 gminsteps=20
 .dc temp 72 0 -2
 .control
 set wr_singlescale
