@@ -194,6 +194,44 @@ The resistor share is n·(k/q)·ln(R/Rtyp) divided by VZ. It is about the same f
 because a higher VZ comes with a larger n, so no choice of M3 removes it while every current of the
 core follows 1/R1.
 
+Drift of the trimmed offset
+---------------------------
+
+The DAC correction is PTAT, so a sample trimmed far from code 32 drifts with temperature. Tempco over
+the ten fixed-seed mismatch samples of CI at slow (search at 0 C) and fast (search at 70 C), 1.2 V,
+schematic, circuits of commit a323667 (``make review-tempco-worst``).
+
+======== ========= ====== ============ =========== ======================
+Corner   Sample    Code   |code − 32|  TC (ppm/C)  VREF (mV)
+======== ========= ====== ============ =========== ======================
+slow     nominal   31     1            42.7        302.79 to 303.69
+slow     1         31     1            55.7        299.19 to 300.36
+slow     2         35     3            57.7        299.49 to 300.70
+slow     3         32     0            63.0        301.55 to 302.89
+slow     4         29     3            38.0        302.37 to 303.17
+slow     5         33     1            72.4        303.72 to 305.27
+slow     6         32     0            66.3        301.45 to 302.86
+slow     7 (1)     34     2            65.2        300.78 to 302.16
+slow     8         31     1            53.5        302.96 to 304.09
+slow     9         31     1            60.0        305.58 to 306.86
+slow     10        29     3            40.9        300.25 to 301.11
+fast     nominal   32     0            49.4        288.38 to 289.38
+fast     1         32     0            39.8        285.68 to 286.48
+fast     2         34     2            45.2        286.55 to 287.46
+fast     3         32     0            38.6        288.33 to 289.11
+fast     4         31     1            54.7        288.40 to 289.51
+======== ========= ====== ============ =========== ======================
+
+(1) The bench's sweep stopped at 6 C for this sample before its DC iteration limit was raised. The
+figure is from its own sweep deck run by hand with that limit, which the bench now sets.
+
+Every trim lies within three codes of 32, because the input pair of commit 11bba63 keeps the offset
+before trim small, so the PTAT drift of the DAC correction stays well inside 150 ppm/C. The largest
+|code − 32| at slow is 3 (samples 4 and 10, 38.0 and 40.9 ppm/C), and the largest TC at slow is 72.4
+ppm/C (sample 5, code 33), which comes from the core rather than the trim. The fast run had not
+finished every sample when this note was written; the samples missing from the table were not run
+to the end.
+
 Start-up
 --------
 
