@@ -36,22 +36,22 @@ Block           Ports                                        Notes
 Sizing
 ------
 
-================ ======================================================= ===========================================
-Device           Size                                                    Reason
-================ ======================================================= ===========================================
-M1, M2 unit      22 devices in series, each W/L = 11.5/0.18 um           45.5 um2, W/L(eff) = 2.9, weak inversion
-M2               22 levels of 24 devices (m=24), units joined level by level one line a level keeps the run time of the whole circuit low
-M3               2 sg13_hv_nmos in series, each W/L = 20/1 um             40 um2, σ(VTH) 1.1 mV, VTH spread 5.7 % of its 0 K value
-MP1 to MP3, MPS  13/10 um                                                130 um2, moderate inversion at 250 nA
-MPB (ibias)      5.2/10 um                                               0.4 of a unit, 100 nA at tt
-rhigh segment    w = 1 um, l = 30.5 um, b = 0                            about 45 k at tt
-R1               10 segments (about 450 k)                               I = 250 nA at tt
-R2               26 segments (R2/R1 = 2.6)                               flat VZ, about 0.68 V
-RA, RB           73 and 57 segments (about 5.9 M in all)                 VREF = 0.299 V at tt, divider 116 nA
-Start-up sink    10 sg13_hv_nmos in series, each 0.3/10 um, gate vdd      about 50 nA at tt
-Start-up pump    2 devices in series, each W/L = 0.5/0.13 um             short L for a low off-state leakage
-Sense node cap   cmim 26 x 26 um (1 pF)                                  holds the sense node low during the ramp
-================ ======================================================= ===========================================
+=============== =========================================================== ==============================================================
+Device          Size                                                        Reason
+=============== =========================================================== ==============================================================
+M1, M2 unit     22 devices in series, each W/L = 11.5/0.18 um               45.5 um2, W/L(eff) = 2.9, weak inversion
+M2              22 levels of 24 devices (m=24), units joined level by level one line a level keeps the run time of the whole circuit low
+M3              2 sg13_hv_nmos in series, each W/L = 20/1 um                40 um2, σ(VTH) 1.1 mV, threshold spread 5.7 % of its 0 K value
+MP1 to MP3, MPS 13/10 um                                                    130 um2, moderate inversion at 250 nA
+MPB (ibias)     5.2/10 um                                                   0.4 of a unit, 100 nA at tt
+rhigh segment   w = 1 um, l = 30.5 um, b = 0                                about 45 k at tt
+R1              10 segments (about 450 k)                                   I = 250 nA at tt
+R2              26 segments (R2/R1 = 2.6)                                   flat VZ, about 0.68 V
+RA, RB          73 and 57 segments (about 5.9 M in all)                     VREF = 0.299 V at tt, divider 116 nA
+Start-up sink   10 sg13_hv_nmos in series, each 0.3/10 um, gate vdd         about 50 nA at tt
+Start-up pump   2 devices in series, each W/L = 0.5/0.13 um                 short L for a low off-state leakage
+Sense node cap  cmim 26 x 26 um (1 pF)                                      holds the sense node low during the ramp
+=============== =========================================================== ==============================================================
 
 The pair mismatch is σ(VTH) = 3.9 mV·um/sqrt(45.5 um2) = 0.58 mV for M1 and 0.12 mV for M2, so
 σ(dVGS) = 0.59 mV. This assumes that a stack in weak inversion averages the VTH of its devices
@@ -165,18 +165,17 @@ bench ``core_tc``), with R2 re-centred for a flat VZ at tt and the divider for 3
 the change of TC from tt/typ at the four outer pairings, the VREF shift at ss/bcs and ff/wcs, and the
 headroom of MP3 at ss, 0.9 V, 0 C with wcs and bcs rhigh (window: at least 50 mV).
 
-======================================== ======= =============== =============== ============= ==========
-M3 and counts                            VZ (mV) ss, ff (ppm/C)  bcs, wcs at tt  ss/bcs, ff/wcs headroom
-                                                                                (mV)          (mV)
-======================================== ======= =============== =============== ============= ==========
-24 x 6.5/0.13 lv, divider 111 (11bba63)  490     +77, −69        +77, −57        +31.2, −33.1  273, 248
-20 x 6.5/0.15 lv, divider 222            517     +56, −62        +81, −59        +30.8, −32.9  246, 219
-17 x 6.5/0.18 lv, divider 222            494     +45, −63        +86, −63        +31.6, −33.6  270, 244
-24 x 6.5/0.13 lv, MP3 two units, div. 55 447     +121, −90       +87, −64        +36.8, −37.9  not run
-6 x 5/1 hv, divider 222                  750     −2, −29         +93, −66        +18.5, −20.9  27, −3
-3 x 10/1 hv, divider 74                  602     +101, −78       +74, −55        +13.2, −18.4  187, 165
-2 x 20/1 hv, divider 130 (a323667)       682     +1, −43         +66, −48        +13.4, −18.0  103, 78
-======================================== ======= =============== =============== ============= ==========
+=========================================== ======= ============== ====================== =================== =============
+M3 and counts                               VZ (mV) ss, ff (ppm/C) bcs, wcs at tt (ppm/C) ss/bcs, ff/wcs (mV) headroom (mV)
+=========================================== ======= ============== ====================== =================== =============
+24 x 6.5/0.13 lv, divider 111 (11bba63)     490     +77, −69       +77, −57               +31.2, −33.1        273, 248
+20 x 6.5/0.15 lv, divider 222               517     +56, −62       +81, −59               +30.8, −32.9        246, 219
+17 x 6.5/0.18 lv, divider 222               494     +45, −63       +86, −63               +31.6, −33.6        270, 244
+24 x 6.5/0.13 lv, MP3 two units, divider 55 447     +121, −90      +87, −64               +36.8, −37.9        not run
+6 x 5/1 hv, divider 222                     750     −2, −29        +93, −66               +18.5, −20.9        27, −3
+3 x 10/1 hv, divider 74                     602     +101, −78      +74, −55               +13.2, −18.4        187, 165
+2 x 20/1 hv, divider 130 (a323667)          682     +1, −43        +66, −48               +13.4, −18.0        103, 78
+=========================================== ======= ============== ====================== =================== =============
 
 Longer thin-oxide devices remove the slope change at ss but lower VZ, which raises the resistor
 share, and no thin-oxide device changes the VREF shift, which is about 8.5 % of VZ at every length.
@@ -199,38 +198,41 @@ Drift of the trimmed offset
 
 The DAC correction is PTAT, so a sample trimmed far from code 32 drifts with temperature. Tempco over
 the ten fixed-seed mismatch samples of CI at slow (search at 0 C) and fast (search at 70 C), 1.2 V,
-schematic, circuits of commit a323667 (``make review-tempco-worst``).
+schematic, circuits of commit a323667 with the sweep's iteration limit of commit dd844d5
+(``make review-tempco-worst``).
 
-======== ========= ====== ============ =========== ======================
-Corner   Sample    Code   |code − 32|  TC (ppm/C)  VREF (mV)
-======== ========= ====== ============ =========== ======================
-slow     nominal   31     1            42.7        302.79 to 303.69
-slow     1         31     1            55.7        299.19 to 300.36
-slow     2         35     3            57.7        299.49 to 300.70
-slow     3         32     0            63.0        301.55 to 302.89
-slow     4         29     3            38.0        302.37 to 303.17
-slow     5         33     1            72.4        303.72 to 305.27
-slow     6         32     0            66.3        301.45 to 302.86
-slow     7 (1)     34     2            65.2        300.78 to 302.16
-slow     8         31     1            53.5        302.96 to 304.09
-slow     9         31     1            60.0        305.58 to 306.86
-slow     10        29     3            40.9        300.25 to 301.11
-fast     nominal   32     0            49.4        288.38 to 289.38
-fast     1         32     0            39.8        285.68 to 286.48
-fast     2         34     2            45.2        286.55 to 287.46
-fast     3         32     0            38.6        288.33 to 289.11
-fast     4         31     1            54.7        288.40 to 289.51
-======== ========= ====== ============ =========== ======================
-
-(1) The bench's sweep stopped at 6 C for this sample before its DC iteration limit was raised. The
-figure is from its own sweep deck run by hand with that limit, which the bench now sets.
+====== ======= ==== ================ ========== ================
+Corner Sample  Code Distance from 32 TC (ppm/C) VREF (mV)
+====== ======= ==== ================ ========== ================
+slow   nominal 31   1                42.7       302.79 to 303.69
+slow   1       31   1                55.7       299.19 to 300.36
+slow   2       35   3                57.7       299.49 to 300.70
+slow   3       32   0                63.0       301.55 to 302.89
+slow   4       29   3                38.0       302.37 to 303.17
+slow   5       33   1                72.4       303.72 to 305.27
+slow   6       32   0                66.2       301.45 to 302.86
+slow   7       34   2                65.2       300.78 to 302.16
+slow   8       31   1                53.5       302.96 to 304.09
+slow   9       31   1                60.0       305.58 to 306.86
+slow   10      29   3                40.9       300.25 to 301.11
+fast   nominal 32   0                49.4       288.38 to 289.38
+fast   1       32   0                39.8       285.68 to 286.48
+fast   2       34   2                45.2       286.55 to 287.46
+fast   3       32   0                38.6       288.33 to 289.11
+fast   4       31   1                54.7       288.40 to 289.51
+fast   5       33   1                31.3       290.36 to 291.00
+fast   6       32   0                36.8       288.32 to 289.07
+fast   7       34   2                36.5       287.36 to 288.10
+fast   8       32   0                43.4       289.33 to 290.21
+fast   9       32   0                39.0       291.94 to 292.74
+fast   10      31   1                50.3       286.38 to 287.39
+====== ======= ==== ================ ========== ================
 
 Every trim lies within three codes of 32, because the input pair of commit 11bba63 keeps the offset
-before trim small, so the PTAT drift of the DAC correction stays well inside 150 ppm/C. The largest
-|code − 32| at slow is 3 (samples 4 and 10, 38.0 and 40.9 ppm/C), and the largest TC at slow is 72.4
-ppm/C (sample 5, code 33), which comes from the core rather than the trim. The fast run had not
-finished every sample when this note was written; the samples missing from the table were not run
-to the end.
+before trim small. The samples furthest from code 32 are slow samples 2, 4 and 10 (codes 35, 29 and
+29), at 57.7, 38.0 and 40.9 ppm/C, so the PTAT drift of the DAC correction stays well inside
+150 ppm/C. The largest TC is 72.4 ppm/C (slow sample 5, code 33), which comes from the core's own
+mismatch rather than from the trim.
 
 Start-up
 --------
@@ -266,8 +268,9 @@ Design failures met
   R2/R1 = 3 and RA = RB, VREF was 0.300 V at tt but rose by about 730 ppm/C (hand run with an ideal
   amplifier). Fix: R2/R1 = 1.4, which makes VZ flat near 0.49 V, and an unequal divider
   (RB/(RA + RB) = 0.613) for VREF = 0.300 V. With the whole reference closed by its own amplifier
-  and the code pinned at 100000, VREF now moves by 0.16, 0.65 and 0.63 mV from 0 to 70 C at tt,
-  slow and fast, 1.2 V (``tc_sweep``, schematic, about 8, 29 and 33 ppm/C).
+  and the code pinned at 100000, VREF then moved by 0.16, 0.65 and 0.63 mV from 0 to 70 C at tt,
+  slow and fast, 1.2 V (``tc_sweep``, schematic, about 8, 29 and 33 ppm/C). With the thick-oxide M3
+  of commit a323667 the same bench gives 13.0, 39.0 and 48.6 ppm/C.
 * The whole circuit with 22-device stacks in all 25 units and 24 dummy stacks held 1100 MOS in the
   core. The 1.4 ms startup bench did not finish in 10 minutes. Fix: each level of M2 is one kit
   device with m=24, which has the mismatch of the 24 devices together, and the dummy ring is one
