@@ -297,3 +297,6 @@ Design failures met
 * The tempco calibration transient stopped with "Timestep too small" at a clock edge at ss, wcs,
   1.2 V, 27 C (commit 67916e6). Fix: the idle source with short steps at every clock edge that the
   powerup bench has. On 11bba63 the same run already finished without it.
+* The tempco sweep stopped at 6 C for mismatch sample 7 at slow ("Timestep too small" in the DC
+  sweep, trouble at node ``a``), because 50 DC iterations did not reach the point from its neighbour.
+  Fix: the sweep allows 400 iterations and 20 gmin steps.
