@@ -79,3 +79,33 @@ judges at the locked corners only. The latch draws 7.5 nA with its clock low at 
 where the budget asks for no static current. The start-up bench ends with VREF unsettled (565 and
 367 mV), as at the locked corners, because its stand-in for the amplifier still pulls ``g``.
 
+
+Rows at the crossing corners
+----------------------------
+
+Every locked row without its own corners list would run at a crossing corner added to the signoff
+configuration. The row benches were run at the corners below with ``signoff sim`` (one run folder
+each), on the circuits of commit a323667. The tempco pairings are in *Core and start-up* (section
+Corner crossings), searched at 27 C.
+
+======================================= ========== ====== =======
+Row and limit                           ss/bcs     ff/wcs ff/typ
+======================================= ========== ====== =======
+settle (us), at most 300                210.0      219.2  210.0
+VREF after calibration (mV), 270 to 330 311.0      278.4  283.1
+idd (uA), printed                       1.79       1.93   2.37
+offset after (mV), printed here         0.072      0.184  0.130
+start-up (us), at most 100              37.6       77.6   not run
+phase margin (deg), at least 50         67.6       75.8   68.3
+line (mV), at most 4                    failed (1) 0.413  0.501
+======================================= ========== ====== =======
+
+(1) linereg stopped at ss/bcs: its transient operating point at the first point (0.89 V, 27 C) failed
+with "Timestep too small". A bench that cannot run at a condition inside the ranges is a failed check,
+so ss/bcs cannot join CI until linereg converges there.
+
+Pairings at ss take 0.9 V and 0 C, those at ff 1.32 V and 70 C (linereg runs at 27 C, tempco at
+1.2 V). The remaining crossing corners (tt/bcs, tt/wcs, and those marked not run) were not run with
+the row benches for lack of time. Every figure that was run meets its row, apart from the linereg
+failure. The tc_goal stretch row (100 ppm/C) is missed at ff/wcs (119.1 ppm/C).
+
