@@ -100,3 +100,44 @@ $(LAYOUT_GDS) &: layout/draw.py circuits/generate.py
 
 pictures: $(LAYOUT_GDS)
 	$(KLAYOUT) -r layout/pictures.py
+
+# CORE CROSSINGS AND TEMPERATURE DRIFT
+# Runs outside CI, recorded in the documents Core and start-up and Crossings of the block benches.
+# Each target works in its own run folder and runs at most two simulations at a time, so that
+# make -j2 review-crossings runs its two halves side by side.
+PAIRINGS := tt tt_bcs tt_wcs ss_typ ss_bcs slow ff_typ fast ff_wcs
+BLOCK_BENCHES := startup_block amp_ol dac_codes hold latch mid_tap logic_seq
+
+.PHONY: review-tempco-pairings review-tempco-worst review-crossings review-crossings-core review-crossings-blocks
+
+# Tempco at the nine MOS and rhigh pairings, each calibrated at 27 C.
+review-tempco-pairings: cosim | $(REVIEW)
+	for corner in $(PAIRINGS); do \
+		$(SIM) tempco -j 1 --corner $$corner --samples 0 --at temp=27 --out $(REVIEW)/tempco_pairings_$$corner || exit 1; \
+	done | tee $(REVIEW)/tempco_pairings.log
+
+# Tempco over the ten fixed-seed mismatch samples of CI at slow and fast. The samples whose trim lies
+# furthest from code 32 carry the largest PTAT drift of the DAC correction.
+review-tempco-worst: cosim | $(REVIEW)
+	for corner in slow fast; do \
+		$(SIM) tempco -j 2 --corner $$corner --samples 10 --out $(REVIEW)/tempco_worst_$$corner; \
+	done | tee $(REVIEW)/tempco_worst.log
+	for run in $(REVIEW)/tempco_worst_*/spec/tempco/*/command.log; do \
+		code=$$(sed -n 's/^code = //p' $$run); tc=$$(sed -n 's/^tc_ppm = //p' $$run); \
+		echo "$$(basename $$(dirname $$run)) code $${code:-none} distance $$( [ -n "$$code" ] && echo $$(( code > 32 ? code - 32 : 32 - code )) || echo none) tc_ppm $${tc:-none}"; \
+	done | sort -k5,5nr | tee $(REVIEW)/tempco_worst.txt
+
+# core_dc at the nine pairings and at sf and fs, then each block's shortest bench slow and cold at
+# 1.32 V and fast and hot at 0.9 V. A bench that fails is logged and the next one runs.
+review-crossings: review-crossings-core review-crossings-blocks
+
+review-crossings-core: | $(REVIEW)
+	for corner in $(PAIRINGS) sf fs; do \
+		$(SIM) core_dc -j 1 --corner $$corner --samples 0 --out $(REVIEW)/crossings_core_$$corner; \
+	done 2>&1 | tee $(REVIEW)/crossings_core.log
+
+review-crossings-blocks: cosim | $(REVIEW)
+	for bench in $(BLOCK_BENCHES); do \
+		$(SIM) $$bench -j 1 --corner slow --samples 0 --at vdd=1.32 --out $(REVIEW)/crossings_$${bench}_slow; \
+		$(SIM) $$bench -j 1 --corner fast --samples 0 --at vdd=0.9 --out $(REVIEW)/crossings_$${bench}_fast; \
+	done 2>&1 | tee $(REVIEW)/crossings_blocks.log
