@@ -1,22 +1,25 @@
 .subckt startup vdd vss g isense core_ok
 
-* REFERENCE SINK
-* Thick-oxide stack with its gate on vdd. A thin-oxide stack leaked 20 nA (110 nA at fast) through its gates.
-XMREFS01 isense vdd sink_1 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 10 in series set about 50 nA
-XMREFS02 sink_1 vdd sink_2 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 10 in series set about 50 nA
-XMREFS03 sink_2 vdd sink_3 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 10 in series set about 50 nA
-XMREFS04 sink_3 vdd sink_4 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 10 in series set about 50 nA
-XMREFS05 sink_4 vdd sink_5 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 10 in series set about 50 nA
-XMREFS06 sink_5 vdd sink_6 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 10 in series set about 50 nA
-XMREFS07 sink_6 vdd sink_7 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 10 in series set about 50 nA
-XMREFS08 sink_7 vdd sink_8 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 10 in series set about 50 nA
-XMREFS09 sink_8 vdd sink_9 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 10 in series set about 50 nA
-XMREFS10 sink_9 vdd vss vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 10 in series set about 50 nA
+* SENSE COPIES
+* Two copies of the core PMOS at 0.2 of a unit each. The sense port isense is no longer used, its copy in
+* the core draws no current while its drain sits at vdd.
+XMPR nr g vdd vdd sg13_lv_pmos w=2.6u l=10u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u $ reference leg, 0.2 of a core unit
+XMPC det g vdd vdd sg13_lv_pmos w=2.6u l=10u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u $ compare leg, 0.2 of a core unit
+
+* PTAT REPLICA
+* MD is one unit as a diode on the reference leg. MS, four units with the same gate, sinks the
+* compare leg through RS, so its capacity is 4*I*exp(-I*RS/VT) and falls below the copy current I
+* once I*RS = VT*ln(4). RS puts that point near 0.7 of the final core current, and its ratio to R1
+* takes out the resistor corner and most of the temperature.
+XMD nr nr vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1 unit as a diode
+XMS det nr ns vss sg13_lv_nmos w=1u l=10u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 4 units, pull det low until the core runs
+XRS ns vss vss rhigh w=1u l=960u b=0 $ about 1.3 Mohm
 
 * DETECTOR
-* The sink's gate ramps with vdd and drags isense up before the sink conducts. The cap holds isense low during the ramp.
-XCsense isense vss cap_cmim w=26u l=26u $ 1 pF against the sink's gate coupling
-Xinvsense core_off isense vdd vss sg13g2_inv_1 $ low once isense beats the sink
+* det stays low through the ramp (the cap) and with no core current (the NMOS leakage of MS beats
+* that of the PMOS copy), so the pump runs until the core passes the replica point.
+XCdet det vss cap_cmim w=26u l=26u $ 1 pF, holds det low during the ramp
+Xinvoff core_off det vdd vss sg13g2_inv_1 $ pump control
 Xinvok core_ok core_off vdd vss sg13g2_inv_1 $ rail-to-rail core_ok
 
 * PUMP
