@@ -24,9 +24,11 @@ module sar_control (
   localparam logic [2:0] CLOSE2 = 3'd4;
   localparam logic [2:0] DONE   = 3'd5;
 
+  localparam int SETTLE_CYCLES = 10; // edges with the synchronized core_ok high before the loop opens
+
   logic [2:0] state;
   logic [1:0] sync;              // core_ok synchronizer
-  logic [1:0] settle;            // wait cycles after core_ok
+  logic [3:0] settle;            // wait cycles after core_ok
   logic [5:0] trial;             // one-hot bit under test
   logic       fire;              // second edge of a bit
 
@@ -35,7 +37,7 @@ module sar_control (
     if (!rst_n) begin
       state    <= WAIT;
       sync     <= 2'b00;
-      settle   <= 2'd0;
+      settle   <= '0;
       trial    <= 6'b100000;
       fire     <= 1'b0;
       code     <= 6'b100000;
@@ -51,10 +53,13 @@ module sar_control (
       sync <= {sync[0], core_ok};
 
       case (state)
+        // The count restarts whenever the synchronized core_ok drops.
         WAIT: begin
-          if (sync[1]) begin
-            settle <= settle + 2'd1;
-            if (settle == 2'd2) begin
+          if (!sync[1]) begin
+            settle <= '0;
+          end else begin
+            settle <= settle + 1'b1;
+            if (settle == 4'(SETTLE_CYCLES - 1)) begin
               state  <= OPEN;
               loop   <= 1'b0;
               cc     <= 1'b0;
