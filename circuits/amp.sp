@@ -5,6 +5,10 @@ XMB1 ibias ibias vss vss sg13_lv_nmos w=1u l=30u ng=1 as=0.34p ad=0.34p ps=2.68u
 XMB2 ibias ibias vss vss sg13_lv_nmos w=1u l=30u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ second half of the diode
 XMB3 pb ibias vss vss sg13_lv_nmos w=1u l=30u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half of ibias, 50 nA into pb
 XMPB pb pb vdd vdd sg13_lv_pmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ PMOS unit, weak inversion at 50 nA
+* The DAC units (about 3000 um2 of gate) get their own diode. On pb they made a pole near 15 kHz in the
+* bias of the tail and loads, inside the reference loop, and a slow settling tail after start-up.
+XMB4 pbd ibias vss vss sg13_lv_nmos w=1u l=30u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 50 nA for the DAC diode
+XMPBD pbd pbd vdd vdd sg13_lv_pmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ DAC bias diode, a PMOS unit
 
 * TAIL
 XMT1 cs pb vdd vdd sg13_lv_pmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ four units, 200 nA
@@ -85,11 +89,11 @@ XCC5 cco ccm cap_cmim w=55u l=55u $ Cc plate
 XCC6 cco ccm cap_cmim w=55u l=55u $ Cc plate
 
 * TRIM DAC
-Xdac vdd vss pb dn o1 d5 d4 d3 d2 d1 d0 half dac
+Xdac vdd vss pbd dn o1 d5 d4 d3 d2 d1 d0 half dac
 
 * WIRE LOADS
 XCW1 cs vss cparasitic c=5f $ joins children
 XCW2 o1 vss cparasitic c=5f $ joins children
 XCW3 dn vss cparasitic c=5f $ joins children
-XCW4 pb vss cparasitic c=5f $ joins children
+XCW4 pbd vss cparasitic c=5f $ joins children
 .ends amp
