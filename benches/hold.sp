@@ -1,39 +1,49 @@
-hold: loop switch resistance and droop of the held G
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../circuits/cal_switches.sp
+hold: loop switch resistance and droop of the held G over the open phase
+.include ../circuits/core.sp
+.include ../circuits/amp.sp
+.include logic_pinned.sp
+.include ../circuits/mystic_null.sp
 
-* SUPPLY AND CORE NODES
+* SUPPLY AND CONTROLS
 Vdd vdd 0 {vdd}
-Va a 0 0.3
-Vb b 0 0.4
 Vsel sels 0 0
 Xbs sel sels vdd 0 sg13g2_buf_1
-
-* LOOP CONTROL
 * The loop opens at 2 us, and out leaves the G level for a rail 0.2 us later.
 Vloop loops 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
 Xbl loop loops vdd 0 sg13g2_buf_1
 
-* TWO SWITCH INSTANCES, OUT DRIVEN HIGH AND LOW
-Vhigh outh 0 pwl(0 {vdd-0.45} 2.2u {vdd-0.45} 2.3u {vdd})
-Vlow outl 0 pwl(0 {vdd-0.45} 2.2u {vdd-0.45} 2.3u 0)
-Xhigh vdd 0 a b inph outh gh loop sel cal_switches
-Xlow vdd 0 a b inpl outl gl loop sel cal_switches
-* the core's PMOS gates, the rest of C_G
-Cgh gh vdd 2p
-Cgl gl vdd 2p
+* REFERENCE LOOP
+* Closed through its own amplifier with the code pinned. Its G sets the level that the two held
+* instances start from.
+Xref vdd 0 vref_ref 0 0 done_ref mystic_null
+
+* HELD G WITH OUT AT EACH RAIL
+* Each G carries the core's PMOS gates and the start-up copies, whose gate leakage is part of the droop.
+Vhigh outh 0 pwl(0 {vdd-0.4} 2.2u {vdd-0.4} 2.3u {vdd})
+Vlow outl 0 pwl(0 {vdd-0.4} 2.2u {vdd-0.4} 2.3u 0)
+Xcoreh vdd 0 gh ah bh vrefh isenseh ibiash core
+Xcorel vdd 0 gl al bl vrefl isensel ibiasl core
+Xstarth vdd 0 gh isenseh okh startup
+Xstartl vdd 0 gl isensel okl startup
+Xhigh vdd 0 ah bh inph outh gh loop sel cal_switches
+Xlow vdd 0 al bl inpl outl gl loop sel cal_switches
+XMbh ibiash ibiash 0 0 sg13_lv_nmos w=1u l=15u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ the amplifier's bias diode
+XMbl ibiasl ibiasl 0 0 sg13_lv_nmos w=1u l=15u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ the amplifier's bias diode
+XCWgh gh 0 cparasitic c=5f
+XCWgl gl 0 cparasitic c=5f
 
 * ON RESISTANCE
 Vron outr 0 {vdd-0.45}
 Vprobe gr gs 0
 Vgs gs 0 {vdd-0.45}
-Xron vdd 0 a b inpr outr gr vdd sel cal_switches
+Xron vdd 0 0 0 inpr outr gr vdd sel cal_switches
 
+.save v(gh) v(gl) v(xref.g) v(loop) i(vprobe)
 .control
 let vdd = @vdd[dc]
-let vg = vdd - 0.45
 
 * on resistance at the G level and the worst over G from 0.35 V to vdd - 0.3 V
+let vg = vdd - 0.45
 alter vron dc = $&vg
 let vt = vg - 0.005
 alter vgs dc = $&vt
@@ -57,22 +67,32 @@ while $vt <= $vtop
   set vt = "$&vn"
 end
 echo "ron_max_kohm = $worst"
-let vdd = @vdd[dc]
-let vg = vdd - 0.45
-alter vron dc = $&vg
-alter vgs dc = $&vg
 
-tran 10n 12.1u
+* G level of the reference loop
+let glevel = v(xref.g)
+let g_level_mv = 1000 * glevel
+echo "g_level_mv = $&g_level_mv"
+let top = vdd
+alter @vhigh[pwl] = [ 0 $&glevel 2.2e-6 $&glevel 2.3e-6 $&top ]
+alter @vlow[pwl] = [ 0 $&glevel 2.2e-6 $&glevel 2.3e-6 0 ]
+
+* droop over the open phase, 13 clock periods from the open edge to the close edge
+tran 20n 132.1u
 meas tran gh0 find v(gh) at=1.99u
-meas tran gh1 find v(gh) at=12.01u
+meas tran gh1 find v(gh) at=132u
 meas tran gl0 find v(gl) at=1.99u
-meas tran gl1 find v(gl) at=12.01u
+meas tran gl1 find v(gl) at=132u
 meas tran ghp find v(gh) at=2.15u
-let droop_mv_out_high = 1000 * abs(gh1 - gh0)
-let droop_mv_out_low = 1000 * abs(gl1 - gl0)
+let droop_mv_out_high = 1000 * (gh1 - gh0)
+let droop_mv_out_low = 1000 * (gl1 - gl0)
 let pedestal_mv = 1000 * (ghp - gh0)
+let droop_mv = abs(droop_mv_out_high)
+if abs(droop_mv_out_low) > droop_mv
+  let droop_mv = abs(droop_mv_out_low)
+end
 echo "droop_mv_out_high = $&droop_mv_out_high"
 echo "droop_mv_out_low = $&droop_mv_out_low"
 echo "pedestal_mv = $&pedestal_mv"
+echo "droop_mv = $&droop_mv"
 .endc
 .end

@@ -18,7 +18,7 @@ XMNU mid loopb b vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u 
 XMPD g loopt g vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half of XMP2, on as XMP2 turns off
 
 * HOLD CAPACITOR
-XCH g vdd cap_cmim w=26u l=26u $ 1 pF, vdd-referenced like the PMOS gates it holds
+XCH g vdd cap_cmim w=104u l=104u $ 16 pF, vdd-referenced like the PMOS gates it holds; sized for the gate leakage of those gates
 
 * INPUT SELECT
 * No current flows in these switches, so they are small single NMOS devices.
