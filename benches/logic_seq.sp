@@ -9,12 +9,13 @@ Vdd vdd 0 {vdd}
 Vkref kref 0 {k}
 
 * STIMULI
-* The clock stops after 24 periods, so the held state is read with no clock running.
-Vclk clk_s 0 pulse(0 {vdd} 2.5u 20n 20n 4.98u 10u 24)
+* The clock stops after 34 periods, so the held state is read with no clock running.
+Vclk clk_s 0 pulse(0 {vdd} 2.5u 20n 20n 4.98u 10u 34)
 Rclk clk_s clk 1k
 Vrst rst_s 0 pwl(0 0 15u 0 15.02u {vdd})
 Rrst rst_s rst_n 1k
-Vcok cok_s 0 pwl(0 0 30u 0 30.02u {vdd})
+* core_ok drops again at 32 us after a first rise, so the wait must restart from the second rise at 60 us.
+Vcok cok_s 0 pwl(0 0 20u 0 20.02u {vdd} 32u {vdd} 32.02u 0 60u 0 60.02u {vdd})
 Rcok cok_s core_ok 1k
 
 * IDEAL COMPARATOR
@@ -50,7 +51,7 @@ Cload14 cal_done 0 5f
 .save vdd kref clk rst_n core_ok dec d5 d4 d3 d2 d1 d0 half loop sel cc rst1 lclk mid_en cal_done trial
 
 .control
-tran 10n 300u
+tran 10n 400u
 let th = v(vdd)[0] / 2
 let kval = v(kref)[0]
 
@@ -61,15 +62,15 @@ meas tran trial_reset find v(trial) at=10u
 
 meas tran open_t when v(sel)=th rise=1
 meas tran search_t when v(half)=th rise=1
-meas tran close_t when v(loop)=th td=30u rise=1
+meas tran close_t when v(loop)=th td=60u rise=1
 meas tran mid_off_t when v(mid_en)=th fall=1
 meas tran done_t when v(cal_done)=th rise=1
-meas tran trial_end find v(trial) at=295u
-meas tran done_end find v(cal_done) at=295u
-meas tran clk_end find v(clk) at=295u
+meas tran trial_end find v(trial) at=395u
+meas tran done_end find v(cal_done) at=395u
+meas tran clk_end find v(clk) at=395u
 
 let open_us = open_t * 1e6
-let open_delay_us = (open_t - 30u) * 1e6
+let open_delay_us = (open_t - 60u) * 1e6
 let cal_done_us = done_t * 1e6
 let search_cycles = (close_t - search_t) / 10u
 let mid_on_cycles = (mid_off_t - open_t) / 10u

@@ -5,12 +5,12 @@ mystic-null power-up calibration on transistors
 .include ../circuits/mystic_null.sp
 
 * SUPPLY, RESET AND CLOCK
-* The clock gives 27 pulses and stops low at 285.02 us. The post script checks that cal_done came
-* before 287 us.
+* The clock gives 29 pulses and stops low at 305.02 us. The post script checks that cal_done came
+* before 307 us.
 Vsup vdd 0 PWL(0 0 10u {vdd})
 Vrst rst_src 0 PWL(0 0 15u 0 15.02u {vdd})
 Rrst rst_src rst_n 1k
-Vclk clk_src 0 PULSE(0 {vdd} 20u 20n 20n 4.98u 10u 27)
+Vclk clk_src 0 PULSE(0 {vdd} 20u 20n 20n 4.98u 10u 29)
 Rclk clk_src clk 1k
 
 * STEP CONTROL

@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from mysticnull import measure  # noqa: E402
 
-CLOCK_STOP = 287e-6
+CLOCK_STOP = 307e-6
 IDLE = (330e-6, 380e-6)
 
 
