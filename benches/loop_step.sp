@@ -5,7 +5,8 @@ mystic-null closed-loop step of 1 mV in series with +in, code pinned, seen on V(
 * Trim code of the nominal powerup run at the corner, given with --at code=N or by default 32.
 .param code=32
 
-Vsup vdd 0 {vdd}
+* The supply ramps in 10 us and the start-up runs, because the slow corner finds no operating point.
+Vsup vdd 0 PWL(0 0 10u {vdd})
 
 * REFERENCE LOOP
 * The step source sits between B and the input select, so the loop sees a 1 mV offset step at 200 us.
@@ -46,7 +47,6 @@ XCWb b 0 cparasitic c=5f
 XCWinp inp 0 cparasitic c=5f
 XCWout out 0 cparasitic c=5f
 
-.nodeset v(g)={vdd-0.38}
 .save v(inp) v(a) v(b) v(g) v(xamp.pb) v(xamp.pbd)
 .control
 tran 50n 400u
