@@ -5,10 +5,10 @@ Design
 ------
 
 The amplifier is a two-stage Miller op-amp biased from the core's PTAT current. The 100 nA that
-flows into ibias is taken by an NMOS diode and halved into a PMOS diode (pb). Every PMOS current
-source in the amplifier is a repeated copy of that 50 nA unit, so the tail (200 nA), the
-second-stage load (300 nA), the reset replica (100 nA), the park replica (50 nA) and the DAC units
-all follow one gate voltage.
+flows into ibias is taken by an NMOS diode and mirrored at half into two PMOS diodes, pb for the
+amplifier and pbd for the DAC. Every PMOS current source in the amplifier is a repeated copy of
+that 50 nA unit, so the tail (200 nA), the second-stage load (300 nA), the reset replica (100 nA),
+the park replica (50 nA) and the DAC units all follow the core current.
 
 Stage 1 is a PMOS pair (input_pair) with an NMOS mirror load. The load is a stack of four 1.5/10 um
 devices a side (60 um2). The second stage is three stacks with the load's W/L at half its length, at
@@ -58,9 +58,12 @@ Sizes
      - 1 x 180 um, about 240 kohm
    * - Bias mirror
      - NMOS
-     - 1/30 um
+     - 1/30 um, two as the diode, one each for pb and pbd
+   * - DAC bias diode (pbd)
+     - 1 PMOS unit
+     - 10/3 um, 50 nA
    * - DAC unit
-     - PMOS, gate pb
+     - PMOS, gate pbd
      - 1/46 um (46 um2), about 0.44 nA
    * - DAC switches
      - PMOS
@@ -73,7 +76,7 @@ Sizes
      - 0.5/0.5 um, 2/0.5 um
    * - Hold capacitor
      - cmim, g to vdd
-     - 26 x 26 um, 1 pF
+     - 104 x 104 um, about 16 pF
    * - Input select
      - NMOS
      - 1/0.5 um
@@ -90,14 +93,51 @@ neither G nor stage 1 during the search. Cc is switched in by an NMOS on the o1 
 cc=0 the free end of the network is parked on its own replica of the second-stage bias, so
 closing Cc barely kicks o1.
 
+The loop gain of the reference does not fall at 20 dB a decade through its crossover. With the
+1 pF hold capacitor of the first cut and the DAC on its own diode, at tt it fell from 52 dB at
+100 Hz to 18 dB at 5 kHz, then flattened near the Rz zero and stayed between 13 and 2 dB from 10
+to 100 kHz (loop bench, schematic). A closed loop with a gain of a few in that band settles with a
+time constant near the zero, not near the crossover. The closed-loop step (bench loop_step, 1 mV
+in series with +in, read on V(B) - V(A), at the code that the nominal powerup run trims to) shows
+it with the present 16 pF hold capacitor:
+
+.. list-table:: loop_step, nominal, schematic, commits b6db28c (tt) and ca3570d (slow, fast), which differ only in how the bench starts
+   :header-rows: 1
+
+   * - Corner, code
+     - left after 30 us
+     - left after 60 us
+     - within 1 %
+   * - tt, 31
+     - 4.4 %
+     - 0.18 %
+     - 43.9 us
+   * - slow, 31
+     - 13 %
+     - 1.7 %
+     - 67.4 us
+   * - fast, 32
+     - 1.0 %
+     - 0.007 %
+     - 29.9 us
+
+The tail is about 9 us at tt and 15 us at slow. The wait before the loop opens is sized for it.
+A faster loop needs the zero moved above the crossover, with a larger Cc or a faster output pole,
+which we have not done.
+
 Trim DAC
 ~~~~~~~~
 
-The DAC has 64 unit PMOS sources on pb. Bit k steers 2^k units to outp when dk=1 and to outn
+The DAC has 64 unit PMOS sources on pbd. Bit k steers 2^k units to outp when dk=1 and to outn
 otherwise. The half unit goes to outn while half=1 and to vss while half=0. Outp feeds the mirror
 diode (dn) and outn feeds o1, so raising the code raises out. Each bit has two kit inverters, one
 for each switch, which keeps the two gate edges close in time. The unit is 46 um2, which gives
 sigma(Iu)/Iu of about 1 % in weak inversion.
+
+The DAC units put about 3000 um2 of gate on their bias node. On pb, which also biases the tail and
+the loads, they made a pole near 15 kHz inside the reference loop. pbd has its own 50 nA diode,
+so that pole now moves only the DAC's common-mode current, which the mirror rejects, and the
+1-unit differential current at code 32. This costs 50 nA of supply current.
 
 Stage-1 reset
 ~~~~~~~~~~~~~
@@ -120,6 +160,13 @@ driven in antiphase, takes back the PMOS channel charge, which dominates at the 
 one NMOS for b (sel=0) and one for a (sel=1). No current flows through these, so they are small.
 Every complement is made inside by kit inverters.
 
+The hold capacitor is sized for gate leakage. The thin-oxide PMOS gates on G (MP1 to MP3, MPS, MPB
+and the two start-up copies, about 620 um2) pass about 0.2 pA/um2 into G at VSG = 0.38 V and 27 C,
+and more at 70 C, so G rises toward vdd while it is held. The switch itself leaks far less. With
+1 pF the held G rose 5.4 mV over the 130 us from the open to the close edge at ff, 1.32 V, 70 C
+(hold bench, schematic). It is now a 104 x 104 um cmim of about 16 pF, and G carries about 22 pF
+in all.
+
 Ports
 -----
 
@@ -140,11 +187,12 @@ Ports
 Results
 -------
 
-All figures come from schematic simulations through ``signoff sim``. The amplifier bench takes
-ibias from a 100 nA bench source, so its currents do not follow temperature as they do in the core.
-Corners are tt (1.2 V, 27 C), slow (ss, 0.9 V, 0 C, wcs) and fast (ff, 1.32 V, 70 C, bcs). The
-amp_ol figures ran on commit 1802842, the loop figures on commit 739011f, the dac_codes and hold
-figures on commit d966abd, whose amplifier, DAC and switches are the same.
+All figures come from schematic simulations through ``signoff sim``. Corners are tt (1.2 V, 27 C),
+slow (ss, 0.9 V, 0 C, wcs) and fast (ff, 1.32 V, 70 C, bcs). amp_ol takes its bias from a closed
+reference loop at the same corner. Its figures are the range over 10 fixed-seed mismatch samples
+(commit b6db28c). The loop and hold figures ran on the circuits of commit 6752823. The
+dac_codes figures ran on commit d966abd and were not repeated, although the DAC bias now has its
+own diode.
 
 .. list-table::
    :header-rows: 1
@@ -153,38 +201,46 @@ figures on commit d966abd, whose amplifier, DAC and switches are the same.
      - tt
      - slow
      - fast
+   * - ibias from the reference loop (amp_ol)
+     - AMP_TT_IBIAS
+     - 64.0 to 67.5 nA
+     - AMP_FAST_IBIAS
+   * - Input level V(A) (amp_ol)
+     - AMP_TT_VCM
+     - 384 to 388 mV
+     - AMP_FAST_VCM
    * - A0 (amp_ol)
-     - 87.5 dB
-     - 86.5 dB
-     - 82.9 dB
+     - AMP_TT_A0
+     - 87.6 to 88.4 dB
+     - AMP_FAST_A0
    * - Amplifier supply current without ibias (amp_ol)
-     - 0.82 uA
-     - 0.77 uA
-     - 0.88 uA
-   * - Reset case, margin at 5 us, +0.2 mV / -0.2 mV (amp_ol)
-     - 472 / 443 mV
-     - 354 / 307 mV
-     - 497 / 485 mV
-   * - Reset case, smallest margin over 10 mismatch samples (amp_ol)
-     - 422 mV
-     - 285 mV
-     - 467 mV
+     - AMP_TT_IDD
+     - 0.54 to 0.57 uA
+     - AMP_FAST_IDD
+   * - Reset case, smaller margin at 5 us of +0.2 / -0.2 mV (amp_ol, row reset_decision)
+     - AMP_TT_RST
+     - 320 to 338 mV
+     - AMP_FAST_RST
    * - Trim step at code 32 (amp_ol)
-     - 0.317 mV
-     - 0.277 mV
-     - 0.381 mV
-   * - Loop phase margin (loop)
-     - 73.2 deg
-     - 81.3 deg
-     - 59.2 deg
+     - AMP_TT_STEP
+     - 0.21 to 0.29 mV
+     - AMP_FAST_STEP
+   * - DAC full scale, half of code 0 to code 63 (amp_ol)
+     - AMP_TT_FS
+     - 8.0 to 8.5 mV
+     - AMP_FAST_FS
+   * - Loop phase margin (loop, row pm)
+     - 76.9 deg
+     - 81.1 deg
+     - 74.1 deg
    * - Loop crossover (loop)
-     - 70.6 kHz
-     - 53.0 kHz
-     - 84.8 kHz
+     - 54.0 kHz
+     - 37.3 kHz
+     - 65.5 kHz
    * - Loop gain margin (loop)
-     - 20.5 dB
-     - 23.0 dB
-     - 13.9 dB
+     - 18.3 dB
+     - 20.7 dB
+     - 16.6 dB
    * - DAC unit (dac_codes)
      - 0.433 nA
      -
@@ -194,13 +250,21 @@ figures on commit d966abd, whose amplifier, DAC and switches are the same.
      -
      - 2.0 % of a unit
    * - Worst loop switch resistance, G from 0.35 V to vdd - 0.3 V (hold)
-     - 6.5 kohm
-     - 41.4 kohm
+     -
+     -
      - 4.7 kohm
-   * - Droop of G over 10 us, out high / out low (hold)
-     - 0.05 / 0.05 mV
-     - 0.13 / 0.13 mV
-     - 0.11 / 0.11 mV
+   * - Change of the held G over 130 us, out high / out low (hold, row hold_droop)
+     -
+     -
+     - +1.70 / +1.69 mV
+   * - Change of G from 2 us after the open edge to the close edge (powerup, printed)
+     - +0.83 mV
+     - +0.33 mV
+     - +1.54 mV
+
+The hold bench now carries the core on G and was run at fast only, the corner of its row. The
+first cut's hold figures at tt and slow (6.5 and 41.4 kohm worst resistance) came from the same
+switch, which is unchanged. The powerup figures ran on commit 0023f2e.
 
 At slow the loop bench finds its operating point only through ngspice's transient operating
 point, which every bench runs for 2 ms.
@@ -267,3 +331,18 @@ Design failures
   318.8 mV with A and B 0.2 mV apart (the untrimmed offset at code 32), and the benches give
   20.7 dB and 81.3 deg at 53 kHz. The 2 ms setting is now made once for every bench in the
   signoff configuration.
+- The DAC units hung about 3000 um2 of gate on pb, fed by the 50 nA diode that also biases the
+  tail and the loads. The bias then lagged the core current by about 10 us inside the reference
+  loop. The closed loop settled with a time constant of 13 us at tt (startup bench, commit
+  11bba63) and the loop gain crossed over at 71 kHz with a shelf below it. With the DAC on its own
+  diode the tail is 11 us at tt and the crossover 139 kHz at 68 deg, with 1 pF on G. The remaining
+  tail comes from the Rz zero below the crossover.
+- With 1 pF of hold capacitor G rose 3.2 mV over the open phase at tt in the whole circuit and
+  5.4 mV at ff, 1.32 V, 70 C in the hold bench with the core on G. The cause is gate leakage of
+  the thin-oxide PMOS on G, not the switch, since out at either rail gave the same droop. The old
+  hold bench had an ideal 2 pF in place of the core and ran 10 us, so it showed 0.11 mV. The hold
+  capacitor is now about 16 pF.
+- amp_ol biased the amplifier at 0.3 V and 100 nA. The circuit gives 386 mV and 66.6 nA at slow
+  and 255 mV and 177 nA at fast, and at slow the tail then carries about 141 nA. The bench now
+  takes ibias, the input level and the G level from a closed reference loop at the same corner,
+  then switches the reference off.

@@ -14,6 +14,44 @@ The state machine is clocked on the rising edge of clk and reset asynchronously 
 core_ok passes a two-flop synchronizer first. Every output is a flop, so the switches see no
 decode glitches and the state holds when the clock stops.
 
+The loop opens on the tenth clock edge that sees the synchronized core_ok high
+(SETTLE_CYCLES), which is 110 to 120 us after core_ok rises, or after rst_n is released if that
+comes later. The closed loop settles with a time constant of about 9 us at tt and 15 us at slow
+(see Amplifier, trim DAC and calibration switches), so a shorter wait opens the loop while
+V(+in) - V(-in) is still moving, and the trim then nulls a transient instead of the offset. The
+row open_settled bounds that error at the earliest possible open edge, on a 10 us and a 1 ms
+ramp with rst_n released at the end of the ramp.
+
+.. list-table:: startup bench, nominal, schematic, commit 0023f2e
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - core_ok after the start of the 10 us ramp
+     - 6.6 us
+     - 9.4 us
+     - 5.3 us
+   * - V(+in) - V(-in) at the earliest open edge (120 us) from its settled value, 10 us ramp
+     - 0.0014 mV
+     - 0.025 mV
+     - below 0.0001 mV
+   * - the same, 1 ms ramp (open edge at 1110 us)
+     - below 0.0001 mV
+     - 0.006 mV
+     - below 0.0001 mV
+   * - VREF within 1 %, worse ramp (row startup)
+     - 43.3 us
+     - 47.2 us
+     - 29.6 us
+   * - smallest core current while core_ok is high after the ramp, over its final value
+     - 1.00
+     - 1.00
+     - 1.00
+
+At slow the input error at 100 us is still 0.098 mV, so nine cycles would leave no margin.
+
 .. list-table:: Sequence (clk 100 kHz)
    :header-rows: 1
 
@@ -24,8 +62,8 @@ decode glitches and the state holds when the clock stops.
      - while rst_n is low
      - loop=1, cc=1, sel=0, code 100000, half=0, mid_en=0, latch_en=0, rst1=0, cal_done=0
    * - wait
-     - synchronizer, then 3
-     - core and loop settle
+     - synchronizer, then 10
+     - core and loop settle; the count restarts whenever the synchronized core_ok is low
    * - open
      - 1
      - loop=0, cc=0, sel=1, mid_en=1, rst1=1
@@ -87,6 +125,56 @@ vlnggen reorders ports. The first pin on the instance is the most significant bi
 
 The library is built by ``make cosim`` (build/sar_control.so). Synthesis of sar_control with
 Yosys gives 29 flops and about 45 gates.
+
+Start-up detector
+-----------------
+
+core_ok comes from the startup block. Two copies of the core PMOS at 0.2 of a unit each (MPR,
+MPC, gate on G) feed a small replica of the core's PTAT cell. MPR feeds a one-unit NMOS diode
+(MD). MPC feeds det, which four units with the same gate (MS) pull down through RS. MS can sink
+4·I·exp(−I·RS/VT), which falls below the copy current I once I·RS = VT·ln(4). Below that point det
+is low, core_off is high and the pump pulls G down; above it det rises, the pump stops and core_ok
+rises. The point is set by the ratio of RS to R1, both rhigh, so it follows the resistor corner
+and the temperature as the core current does.
+
+With no core current det stays low, because the off current of the four NMOS units exceeds that of
+the PMOS copy, and a 1 pF cap holds det low while vdd ramps. The detector has no hysteresis, so a
+core that stops pulls core_ok low again and restarts both the pump and the wait. After the start
+the block draws the two copy currents, about 100 nA at tt. The sense port isense is no longer
+used.
+
+.. list-table:: Core current at the rise of core_ok over its final value (DC sweep of G, hand runs, schematic)
+   :header-rows: 1
+
+   * - MOS, resistor corner
+     - 0 C, 0.9 V
+     - 0 C, 1.32 V
+     - 27 C, 1.2 V
+     - 70 C, 0.9 V
+     - 70 C, 1.32 V
+   * - tt, typ / bcs / wcs
+     -
+     -
+     - 0.661 / 0.690 / 0.646
+     -
+     -
+   * - ss, typ / bcs / wcs
+     - 0.654 / 0.679 / 0.653
+     - – / 0.731 / –
+     -
+     -
+     - – / – / 0.728
+   * - ff, typ / bcs / wcs
+     - – / 0.605 / –
+     -
+     -
+     - – / – / 0.639
+     - 0.681 / 0.711 / 0.667
+
+These are static thresholds. The threshold is the core current at which core_ok rises while G is
+swept slowly down from vdd, with a second, closed reference at the same corner giving the final
+current. In a transient start core_ok rises later, because det must discharge its 1 pF. The row
+core_ok_level checks the whole start-up on both ramps at the three signoff corners.
 
 Interface cell (logic_if)
 -------------------------
@@ -216,43 +304,30 @@ off current at fast is mostly leakage of the enable inverter.
 Sequence bench
 --------------
 
-The logic_seq bench drives logic_if with clk at 100 kHz (first rising edge at 2.5 us), rst_n
-released at 15 us and core_ok rising at 30 us, each through 1 kohm with 20 ns edges. An ideal
-comparator reads the trial code back from the kit-cell outputs d5..d0, compares it with K + 0.5
-and is held on each rising lclk edge by an XSPICE flip-flop, as the SR latch would hold it. The
-clock stops after 24 periods to show that the state holds.
+The logic_seq bench drives logic_if with clk at 100 kHz (first rising edge at 2.5 us) and rst_n
+released at 15 us, each through 1 kohm with 20 ns edges. core_ok rises at 20 us, falls at 32 us
+and rises again at 60 us, so the wait must restart. An ideal comparator reads the trial code back
+from the kit-cell outputs d5..d0, compares it with K + 0.5 and is held on each rising lclk edge by
+an XSPICE flip-flop, as the SR latch would hold it. The clock stops after 34 periods to show that
+the state holds.
 
-.. list-table:: logic_seq, schematic
+.. list-table:: logic_seq, tt, K = 37, schematic, after the wait change
    :header-rows: 1
 
-   * - Run
-     - Final code
+   * - Final code
      - open (us)
      - search cycles
      - cal_done (us)
-   * - tt, K = 37
-     - 37
-     - 72.5
+   * - 37
+     - 172.5
      - 12
-     - 222.5
-   * - tt, K = 26
-     - 26
-     - 72.5
-     - 12
-     - 222.5
-   * - slow, K = 37
-     - 37
-     - 72.5
-     - 12
-     - 222.5
-   * - fast, K = 37
-     - 37
-     - 72.5
-     - 12
-     - 222.5
+     - 322.5
 
-Runs at tt with K = 0 and K = 63 ended on codes 0 and 63. Every run showed six lclk pulses and seven rst1 pulses, loop and cc high a few nanoseconds after time zero (they are 0 in the operating point, before the model's first output), and
-cal_done still high with the clock stopped. A run takes about 35 s of CPU time.
+The loop opens on the 12th edge after the second rise of core_ok (62.5 us), which is the two
+synchronizer edges and the 10 of the wait, so the first rise left no count behind. The run showed
+six lclk pulses and seven rst1 pulses, and cal_done still high with the clock stopped. The runs of
+the first cut (K = 37 and 26 at tt, K = 37 at slow and fast, K = 0 and 63 at tt) ended on their
+codes with the 3-cycle wait and have not been repeated.
 
 Design failures
 ---------------
@@ -290,3 +365,22 @@ Design failures
   commit 42c384a went through. The waveform is now written with 15 digits of time, because with
   10 digits two of the closer points printed the same time and the post script stopped.
 - The pin nets clk and rst_n carried no wire load. They now carry the 5 fF of a net between blocks.
+- The loop opened 40 to 50 us after core_ok, while the closed loop was still settling. At tt the
+  input V(+in) - V(-in) fell from 6.8 to 3.2 mV across the window in which the offset before trim
+  was taken, against -0.14 mV settled, and G was held with the core current 3 % above its final
+  value. The wait is now 10 cycles after the synchronizer, the offset before trim is taken over the
+  4 us before the open edge, and the row open_settled bounds the input at the earliest open edge.
+- The wait counter kept its count when the synchronized core_ok fell, so a short core_ok pulse
+  shortened a later wait by one edge in an Icarus run. The counter is now cleared while the
+  synchronized core_ok is low. logic_seq drops core_ok for 28 us after a first rise to show it.
+- The first start-up compared the sense copy with a thick-oxide sink of 8 to 86 nA over the
+  corners, so core_ok rose at about 5 % of the core current at slow. It is now a PTAT replica of
+  the core (see Start-up detector).
+- The first replica used 5/2 um units at about 10 nA. Its diode sat at 48 mV, under 2 VT, where the
+  drain term of weak inversion matters, and the threshold fell to 0.28 of the final current at tt.
+  The units are now 1/10 um.
+- A replica with the resistor in the diode leg and the one-unit device on det read the
+  zero-current state as running at ss, 0 C, because the NMOS off current beat that of the PMOS
+  copy. A pull-up gated by core_ok cured it but made a latch with a second DC state at zero
+  current. The present replica has four units on det, so the NMOS leakage holds det low with no
+  core current at every corner.
