@@ -171,9 +171,11 @@ used.
      - – / – / 0.639
      - 0.681 / 0.711 / 0.667
 
-These are static thresholds. The threshold is the core current at which core_ok rises while G is
-swept slowly down from vdd, with a second, closed reference at the same corner giving the final
-current. In a transient start core_ok rises later, because det must discharge its 1 pF. The row
+These are static thresholds from hand runs of ngspice on the circuits of commit d74915c, outside
+the signoff configuration, which does not define the crossing corners. The threshold is the core
+current at which core_ok rises in a DC sweep of G down from vdd, and a closed reference loop at the
+same corner gives the final current. In every one of these runs core_ok stayed below 1 mV while
+G was within 0.15 V of vdd. In a transient start core_ok rises later, because det must discharge its 1 pF. The row
 core_ok_level checks the whole start-up on both ramps at the three signoff corners.
 
 Interface cell (logic_if)
