@@ -189,8 +189,10 @@ Results
 
 All figures come from schematic simulations through ``signoff sim``. Corners are tt (1.2 V, 27 C),
 slow (ss, 0.9 V, 0 C, wcs) and fast (ff, 1.32 V, 70 C, bcs). amp_ol takes its bias from a closed
-reference loop at the same corner. Its figures are the range over 10 fixed-seed mismatch samples
-(commit b6db28c). The loop and hold figures ran on the circuits of commit 6752823. The
+reference loop at the same corner. Its figures are the range over fixed-seed mismatch samples
+(commit b6db28c): all 10 at slow, 9 at tt and 2 at fast, because the run of the others was stopped
+by its time-out (a sample takes about 4.5 minutes, most of it in the operating points of the
+switched-off reference). A0 at fast is within 1 dB of its 80 dB budget. The loop and hold figures ran on the circuits of commit 6752823. The
 dac_codes figures ran on commit d966abd and were not repeated, although the DAC bias now has its
 own diode.
 
@@ -202,33 +204,33 @@ own diode.
      - slow
      - fast
    * - ibias from the reference loop (amp_ol)
-     - AMP_TT_IBIAS
+     - 100.0 to 104.6 nA
      - 64.0 to 67.5 nA
-     - AMP_FAST_IBIAS
+     - 171.4 to 174.3 nA
    * - Input level V(A) (amp_ol)
-     - AMP_TT_VCM
+     - 321 to 324 mV
      - 384 to 388 mV
-     - AMP_FAST_VCM
+     - 253 to 254 mV
    * - A0 (amp_ol)
-     - AMP_TT_A0
+     - 87.4 to 88.0 dB
      - 87.6 to 88.4 dB
-     - AMP_FAST_A0
+     - 80.6 to 80.7 dB
    * - Amplifier supply current without ibias (amp_ol)
-     - AMP_TT_IDD
+     - 0.89 to 0.93 uA
      - 0.54 to 0.57 uA
-     - AMP_FAST_IDD
+     - 1.54 to 1.55 uA
    * - Reset case, smaller margin at 5 us of +0.2 / -0.2 mV (amp_ol, row reset_decision)
-     - AMP_TT_RST
+     - 433 to 450 mV
      - 320 to 338 mV
-     - AMP_FAST_RST
+     - 425 to 430 mV
    * - Trim step at code 32 (amp_ol)
-     - AMP_TT_STEP
+     - 0.26 to 0.34 mV
      - 0.21 to 0.29 mV
-     - AMP_FAST_STEP
+     - 0.38 to 0.42 mV
    * - DAC full scale, half of code 0 to code 63 (amp_ol)
-     - AMP_TT_FS
+     - 9.7 to 10.3 mV
      - 8.0 to 8.5 mV
-     - AMP_FAST_FS
+     - 12.9 to 13.0 mV
    * - Loop phase margin (loop, row pm)
      - 76.9 deg
      - 81.1 deg
