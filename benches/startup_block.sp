@@ -30,10 +30,10 @@ XMref 0 vref 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Vbias ibias bias_sink 0
 XMbias bias_sink bias_sink 0 0 sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* START-UP WITH NO CORE
-* Its sense input sees no current, so its core_ok must stay low.
+* START-UP WITH NO CORE CURRENT
+* G is held at vdd, so its copies carry no current and its core_ok must stay low with the pump on.
 Xdead vdd 0 g_dead isense_dead core_ok_dead startup
-Cg_dead g_dead vdd 1p
+Vg_dead g_dead vdd 0
 
 .save v(vdd) v(g) v(a) v(b) v(vref) v(core_ok) v(core_ok_dead) i(Vsupply_su) i(Vsense) i(Vpump) i(Vbias)
 
