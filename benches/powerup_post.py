@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from mysticnull import measure  # noqa: E402
 
-CLOCK_STOP = 287e-6
+CLOCK_STOP = 307e-6
 IDLE = (330e-6, 380e-6)
 
 
@@ -31,13 +31,16 @@ def figures(wave, vdd):
         "settle_us": measure.ready_time(t, wave["v(vref)"], wave["v(cal_done)"], 0.0, half) * 1e6,
         "cal_done_us": done * 1e6,
         "vref_mv": measure.mean(t, wave["v(vref)"], *IDLE) * 1e3,
-        "offset_before_mv": measure.offset(t, plus, minus, opened - 10e-6, opened - 0.5e-6) * 1e3,
+        "offset_before_mv": measure.offset(t, plus, minus, opened - 4.5e-6, opened - 0.5e-6) * 1e3,
         "offset_after_mv": measure.offset(t, plus, minus, *IDLE, magnitude=True) * 1e3,
         "idd_ua": -measure.mean(t, wave["i(vsup)"], *IDLE) * 1e6,
         "code": sum(bit << k for k, bit in enumerate(bits)),
+        "core_ok_us": core_ok * 1e6,
+        "open_us": opened * 1e6,
         "core_ok_ratio": float(np.interp(core_ok, t, core)) / measure.mean(t, core, *IDLE),
         "core_open_ratio": measure.mean(t, core, opened - 1e-6, opened) / measure.mean(t, core, *IDLE),
         "close_g_step_mv": measure.extreme(t, gate, closed, done) * 1e3,
+        "open_g_droop_mv": (np.interp(closed - 0.5e-6, t, wave["v(xdut.g)"]) - np.interp(opened + 2e-6, t, wave["v(xdut.g)"])) * 1e3,
         "search_input_mv": measure.mean(t, plus - minus, opened + 1e-6, closed - 0.5e-6) * 1e3,
         "search_input_peak_mv": measure.extreme(t, plus - minus, opened + 1e-6, closed - 0.5e-6) * 1e3,
     }
