@@ -51,7 +51,7 @@ $(REVIEW): cosim layout
 	mkdir -p $@
 
 review-core: | $(REVIEW)
-	for corner in tt slow fast; do $(SIM) core_dc --corner $$corner; done | tee $(REVIEW)/core_dc.log
+	for corner in tt slow fast; do $(SIM) core_dc --schematic --corner $$corner; done | tee $(REVIEW)/core_dc.log
 
 review-vth: | $(REVIEW)
 	for corner in tt slow fast; do $(SIM) vth_sweep --corner $$corner; done | tee $(REVIEW)/vth_sweep.log
@@ -133,7 +133,7 @@ review-crossings: review-crossings-core review-crossings-blocks
 
 review-crossings-core: | $(REVIEW)
 	for corner in $(PAIRINGS) sf fs; do \
-		$(SIM) core_dc -j 1 --corner $$corner --samples 0 --out $(REVIEW)/crossings_core_$$corner; \
+		$(SIM) core_dc --schematic -j 1 --corner $$corner --samples 0 --out $(REVIEW)/crossings_core_$$corner; \
 	done 2>&1 | tee $(REVIEW)/crossings_core.log
 
 review-crossings-blocks: cosim | $(REVIEW)

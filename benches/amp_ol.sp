@@ -3,8 +3,6 @@ amp_ol: amplifier alone, open loop, gain, trim step and stage-1 reset
 .include ../circuits/input_pair.sp
 .include ../circuits/dac.sp
 .include ../circuits/amp.sp
-.include ../circuits/core.sp
-.include logic_pinned.sp
 
 .param vcm=0.3
 
@@ -13,19 +11,13 @@ Vdd vdd 0 {vdd}
 Vamp vdda 0 {vdd}
 Ib vdd ibias 100n
 
-* REFERENCE LOOP
-* A closed reference at the same corner gives the bias current and the input level (V(a)). The
-* control section copies both into Ib and the input sources, then turns the reference's supply off.
-Vref vddr 0 {vdd}
-Xcorer vddr 0 gr ar br vrefr isenser ibiasr core
-Xstartr vddr 0 gr isenser okr startup
-Vibias ibiasr ibiasr_amp 0
-Xampr vddr 0 inpr ar outr ibiasr_amp ccr rst1r d5r d4r d3r d2r d1r d0r halfr amp
-Xswr vddr 0 ar br inpr outr gr loopr selr cal_switches
-Xlogicr vddr 0 0 vddr okr 0 d5r d4r d3r d2r d1r d0r halfr loopr selr ccr rst1r lclkr midr doner logic_if
-XCr vrefr 0 cap_cmim w=36.5u l=36.5u $ 2 pF load of the port table
-.nodeset v(gr)={vdd-0.38}
-
+* CORE LEVELS
+* ibias, V(a) and vdd - V(g) of the closed reference at tt, slow and fast (core_dc, schematic), chosen
+* by the temperature that names the corner. A crossing run takes the levels of the corner at its
+* temperature. The reference itself stays out of this deck, because its extracted leaves made each
+* of the 100 operating points of the search below take seconds.
+Btemp tsense 0 V={temper}
+Rtemp tsense 0 1meg
 * INPUTS
 * Vp is moved by the control section to set the differential input.
 Vp inps 0 dc {vcm} ac 1
@@ -62,21 +54,34 @@ XMlatch 0 out 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 let vdd = @vdd[dc]
 set vdd_s = "$&vdd"
 
-* BIAS FROM THE REFERENCE
+* BIAS FROM THE CORE LEVELS
 op
-let ibias_na = 1e9 * i(vibias)
-let vcm_mv = 1000 * v(ar)
+let temp_now = v(tsense)
+if temp_now < 13
+  let ibias_now = 66.77e-9
+  let vcm_now = 0.38597
+  let vsg_now = 0.4216
+else
+  if temp_now < 48
+    let ibias_now = 103.85e-9
+    let vcm_now = 0.32265
+    let vsg_now = 0.37926
+  else
+    let ibias_now = 177.38e-9
+    let vcm_now = 0.25497
+    let vsg_now = 0.33435
+  end
+end
+let g_now = vdd - vsg_now
+let ibias_na = 1e9 * ibias_now
+let vcm_mv = 1000 * vcm_now
+let g_level_mv = 1000 * g_now
 echo "ibias_na = $&ibias_na"
 echo "vcm_mv = $&vcm_mv"
-let g_level_mv = 1000 * v(gr)
 echo "g_level_mv = $&g_level_mv"
-let ibias_now = i(vibias)
-let vcm_now = v(ar)
 set ibias_s = "$&ibias_now"
 set vcm_s = "$&vcm_now"
-let g_now = v(gr)
 set g_s = "$&g_now"
-alter vref dc = 0
 alter ib dc = $ibias_s
 alter vn dc = $vcm_s
 alter vp dc = $vcm_s
