@@ -42,6 +42,8 @@ clean:
 # the commit they ran on.
 REVIEW := build/review
 SIM := signoff sim signoff/mystic_null.toml
+# every crossing of MOS and rhigh corners, and sf and fs
+XSIM := signoff sim review/crossings.toml
 
 .PHONY: review review-core review-vth review-dac review-hold review-rz review-cpu review-powerup-100
 
@@ -113,7 +115,7 @@ BLOCK_BENCHES := startup_block amp_ol dac_codes hold latch mid_tap logic_seq
 # Tempco at the nine MOS and rhigh pairings, each calibrated at 27 C.
 review-tempco-pairings: cosim | $(REVIEW)
 	for corner in $(PAIRINGS); do \
-		$(SIM) tempco -j 1 --corner $$corner --samples 0 --at temp=27 --out $(REVIEW)/tempco_pairings_$$corner || exit 1; \
+		$(XSIM) tempco -j 1 --corner $$corner --samples 0 --at temp=27 --out $(REVIEW)/tempco_pairings_$$corner || exit 1; \
 	done | tee $(REVIEW)/tempco_pairings.log
 
 # Tempco over the ten fixed-seed mismatch samples of CI at slow and fast. The samples whose trim lies
@@ -133,7 +135,7 @@ review-crossings: review-crossings-core review-crossings-blocks
 
 review-crossings-core: | $(REVIEW)
 	for corner in $(PAIRINGS) sf fs; do \
-		$(SIM) core_dc --schematic -j 1 --corner $$corner --samples 0 --out $(REVIEW)/crossings_core_$$corner; \
+		$(XSIM) core_dc --schematic -j 1 --corner $$corner --samples 0 --out $(REVIEW)/crossings_core_$$corner; \
 	done 2>&1 | tee $(REVIEW)/crossings_core.log
 
 review-crossings-blocks: cosim | $(REVIEW)
