@@ -25,12 +25,14 @@ M1 and M2 carry equal currents in weak inversion, so I·R1 = ΔVGS = n·VT·ln(2
 (sim, ``core_dc``). MP3 drives a copy of I into Z, where it splits between R2 with the diode M3
 and the divider RA, RB. VZ = VGS3 + R2·I3, with I3 the part of the current that reaches M3. M3 is
 two thick-oxide NMOS (sg13_hv_nmos, 20/1 um) in series, because a thin-oxide diode changed its VGS
-slope with the MOS corner and moved VREF by 8.5% of VZ from ss to ff. With R2/R1 = 2.6 the PTAT
+slope with the MOS corner and moved VREF by about ±27 mV (±8.5% of VZ) between ss and ff. The
+thick-oxide pair moves VREF by +8 and −10 mV at 27 C (±3.8% of VZ). With R2/R1 = 2.6 the PTAT
 term cancels the CTAT slope of the two devices and VZ is flat near 0.68 V. The divider taps
 VREF = VZ·RB/(RA + RB) with RB/(RA + RB) = 0.438, so VREF = 0.299 V at tt (sim, ``core_dc``).
 
-An amplifier offset Vos reaches VREF multiplied by about 1.4 (est.). This is
-(R2/R1 + 1/(gm3·R1))·RB/(RA + RB), because the diode M3 adds its own small-signal resistance to R2.
+An amplifier offset Vos reaches VREF multiplied by about 1.16 at tt (a core run with 1 mV in the
+loop). The estimate (R2/R1 + 1/(gm3·R1))·RB/(RA + RB) gives 1.4, because it leaves out the load of
+the divider at Z. The model takes the gain from a core run at each corner.
 A shift ΔVTH of M3 moves VREF by about 0.44·ΔVTH.
 
 The loop gain is A(s)·gm_p·(ZB − ZA), positive through A and negative through B. In weak
@@ -127,7 +129,7 @@ so that a layout can replace each of them.
    * - mystic_null
      - vdd vss vref clk rst_n cal_done
      - top level
-     - about 1.8 uA after calibration (row: 4 uA)
+     - about 1.85 uA after calibration (row: 4 uA)
 
 The amplifier is biased from the core. MPB sources a PTAT current into ibias, and the amplifier
 copies it into one PMOS gate (pb) for the tail, the second-stage load, the replicas and the DAC
@@ -200,12 +202,15 @@ about 45 ppm/C. Each rhigh corner adds about +60 (bcs) or −45 ppm/C (wcs), bec
 current follows 1/R1 and moves VGS3 by n·VT·ln(R/Rtyp), which no choice of M3 removes.
 
 VREF three-sigma spread after calibration (row 2%): with VZ at 0.68 V and the divider at 0.438, the
-offset and pair terms reach VREF with a gain of about 1.4 rather than 1.0, so the pair term grows to
-about 0.8 mV at one sigma. The model will print each term.
+offset and pair terms reach VREF with a gain of about 1.16 rather than 1.0. The model must print
+every term: the pair, MP3 against MP1 and MP2 (0.45 to 0.83 mV at one sigma, est.), M3 (0.38 to
+0.49 mV), R1 (0.42 mV), RA against RB (0.31 mV), MP1 against MP2 (0.17 to 0.30 mV), R2 (0.11 mV)
+and the residual offset. Their root sum at three sigma is 3.4 to 4.1 mV (1.1 to 1.4%, est.).
 
-Supply current at tt (row 4 uA): core 0.75 uA, sense copies 0.1, amplifier bias 0.1, divider
-0.12, amplifier with its replicas, the DAC and its bias diode about 0.85, leakage of the kit cells and latch below
-0.05, about 1.9 uA in all (sim, ``powerup``).
+Supply current at tt (row 4 uA): core 0.75 uA (the divider's 0.12 uA is part of MP3's current),
+start-up copies 0.1, amplifier bias 0.1, amplifier with its replicas, the DAC and its bias diode
+about 0.85, leakage of the kit cells and latch below
+0.05, about 1.85 uA in all, and 1.86 uA in powerup at tt (sim).
 
 Timing (row 300 us from the start of the ramp): ramp 10 us, rst_n released at 15 us, core_ok and
 synchronizer about 30 us, wait 100 us, open 10 us, search 120 us, close 20 us, cal_done near
@@ -213,5 +218,6 @@ synchronizer about 30 us, wait 100 us, open 10 us, search 120 us, close 20 us, c
 input error at the open edge lies within 0.1 mV of its settled value (row open_settled).
 
 CPU time: one powerup run must stay within 2.5 CPU minutes at the slow corner. The whole circuit
-simulates the three drawn leaves from their extractions, the pair array with its parallel fingers
-merged, with KLU as the solver.
+simulates the three drawn leaves from their extractions, with KLU as the solver. In the pair array,
+the parallel fingers of each level are merged into one kit device with m set to their count (never
+into one wider device, whose VGS would differ), as the schematic has them.

@@ -5,9 +5,11 @@ The plan was reviewed against the specification before design started, and a sec
 of the plan added one more case (S1). The first cut changed the plan (an unequal divider with
 a lower R2/R1, stacked short devices in the pair and M3, an amplifier biased from the core, and
 the stage-1 reset to a replica), so the changed plan was reviewed again by a reviewer who had no
-part in it and read only the specification and the plan (A1 to A14). Each finding below has the case that fails, its
-severity, the fix taken into the design, and the test or run that covers it. The status column
-says what has been run on the schematic so far and what has not, with the reason.
+part in it and read only the specification and the plan (A1 to A14). The review of the first cut
+(R1 to R11, L1) and the review of the plan it changed (B1 to B5) follow in their own tables. Each
+finding has the case that fails, its severity, the fix taken into the design, and the test or run
+that covers it. The status column says which row judges it in CI, what has been run outside CI,
+and what has not, with the reason. Figures come from the schematic unless they say extracted.
 
 Runs outside CI are make targets (``make review-*``). Their results are recorded in
 *Design-review runs* with the commit they ran on, failures included.
@@ -30,7 +32,8 @@ Runs outside CI are make targets (``make review-*``). Their results are recorded
        search ends on the nearest code. Full scale about 10 mV at 27 C, unit device 46 um2.
      - ``dac_codes`` over all 64 codes (``make review-dac``); the offset_after row over 10
        mismatch samples at every corner in CI; the logic bench's quarter-step sweep.
-     - DAC bench run at tt and fast (see *Design-review runs*). The logic bench with its
+     - The project's row dac_dnl judges the DAC's largest DNL over 10 mismatch samples at every
+       corner in CI (0.22 LSB at most, slow sample 1, schematic). The logic bench with its
        quarter-step sweep is not built yet and is listed as pending.
    * - D2
      - Seven equal shares of the VREF spread give 2.65% at three sigma, dominated by MP3 against
@@ -75,14 +78,16 @@ Runs outside CI are make targets (``make review-*``). Their results are recorded
        inversion).
      - tempco on the sample with the largest offset before trim (``make review-tempco-worst``);
        the model prints the spread of the TC.
-     - Not run yet, because the mismatch samples of powerup must name that sample first.
+     - Run (``make review-tempco-worst``, R7 below): every trim of the 10 samples at slow and fast
+       lies within 3 codes of 32, and the worst TC is 72.4 ppm/C (slow sample 5). The model, which
+       would print the spread of the TC, is not built yet.
    * - D7
      - Switch leakage at 70 C discharges the held G by 5 to 40 mV over the open phase.
      - moderate
      - Loop switch of two small transmission gates in series, 1 pF cmim from G to vdd.
-     - ``hold`` at ff, 1.32 V, 70 C with the amplifier output at each rail
-       (``make review-hold``).
-     - Run at tt, slow and fast (see *Design-review runs*).
+     - The project's row hold_droop: ``hold`` at ff, 1.32 V, 70 C holds G for the whole 130 us open
+       phase with the core's gates on it and the amplifier output at each rail.
+     - Judged in CI (R4 below).
    * - D8
      - Shorting A to B through a switch carries current, so part of the offset survives the short
        and is trimmed in.
@@ -90,15 +95,16 @@ Runs outside CI are make targets (``make review-*``). Their results are recorded
      - During the search the + input is moved from B to A by a series switch, so no current
        flows through any switch.
      - powerup prints the mean and the peak of V(+in) − V(−in) during the search.
-     - In CI.
+     - Printed by every powerup run in CI (search_input_mv, search_input_peak_mv). No row bounds
+       them.
    * - D9
      - A fixed wait can end before the core has started at the slow corner.
      - moderate
      - The wait starts once core_ok from the start-up sense leg is high, through a two-flop
        synchronizer, then 3 cycles.
-     - powerup prints the core current at the open edge over its final value; startup at every
-       corner in CI.
-     - In CI.
+     - The project's rows core_ok_level and open_settled on the startup bench; powerup prints the
+       core current at the open edge over its final value.
+     - Judged in CI (R2 and R3 below). core_open_ratio is printed only.
    * - D10
      - 36 calibration transients and faults that rerun them take CI past 30 minutes.
      - moderate
@@ -126,14 +132,16 @@ Runs outside CI are make targets (``make review-*``). Their results are recorded
      - The PTAT share moves with the rhigh corner while the CTAT slope of M3 moves with its current, so at the crossing of fast transistors and slow resistors VREF changes by 5.5 mV over 0 to 70 C (296 ppm/C, reviewer's idealized core).
      - serious
      - R2/R1 re-centred at 1.4 from the whole circuit at tt (7.8 ppm/C there). Crossings are next to run; a PTAT-gain trim is the later remedy.
-     - ``tc_sweep`` at the nine pairings of MOS and resistor corners.
-     - Not run yet. The crossings belong to the corner work that follows the first cut.
+     - ``tempco`` at the nine pairings of MOS and resistor corners (``make
+       review-tempco-pairings``); the rows at the crossing corners ss_bcs and ff_wcs in CI.
+     - Fixed by the thick-oxide M3 of R1 below: 13 to 119 ppm/C over the nine pairings.
    * - A2
      - At ss with bcs resistors and 0 C, VA reaches 403 mV, above the 0.39 V window, and at ff with wcs resistors and 70 C VGS2 falls to 3.5·VT.
      - moderate
      - None yet. The input pair was moved to 3/5 um fingers, which raises its source and gains headroom.
-     - ``core_dc`` and ``amp_ol`` at those two crossings.
-     - Not run yet, for the same reason as A1.
+     - ``core_dc`` at every pairing (``make review-crossings``, *Crossings of the block benches*).
+     - Run. The window is still missed at four crossings (VGS2 = 3.53·VT at ff with wcs rhigh, VA =
+       403 mV at ss with bcs rhigh), while every row run there is met. See R1 below.
    * - A3
      - The offset multiplier is about 1.0, not 0.75, because M3's own 1/gm adds to R2.
      - moderate
@@ -157,7 +165,7 @@ Runs outside CI are make targets (``make review-*``). Their results are recorded
      - moderate
      - None yet. Mirroring the DAC unit from a copy of the divider current would make the correction flat.
      - Model over mismatch samples; one transistor run calibrated at 27 C and swept with the code frozen.
-     - Not run yet. Same case as D6.
+     - Run as D6 (``make review-tempco-worst``). The model is not built yet.
    * - A7
      - The close step holds stage 1 at its reset for a whole cycle with the loop closed, so the second stage drives G open loop and a replica mismatch can move G by about 170 mV.
      - moderate
@@ -170,8 +178,9 @@ Runs outside CI are make targets (``make review-*``). Their results are recorded
      - With Cc out, the second stage's gate-drain capacitance and the open Cc switch load stage 1 by the Miller effect, which lowers the gain reached in 5 us and raises the decision error.
      - moderate
      - Cc parked on its own replica while it is out. The decision error is budgeted against A2·gm1·t/C1.
-     - powerup prints the offset after calibration over the mismatch samples in CI; an amp run over seeds at slow.
-     - In CI. The amp run over seeds is not run yet.
+     - powerup prints the offset after calibration over the mismatch samples in CI; the row
+       reset_decision over 10 amplifier samples at every corner.
+     - Judged in CI (offset_after and reset_decision).
    * - A9
      - A half unit worth Iu/2 would be only a quarter step and leave 0.27 mV of quantization at 70 C.
      - moderate
@@ -200,11 +209,212 @@ Runs outside CI are make targets (``make review-*``). Their results are recorded
      - The thick-oxide start-up sink ranges from 8.5 to 91 nA over the corners, so core_ok can rise at 5% of the core current at the slow corner.
      - minor
      - None yet. The wait after core_ok lets the loop settle.
-     - powerup prints the core current when core_ok rises and at the open edge, against its final value.
-     - In CI.
+     - The project's row core_ok_level (R3 below).
+     - Fixed by the detector of R3 and judged in CI.
    * - A14
      - VREF moves with process (261 to 333 mV over the corners) and no row binds the process part of the spread.
      - minor
      - The spread is taken about each corner's mean; the later PTAT-gain trim takes up the process shift.
      - The model prints each corner's mean with its three-sigma spread.
      - The model is not built yet.
+
+Review of the first cut
+-----------------------
+
+The first cut (commit 67916e6) was read as netlists and waveforms, with runs at the corners, at the
+crossings and at other mismatch seeds. Each finding was repaired at its cause and is covered by a
+row or a recorded run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 25 20 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - The crossings of MOS and rhigh corners missed two rows: ff with wcs rhigh gave VREF 264.4 to
+       267.3 mV and 158.9 ppm/C, ss with bcs 330.0 to 333.3 mV and 143.5 ppm/C (tempco, 1.2 V). The
+       thin-oxide M3 moved VREF by about ±27 mV and the TC by ±75 ppm/C with the MOS corner, and
+       every core current follows 1/R1.
+     - serious
+     - M3 is two thick-oxide NMOS of 20/1 um in series, R2/R1 = 2.6 and the divider 73/57, so VZ
+       sits near 0.68 V. The MOS corner now moves VREF by +8 and −10 mV and the TC by at most
+       45 ppm/C. The rhigh share (about +60 and −45 ppm/C) is the same for every diode tried,
+       because n·(k/q)·ln(R/Rtyp) grows with VZ.
+     - tempco at the nine pairings (``make review-tempco-pairings``); ss_bcs and ff_wcs are corners
+       of the CI configuration, so every row without its own corner list is judged there.
+     - Met at all nine pairings on the schematic (13 to 119 ppm/C, 278.5 to 313.0 mV, commit
+       a323667). The stretch goal of 100 ppm/C is missed at ff with wcs rhigh and is listed as
+       pending with its three attempts. The operating window is missed at four crossings
+       (*Crossings of the block benches*), with every row there met.
+   * - R2
+     - The offset before trim was taken from 50 to 59.5 us, while the loop still settled (4.85 mV
+       printed at tt, −0.14 mV settled), and G was held with the core current 3.1, 5.5 and 0.8%
+       above its final value.
+     - serious
+     - The wait after the synchronized core_ok is 10 cycles. The offset before trim is taken over
+       the 4 us before the open edge.
+     - The project's row open_settled: startup.open_error_mv ≤ 0.1 mV at the earliest open edge, on
+       a 10 us and a 1 ms ramp with rst_n released at the end of the ramp. The settle row holds.
+     - Judged in CI. 0.0014, 0.025 and below 0.0001 mV at tt, slow and fast on the schematic
+       (commit 0023f2e). Settle is 280 us, 20 us inside its row.
+   * - R3
+     - core_ok rose at 5% of the core current at slow, during the ramp at tt, because the fixed
+       sink spanned 8 to 86 nA. The wait counter kept its count when core_ok fell.
+     - moderate
+     - The detector compares a 0.2-unit copy of the core current with a PTAT replica of the core
+       (four degenerated NMOS units against one diode), so its threshold follows the core. The
+       counter is cleared while the synchronized core_ok is low.
+     - The project's row core_ok_level ≥ 0.5 on the startup bench; logic_seq drops core_ok once.
+     - Judged in CI (1.00 at each corner, commit 0023f2e). The static threshold lies at 0.61 to
+       0.73 of the final current over 13 corner, supply and temperature cases in hand runs, which
+       are not kept as a bench.
+   * - R4
+     - G drifted 3.2 mV over the 130 us open phase at tt, while the hold bench looked at 10 us.
+       The cause is gate leakage of the thin-oxide PMOS on G (about 0.2 pA/um2 at 27 C), not the
+       switch.
+     - moderate
+     - A 16 pF hold capacitor (104 by 104 um of cmim), and the first cut's sense copy MPS, which
+       only leaked onto G, removed.
+     - The project's row hold_droop ≤ 2 mV at fast, over the whole open phase with the core's gates
+       on G and out at either rail; powerup prints the change of G over the open phase.
+     - Judged in CI. 1.70 mV with MPS (commit 6752823) and 0.45 mV without it (fast, schematic).
+   * - R5
+     - amp_ol biased the amplifier at 0.3 V and 100 nA, not at the core's 0.386 V and 66.6 nA
+       (slow) or 0.255 V and 177 nA (fast).
+     - moderate
+     - amp_ol takes ibias, V(a) and the level of G of the closed core at its corner, from the
+       figures of core_dc at tt, slow and fast.
+     - reset_decision over 10 samples at every corner in CI.
+     - Judged in CI. 326 mV at slow nominal (commit of this note).
+   * - R6
+     - About 3000 um2 of DAC gate on pb, inside the loop, made a slow doublet.
+     - moderate
+     - The DAC has its own 50 nA bias diode (pbd), so its gate area no longer loads the tail's
+       bias node. A second tail from the Rz zero below the crossover remains.
+     - ``loop_step``: a 1 mV step in series with +in at the trimmed code, 1% settling printed.
+     - Run: 43.9, 67.4 and 29.9 us at tt, slow and fast (schematic, commit ca3570d), inside the
+       100 us wait. Moving the zero above the crossover is not done.
+   * - R7
+     - The PTAT drift of the DAC correction on a large trim was not run.
+     - moderate
+     - None needed. Every trim lies within 3 codes of 32.
+     - ``make review-tempco-worst``: tempco over the 10 samples of CI at slow and fast.
+     - Run (commit a323667, schematic). The largest trims (codes 35, 29, 29 at slow) give 57.7,
+       38.0 and 40.9 ppm/C. The worst, 72.4 ppm/C (slow sample 5, code 33), comes from the core.
+       Four fast samples were not run to the end.
+   * - R8
+     - Four mutations of the measurement module survived its tests, and a missing column in the
+       powerup post script ended in a bare KeyError.
+     - minor
+     - Cases with two pulses on a coarse grid (both edges, ``after``, interpolation), a mean whose
+       window ends fall between samples, and a missing column, which read_table now reports by
+       name. Tolerances tightened. NumPy 2 stated in the README.
+     - tests/test_measure.py
+     - Each of the four mutations now fails at least one test (run by hand on copies of the
+       module, not kept as a test).
+   * - R9
+     - The table said "In CI" for figures that are only printed, named a make target that did not
+       exist and gave the DAC run no mismatch samples.
+     - minor
+     - The status column says which row judges a figure and which figures are printed only.
+       ``make review-tempco-worst`` exists, and the DAC is judged over mismatch by the row dac_dnl.
+     - This document.
+     - Done.
+   * - R10
+     - The tempco search transient had no short steps at the clock edges and stopped with
+       "Timestep too small" at ss with wcs rhigh, 1.2 V, 27 C.
+     - moderate
+     - The same step control as powerup, and a higher DC iteration limit for the sweep (slow
+       sample 7 stopped at 6 C).
+     - tempco in CI at every corner; ``make review-tempco-pairings``.
+     - All nine pairings and all 22 mismatch runs of R7 finish (schematic, commit dd844d5).
+   * - R11
+     - linereg printed 0.1224 mV at fast with temp 0 and signoff judged the row not measured,
+       because the figure seemed to lack its unit's prefix.
+     - minor
+     - ``as_printed = ["line_mv"]`` on the linereg bench.
+     - The row line in CI.
+     - Done.
+   * - L1
+     - With the three drawn leaves extracted, one powerup took 772 s of analysis at tt and 698 s at
+       slow against the budget of 150 s, and ``signoff sim`` stopped it at its 10-minute limit.
+       Magic's netlist holds one device a finger (1078 in the pair array) and the string's 1322
+       coupling capacitors slowed the Sparse solver.
+     - serious
+     - The whole circuit simulates the pair array from Magic's netlist with the parallel fingers of
+       each level merged (m set, junctions and capacitors kept), and every bench runs KLU.
+     - ``make review-cpu``; the merge script's tests (tests/test_merge.py).
+     - 140 s of analysis at slow (powerup, commit 44550db, circuits of the first cut).
+
+Review of the changed plan
+--------------------------
+
+The thick-oxide M3, the start-up detector, the longer wait, the DAC bias diode and the 16 pF hold
+capacitor changed the plan, so the changed plan was reviewed again by a reviewer who had no part in
+it and read only the specification and the plan. The reviewer checked numbers in decks of its own
+on the kit's models (an ideal PTAT source with the real output leg, and the real pair stacks with
+ideal equal currents), which reproduced the plan's figures within a few millivolts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 25 20 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - B1
+     - If the merged pair array summed the widths of each level into one 276 um device, PSP's
+       width scaling would lower VGS2 from 210.3 to 151.4 mV at tt, and VREF would come out 22%
+       high in every whole-circuit run.
+     - serious
+     - None needed in the design. The merge sets m on the kit device and keeps its width, as the
+       schematic's m=24 lines do. The plan now says so.
+     - powerup at slow with the merged array against the schematic; tests/test_merge.py.
+     - Run. Both give VREF 319.2 mV, code 31 and settle 210.02 us at slow (commit 44550db,
+       circuits of the first cut).
+   * - B2
+     - The thick-oxide M3 still lets the MOS corner move VZ by 7.6% from ss to ff at 27 C, and VREF
+       spans 279.4 to 313.5 mV over the crossings.
+     - moderate
+     - The plan's reason was worded against a half span. The thin-oxide diode moved VREF by about
+       ±27 mV (±8.5% of VZ), the thick-oxide pair by +8 and −10 mV (±3.8%). The later PTAT-gain
+       trim remains the remedy for the absolute value.
+     - vref_corners at every corner of CI, ss_bcs and ff_wcs included.
+     - Plan corrected. Judged in CI.
+   * - B3
+     - The offset reaches VREF with a gain of 1.16 at tt, not 1.4, because the estimate leaves out
+       the divider's load at Z.
+     - minor
+     - Plan corrected. The model takes the gain from a core run at each corner.
+     - The model (not built yet).
+     - Plan corrected. The model is listed as pending.
+   * - B4
+     - The spread budget named only the pair and the offset. MP3 against MP1 and MP2, M3, R1, RA
+       against RB, MP1 against MP2 and R2 add 0.1 to 0.8 mV each at one sigma, 3.4 to 4.1 mV at
+       three sigma in all.
+     - minor
+     - Every term is listed in the plan, and the model must print each of them.
+     - The model's spread row at slow and fast (not built yet).
+     - Plan corrected. The model is listed as pending.
+   * - B5
+     - The supply budget counted the divider twice and left out the first cut's sense copy.
+     - minor
+     - Arithmetic corrected (about 1.85 uA), and the sense copy MPS removed.
+     - idd at tt in CI.
+     - Plan corrected. Judged in CI.
+
+The reviewer also recomputed, and found to hold, the TC at the nine pairings (11 to 116 ppm/C in its
+own decks), the line change (1.2 mV at ss with bcs rhigh), the saturation of MP3 and of the input
+tail at ss with bcs rhigh, 0.9 V and 0 C (tail VSD 117 mV), the 27 cycles from core_ok to cal_done
+and the pole of the loop switch with the 19 pF on G, which the loop bench includes. The settle row
+holds with 20 us, two clock cycles. A fall of core_ok during the wait restarts it and would take
+the power-up past 300 us, which is the correct report for a core that stopped. The CPU time,
+stability and start-up were not simulated by the reviewer.

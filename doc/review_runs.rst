@@ -119,3 +119,23 @@ Accepted / rejected timepoints       17994 / 1863
 One power-up at the slow corner takes 98 s of analysis against the budget of 2.5 CPU minutes
 (150 s). In tt sample 7 run to 175 us, the short steps at the clock edges added 9 % of analysis
 time.
+
+Later runs
+----------
+
+The corner crossings, the drift of the trimmed offset and the power-up time with the drawn leaves
+are recorded in the notes that own them.
+
+* ``make review-tempco-pairings`` and ``make review-tempco-worst``: *Core and start-up*, sections
+  Corner crossings and Drift of the trimmed offset.
+* ``make review-crossings``: *Crossings of the block benches*. Its crossing corners are in
+  review/crossings.toml, which includes the CI configuration and adds every crossing that CI does
+  not run.
+* ``make review-cpu`` with the drawn leaves: *Layout of the drawn leaves*, section Whole circuit with
+  the layouts.
+* ``make review-dac`` now runs 10 mismatch samples at tt and fast. The table above, from commit
+  d966abd, has none. The same figure over mismatch at every corner is the row dac_dnl in CI.
+* ``make review-powerup-100`` (100 fixed-seed samples of the whole-circuit power-up at slow and at
+  fast, about 200 runs of two to three CPU minutes each) has not been run yet, because its seven
+  CPU hours did not fit beside the design work. Its worst offset after calibration and the count of
+  samples above 0.5 mV are therefore not known beyond the 10 samples of CI.
