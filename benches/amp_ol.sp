@@ -6,18 +6,30 @@ amp_ol: amplifier alone, open loop, gain, trim step and stage-1 reset
 
 .param vcm=0.3
 
+* SOLVER
+* With Cc out, its plate between two off switches has no DC path, and the operating points of the
+* reset search failed in slow mismatch samples. 1 Tohm from every node to ground gives it one at a
+* cost of under 1 pA on any node. Sparse, because KLU also met a singular matrix at an off DAC
+* switch, and this deck holds none of the extracted string's capacitors that KLU is chosen for.
+.options sparse rshunt=1e12
+
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
 Vamp vdda 0 {vdd}
-Ib vdd ibias 100n
+* ibias comes from a copy of the core's MPB with its gate at the core's level of G, which the
+* control section sets. An ideal current source into the bias diode failed to converge.
+Vgb gbias 0 {vdd-0.38}
+Vibm ibm ibias 0
+XMPBb ibm gbias vdd vdd sg13_lv_pmos w=5.2u l=10u ng=1 as=1.768p ad=1.768p ps=11.08u pd=11.08u $ the core's MPB
 
 * CORE LEVELS
-* ibias, V(a) and vdd - V(g) of the closed reference at tt, slow and fast (core_dc, schematic), chosen
+* V(a) and vdd - V(g) of the closed reference at tt, slow and fast (core_dc, schematic), chosen
 * by the temperature that names the corner. A crossing run takes the levels of the corner at its
 * temperature. The reference itself stays out of this deck, because its extracted leaves made each
 * of the 100 operating points of the search below take seconds.
 Btemp tsense 0 V={temper}
 Rtemp tsense 0 1meg
+
 * INPUTS
 * Vp is moved by the control section to set the differential input.
 Vp inps 0 dc {vcm} ac 1
@@ -58,33 +70,30 @@ set vdd_s = "$&vdd"
 op
 let temp_now = v(tsense)
 if temp_now < 13
-  let ibias_now = 66.77e-9
   let vcm_now = 0.38597
   let vsg_now = 0.4216
 else
   if temp_now < 48
-    let ibias_now = 103.85e-9
     let vcm_now = 0.32265
     let vsg_now = 0.37926
   else
-    let ibias_now = 177.38e-9
     let vcm_now = 0.25497
     let vsg_now = 0.33435
   end
 end
 let g_now = vdd - vsg_now
-let ibias_na = 1e9 * ibias_now
 let vcm_mv = 1000 * vcm_now
 let g_level_mv = 1000 * g_now
-echo "ibias_na = $&ibias_na"
-echo "vcm_mv = $&vcm_mv"
-echo "g_level_mv = $&g_level_mv"
-set ibias_s = "$&ibias_now"
 set vcm_s = "$&vcm_now"
 set g_s = "$&g_now"
-alter ib dc = $ibias_s
+echo "vcm_mv = $&vcm_mv"
+echo "g_level_mv = $&g_level_mv"
+alter vgb dc = $g_s
 alter vn dc = $vcm_s
 alter vp dc = $vcm_s
+op
+let ibias_na = 1e9 * i(vibm)
+echo "ibias_na = $&ibias_na"
 * Later vectors must live in the constant plot, which every analysis can see.
 setplot const
 let vdd = $vdd_s
@@ -185,12 +194,18 @@ echo "idd_ua = $&idd_ua"
 * STAGE-1 RESET, SEARCH CONDITIONS
 * Cc out, trial code 32 with the half step, out balanced at mid supply. The reset is held from
 * 1 to 10 us, then out must reach the correct side of mid supply by 15 us.
+* The balance lies within half a step of code 32's. A search over the whole 60 mV window of the code
+* sweep drove the uncompensated amplifier to its rails, where an operating point failed in a slow
+* mismatch sample.
 alter vcc dc = 0
 alter vhalf dc = $&vdd
-let lo = vcm - 0.03
-let hi = vcm + 0.03
+setplot const
+let lo = vcm + vos[2] - 0.003
+let hi = vcm + vos[2] + 0.003
+let lo_start = lo
+let hi_start = hi
 let n = 0
-while n < 24
+while n < 20
   let vx = (lo + hi) / 2
   alter vp dc = $&vx
   op
@@ -200,6 +215,10 @@ while n < 24
     let lo = vx
   end
   let n = n + 1
+end
+if (vx - lo_start < 1e-5) | (hi_start - vx < 1e-5)
+  echo "amp_ol: the balance with the half step lies outside the search window"
+  quit 1
 end
 let vsearch_mv = 1000 * (vx - vcm)
 echo "vos_search_mv = $&vsearch_mv"
