@@ -9,7 +9,7 @@ Vdd vdd 0 {vdd}
 Vg g 0 0.7
 
 * CORE UNDER TEST
-Xcore vdd 0 g a b vref isense ibias core
+Xcore vdd 0 g a b vref ibias core
 
 * LOADS
 * The amplifier inputs are a small capacitance on a and b; the output sees the 2 pF hold cap and one gate.
@@ -17,8 +17,6 @@ Cina a 0 20f
 Cinb b 0 20f
 XCref vref 0 cap_cmim w=36.5u l=36.5u
 XMref 0 vref 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Vsense isense sense_sink 0
-XMsense sense_sink sense_sink 0 0 sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Vbias ibias bias_sink 0
 XMbias bias_sink bias_sink 0 0 sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -50,7 +48,6 @@ meas dc vz find v(xcore.z) at=g_bal
 meas dc vref_bal find v(vref) at=g_bal
 meas dc i_core find i_m1 at=g_bal
 meas dc headroom find headroom3 at=g_bal
-meas dc i_sense find i(Vsense) at=g_bal
 meas dc i_bias find i(Vbias) at=g_bal
 
 let vgs1_mv = 1000*vgs1
@@ -61,7 +58,6 @@ let vref_mv = 1000*vref_bal
 let i_core_na = 1e9*i_core
 let vsd_mp3_headroom_mv = 1000*headroom
 let g_bal_mv = 1000*g_bal
-let isense_na = 1e9*i_sense
 let ibias_na = 1e9*i_bias
 echo "vgs1_mv = $&vgs1_mv"
 echo "vgs2_over_vt = $&vgs2_ratio"
@@ -73,7 +69,6 @@ echo "vref_mv = $&vref_mv"
 echo "i_core_na = $&i_core_na"
 echo "vsd_mp3_headroom_mv = $&vsd_mp3_headroom_mv"
 echo "g_bal_mv = $&g_bal_mv"
-echo "isense_na = $&isense_na"
 echo "ibias_na = $&ibias_na"
 .endc
 

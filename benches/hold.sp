@@ -21,10 +21,10 @@ Xref vdd 0 vref_ref 0 0 done_ref mystic_null
 * Each G carries the core's PMOS gates and the start-up copies, whose gate leakage is part of the droop.
 Vhigh outh 0 pwl(0 {vdd-0.4} 2.2u {vdd-0.4} 2.3u {vdd})
 Vlow outl 0 pwl(0 {vdd-0.4} 2.2u {vdd-0.4} 2.3u 0)
-Xcoreh vdd 0 gh ah bh vrefh isenseh ibiash core
-Xcorel vdd 0 gl al bl vrefl isensel ibiasl core
-Xstarth vdd 0 gh isenseh okh startup
-Xstartl vdd 0 gl isensel okl startup
+Xcoreh vdd 0 gh ah bh vrefh ibiash core
+Xcorel vdd 0 gl al bl vrefl ibiasl core
+Xstarth vdd 0 gh okh startup
+Xstartl vdd 0 gl okl startup
 Xhigh vdd 0 ah bh inph outh gh loop sel cal_switches
 Xlow vdd 0 al bl inpl outl gl loop sel cal_switches
 XMbh ibiash ibiash 0 0 sg13_lv_nmos w=1u l=15u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ the amplifier's bias diode

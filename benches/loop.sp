@@ -6,8 +6,8 @@ mystic-null reference loop gain, broken at the amplifier output (Tian)
 Vsup vdd 0 {vdd}
 
 * REFERENCE WITH THE PROBE AT THE AMPLIFIER OUTPUT
-Xcore vdd 0 g a b vref isense ibias core
-Xstart vdd 0 g isense core_ok startup
+Xcore vdd 0 g a b vref ibias core
+Xstart vdd 0 g core_ok startup
 Xamp vdd 0 inp a outa ibias cc rst1 d5 d4 d3 d2 d1 d0 half amp
 Vprobe outb outa dc 0 ac 0
 Iprobe 0 outb dc 0 ac 0

@@ -10,8 +10,8 @@ Vsup vdd 0 PWL(0 0 10u {vdd})
 
 * REFERENCE LOOP
 * The step source sits between B and the input select, so the loop sees a 1 mV offset step at 200 us.
-Xcore vdd 0 g a b vref isense ibias core
-Xstart vdd 0 g isense core_ok startup
+Xcore vdd 0 g a b vref ibias core
+Xstart vdd 0 g core_ok startup
 Vstep bs b PWL(0 0 200u 0 200.01u 1m)
 Xamp vdd 0 inp a out ibias cc rst1 d5 d4 d3 d2 d1 d0 half amp
 Xswitch vdd 0 a bs inp out g loop sel cal_switches

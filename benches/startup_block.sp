@@ -18,10 +18,9 @@ Rhold g_bal g 50Meg
 XChold g vdd cap_cmim w=44.7u l=44.7u
 
 * CORE AND START-UP
-Xcore vdd 0 g a b vref isense ibias core
-Vsense isense isense_su 0
+Xcore vdd 0 g a b vref ibias core
 Vpump g g_su 0
-Xstart vdd_su 0 g_su isense_su core_ok startup
+Xstart vdd_su 0 g_su core_ok startup
 Xok_load ok_load core_ok vdd 0 sg13g2_inv_1
 
 * LOADS
@@ -32,10 +31,10 @@ XMbias bias_sink bias_sink 0 0 sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps
 
 * START-UP WITH NO CORE CURRENT
 * G is held at vdd, so its copies carry no current and its core_ok must stay low with the pump on.
-Xdead vdd 0 g_dead isense_dead core_ok_dead startup
+Xdead vdd 0 g_dead core_ok_dead startup
 Vg_dead g_dead vdd 0
 
-.save v(vdd) v(g) v(a) v(b) v(vref) v(core_ok) v(core_ok_dead) i(Vsupply_su) i(Vsense) i(Vpump) i(Vbias)
+.save v(vdd) v(g) v(a) v(b) v(vref) v(core_ok) v(core_ok_dead) i(Vsupply_su) i(Vpump) i(Vbias)
 
 .control
 tran 20n 100u
@@ -44,21 +43,18 @@ let vdd_half = vdd_final/2
 meas tran t_ok when v(core_ok)=$&vdd_half rise=1
 meas tran pump_after avg i(Vpump) from=80u to=100u
 meas tran su_after avg i(Vsupply_su) from=80u to=100u
-meas tran sense_after avg i(Vsense) from=80u to=100u
 meas tran vref_end find v(vref) at=100u
 meas tran g_end find v(g) at=100u
 meas tran dead_ok max v(core_ok_dead) from=10u to=100u
 let core_ok_time_us = 1e6*t_ok
 let pump_na_after = 1e9*abs(pump_after)
 let startup_ua = 1e6*su_after
-let sense_na_after = 1e9*sense_after
 let vref_end_mv = 1000*vref_end
 let g_end_mv = 1000*g_end
 let core_ok_dead_mv = 1000*dead_ok
 echo "core_ok_time_us = $&core_ok_time_us"
 echo "pump_na_after = $&pump_na_after"
 echo "startup_ua = $&startup_ua"
-echo "sense_na_after = $&sense_na_after"
 echo "vref_end_mv = $&vref_end_mv"
 echo "g_end_mv = $&g_end_mv"
 echo "core_ok_dead_mv = $&core_ok_dead_mv"

@@ -1,10 +1,9 @@
-.subckt core vdd vss g a b vref isense ibias
+.subckt core vdd vss g a b vref ibias
 
 * PMOS MIRROR
 XMP1 a g vdd vdd sg13_lv_pmos w=13u l=10u ng=1 as=4.42p ad=4.42p ps=26.68u pd=26.68u $ moderate inversion, matched to MP2
 XMP2 b g vdd vdd sg13_lv_pmos w=13u l=10u ng=1 as=4.42p ad=4.42p ps=26.68u pd=26.68u $ moderate inversion
 XMP3 z g vdd vdd sg13_lv_pmos w=13u l=10u ng=1 as=4.42p ad=4.42p ps=26.68u pd=26.68u $ moderate inversion
-XMPS isense g vdd vdd sg13_lv_pmos w=13u l=10u ng=1 as=4.42p ad=4.42p ps=26.68u pd=26.68u $ start-up sense copy
 XMPB ibias g vdd vdd sg13_lv_pmos w=5.2u l=10u ng=1 as=1.768p ad=1.768p ps=11.08u pd=11.08u $ 0.4 of a unit for the amplifier bias
 
 * PTAT PAIR AND RESISTORS

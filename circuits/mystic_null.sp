@@ -1,8 +1,8 @@
 .subckt mystic_null vdd vss vref clk rst_n cal_done
 
 * CORE AND START-UP
-Xcore vdd vss g a b vref isense ibias core
-Xstart vdd vss g isense core_ok startup
+Xcore vdd vss g a b vref ibias core
+Xstart vdd vss g core_ok startup
 
 * AMPLIFIER AND CALIBRATION SWITCHES
 Xamp vdd vss inp a out ibias cc rst1 d5 d4 d3 d2 d1 d0 half amp
@@ -20,7 +20,6 @@ XCWg g vss cparasitic c=5f
 XCWa a vss cparasitic c=5f
 XCWb b vss cparasitic c=5f
 XCWvref vref vss cparasitic c=5f
-XCWisense isense vss cparasitic c=5f
 XCWibias ibias vss cparasitic c=5f
 XCWcore_ok core_ok vss cparasitic c=5f
 XCWinp inp vss cparasitic c=5f

@@ -1,8 +1,6 @@
-.subckt startup vdd vss g isense core_ok
+.subckt startup vdd vss g core_ok
 
 * SENSE COPIES
-* Two copies of the core PMOS at 0.2 of a unit each. The sense port isense is no longer used, its copy in
-* the core draws no current while its drain sits at vdd.
 XMPR nr g vdd vdd sg13_lv_pmos w=2.6u l=10u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u $ reference leg, 0.2 of a core unit
 XMPC det g vdd vdd sg13_lv_pmos w=2.6u l=10u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u $ compare leg, 0.2 of a core unit
 

@@ -160,8 +160,8 @@ driven in antiphase, takes back the PMOS channel charge, which dominates at the 
 one NMOS for b (sel=0) and one for a (sel=1). No current flows through these, so they are small.
 Every complement is made inside by kit inverters.
 
-The hold capacitor is sized for gate leakage. The thin-oxide PMOS gates on G (MP1 to MP3, MPS, MPB
-and the two start-up copies, about 620 um2) pass about 0.2 pA/um2 into G at VSG = 0.38 V and 27 C,
+The hold capacitor is sized for gate leakage. The thin-oxide PMOS gates on G (MP1 to MP3, MPB and
+the two start-up copies, about 490 um2 since the first cut's sense copy MPS was removed) pass about 0.2 pA/um2 into G at VSG = 0.38 V and 27 C,
 and more at 70 C, so G rises toward vdd while it is held. The switch itself leaks far less. With
 1 pF the held G rose 5.4 mV over the 130 us from the open to the close edge at ff, 1.32 V, 70 C
 (hold bench, schematic). It is now a 104 x 104 um cmim of about 16 pF, and G carries about 22 pF

@@ -10,15 +10,15 @@ R1 into the 24-unit diode M2 at ``x``. The amplifier sets ``g`` so that V(a) = V
 I·R1 = VGS1 − VGS2 = n·VT·ln(24), a PTAT current. MP3 feeds ``z``, from which R2 leads to the CTAT diode
 M3 at ``d``, and the divider RA, RB gives VREF = 0.44·VZ. M3 is a thick-oxide NMOS (sg13_hv_nmos), so
 VZ sits flat near 0.68 V and the corner shift of its threshold is a smaller share of VREF than with a
-thin-oxide diode. Two further PMOS on ``g`` give the start-up sense copy (``isense``) and the amplifier
-bias (``ibias``).
+thin-oxide diode. A further PMOS on ``g`` gives the amplifier bias (``ibias``), and the start-up
+block has two small copies of its own on ``g``.
 
-The start-up compares ``isense`` with a fixed sink of about 50 nA. While the core current is below the
-sink, the sense node stays low, ``core_off`` is high and a two-device NMOS pump pulls ``g`` to ground.
-Once the core runs, the sense node rises to vdd, the pump is cut off and ``core_ok`` (a kit inverter
-output) goes high. After the start the sense leg carries only the sink current, which flows from the
-core's supply through the sense PMOS. The sink has no hysteresis, so a core that stops later pulls
-``core_ok`` low again and restarts the pump.
+The start-up compares a 0.2-unit copy of the core current with a PTAT replica of the core (see
+*Calibration logic, latch and mid tap*). While the core current is below about 0.6 of its final
+value, ``core_off`` is high and a two-device NMOS pump pulls ``g`` to ground. Once the core runs, the
+pump is cut off and ``core_ok`` (a kit inverter output) goes high. The detector has no hysteresis,
+so a core that stops later pulls ``core_ok`` low again and restarts the pump. The first cut's sense
+copy MPS is gone with its sink, which took 130 um2 of leaking gate off ``g``.
 
 Ports
 -----
@@ -29,8 +29,8 @@ Block           Ports                                        Notes
 ``pair_array``  ``a x vss``                                  M1 at the centre of a 5 x 5 array, 24 M2 units
                                                              around it, a ring of 24 dummy units
 ``res_string``  ``b x z d vref vss``                         R1, R2, RA, RB and four dummies, one segment
-``core``        ``vdd vss g a b vref isense ibias``          internal nets ``x``, ``z``, ``d``
-``startup``     ``vdd vss g isense core_ok``                 ``core_ok`` drives one kit cell input
+``core``        ``vdd vss g a b vref ibias``                internal nets ``x``, ``z``, ``d``
+``startup``     ``vdd vss g core_ok``                        ``core_ok`` drives one kit cell input
 =============== ============================================ =============================================
 
 Sizing
@@ -42,7 +42,7 @@ Device          Size                                                        Reas
 M1, M2 unit     22 devices in series, each W/L = 11.5/0.18 um               45.5 um2, W/L(eff) = 2.9, weak inversion
 M2              22 levels of 24 devices (m=24), units joined level by level one line a level keeps the run time of the whole circuit low
 M3              2 sg13_hv_nmos in series, each W/L = 20/1 um                40 um2, σ(VTH) 1.1 mV, threshold spread 5.7 % of its 0 K value
-MP1 to MP3, MPS 13/10 um                                                    130 um2, moderate inversion at 250 nA
+MP1 to MP3      13/10 um                                                    130 um2, moderate inversion at 250 nA
 MPB (ibias)     5.2/10 um                                                   0.4 of a unit, 100 nA at tt
 rhigh segment   w = 1 um, l = 30.5 um, b = 0                                about 45 k at tt
 R1              10 segments (about 450 k)                                   I = 250 nA at tt

@@ -140,8 +140,7 @@ and the temperature as the core current does.
 With no core current det stays low, because the off current of the four NMOS units exceeds that of
 the PMOS copy, and a 1 pF cap holds det low while vdd ramps. The detector has no hysteresis, so a
 core that stops pulls core_ok low again and restarts both the pump and the wait. After the start
-the block draws the two copy currents, about 100 nA at tt. The sense port isense is no longer
-used.
+the block draws the two copy currents, about 100 nA at tt.
 
 .. list-table:: Core current at the rise of core_ok over its final value (DC sweep of G, hand runs, schematic)
    :header-rows: 1
