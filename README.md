@@ -13,8 +13,8 @@ search, so that the offset, which the PTAT gain carries into VREF, is nulled to 
 ```
  vdd ─┬────────────┬──────────────┬──────────────┬──────────┐
       MP1          MP2            MP3            startup    MPB
-      │A           │B             │Z             copies     │ibias
-      M1 (1 unit)  R1             R2 ─ RA ─┐     │ └────── core_ok ──┐
+      │A           │B             │Z             (copies    │ibias
+      M1 (1 unit)  R1             R2 ─ RA ─┐     of G) ──── core_ok ──┐
       │            │X             │D       VREF                       │
       │            M2 (24 units)  M3       RB                         │
  vss ─┴────────────┴──────────────┴────────┴──────                    │
