@@ -72,13 +72,17 @@ No block is drawn yet. Rows that are not met, and parts not built yet, are liste
 
 The project needs ngspice 45 with XSPICE d_cosim and vlnggen, Verilator, the IHP SG13G2 kit
 under `PDK_ROOT`, Python 3 with NumPy 2 (the measurements use `np.trapezoid`) and pytest, and `signoff`, the sign-off command of this
-machine. Only the last line of `signoff run`, `SIGNOFF PASS`, counts as signed off.
+machine, KLayout with its Python module (`klayout` from PyPI for the rule check and its tests) and
+Magic, which signoff runs for extraction. Only the last line of `signoff run`, `SIGNOFF PASS`, counts as signed off.
 
 | Command | What it does |
 |---|---|
+| `make layout` | draws the pair array, the resistor string and the input pair into build/gds/, runs the project's LU.b and wide-metal check on them, and writes the merged extraction of the pair array that the whole circuit simulates |
+| `make pictures` | writes the layout pictures in doc/ again |
 | `make sim` | builds the logic model and runs the whole-circuit power-up at the typical corner, printing VREF, the trim code and the time of cal_done |
 | `make test` | builds everything from source, runs the Python tests, then `signoff run` on each configuration in `signoff/` |
 | `make review` | the design-review runs that stay outside CI; their results are kept in [Design-review runs](doc/review_runs.rst) |
+| `make review-tempco-pairings`, `review-tempco-worst`, `review-crossings`, `review-powerup-100` | the corner crossings, the drift of the largest trims and the 100-sample power-up, outside CI |
 | `make cases` | writes the synthetic waveforms of the measurement tests again |
 
 `.ci/run` installs what the project uses and calls `make test`.
@@ -88,9 +92,11 @@ machine. Only the last line of `signoff run`, `SIGNOFF PASS`, counts as signed o
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block; `generate.py` types out the two regular netlists |
+| layout/ | the klayout.db script that draws the three leaves, the rule check, the merge of parallel extracted devices and the picture script |
 | rtl/ | the SAR state machine in SystemVerilog |
 | benches/ | ngspice decks, their post scripts and the tempco command |
 | mysticnull/ | settle time, offset and box-method temperature coefficient, used by the benches |
-| signoff/ | the sign-off configuration, its locked limits and the pending list |
-| tests/ | tests of the measurement code; `tests/cases/` holds their synthetic waveforms |
+| signoff/ | the sign-off configurations (the whole circuit and the three drawn leaves), their locked limits and the pending list |
+| review/ | the configuration with every corner crossing, for the runs outside CI |
+| tests/ | tests of the measurement code, the rule check and the merge; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | doc/ | design notes, the design review and the records of runs outside CI |
