@@ -87,9 +87,13 @@ name no corners. The slow and fast columns come from ``signoff sim signoff/CELL.
 Block          Area (um2)  Row                   Limit     Bench        tt       slow     fast
 ============== =========== ===================== ========= ============ ======== ======== ========
 pair_array     9237        pair_mismatch         0.85 mV   pair         0.800    0.814    0.784
-res_string     10547       string_mismatch       0.71 mV   string       0.327    0.313    0.347
+res_string     12865 (1)   string_mismatch       0.71 mV   string       0.384    not run  not run
 input_pair     530         pair_offset           0.43 mV   input_pair   0.326    0.326    0.326
 ============== =========== ===================== ========= ============ ======== ======== ========
+
+(1) The string as re-centred for the corner crossings (R2 26, RA 73, RB 57 segments), from
+``signoff run signoff/res_string.toml`` on commit 620aae6. The 10547 um2, 0.327, 0.313 and 0.347 mV of
+the first counts (14, 43, 68) came from commit 69a7239.
 
 The pair's sigma is 0.80 mV against the 0.59 mV that the core note estimates by averaging the VTH
 of a stack's 22 devices evenly. The margin to the 0.85 mV row is therefore small.

@@ -139,3 +139,12 @@ are recorded in the notes that own them.
   fast, about 200 runs of two to three CPU minutes each) has not been run yet, because its seven
   CPU hours did not fit beside the design work. Its worst offset after calibration and the count of
   samples above 0.5 mV are therefore not known beyond the 10 samples of CI.
+
+Time of CI
+----------
+
+``.ci/run`` in a clean clone of commit 86906ef, with an empty HOME and CI=true, took 19 min 22 s on
+the eight cores of this machine (137 min of user CPU), within the aim of 30 minutes. That run
+stopped at the pair array's planted fault, whose build then failed, so the resistor string's
+configuration was not reached; it takes about half a minute alone. One powerup at slow took 129 s
+of ngspice analysis in it.

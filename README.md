@@ -32,31 +32,52 @@ findings of the design review with their tests in [Design review](doc/design_rev
 
 ## Results
 
-Figures from the schematic (transistor level with estimated wire loads), from `signoff run` on
-commit 42c384a, except the phase margin, from the loop bench on commit 739011f, and the reset
-decision, from the amplifier bench on commit 1802842. Corners are tt (1.2 V, 27 C), slow (ss, 0.9 V,
-0 C) and fast (ff, 1.32 V, 70 C). The two offset rows cover the nominal run and 10 fixed-seed
-mismatch samples at each corner.
+Figures from `signoff run` in a clean clone of commit 86906ef (`.ci/run`). The whole circuit is
+simulated with the three drawn leaves (pair array, resistor string, input pair) from their
+extracted layouts and every other block from its schematic with estimated wire loads; signoff's
+own table calls such a run "on the schematic", because most blocks are not drawn. The leaves' rows
+come from their extracted layouts alone. Corners are tt (1.2 V, 27 C), slow (ss, wcs rhigh, 0.9 V,
+0 C), fast (ff, bcs rhigh, 1.32 V, 70 C) and the two crossings ss_bcs (ss with bcs rhigh, 0.9 V,
+0 C) and ff_wcs (ff with wcs rhigh, 1.32 V, 70 C). Rows with mismatch run 10 fixed-seed samples at
+tt, slow and fast.
 
-| Row | Limit | Worst figure | tt / slow / fast | Bench |
+| Row | Limit | Worst figure | tt / slow / fast / ss_bcs / ff_wcs | Bench |
 |---|---|---|---|---|
-| Settle time after the supply ramp | at most 300 us | 210.02 us (slow) | 210.01 / 210.02 / 210.01 us | powerup |
-| VREF at the typical corner | 294 to 306 mV | 299.9 mV | 299.9 mV | powerup |
-| VREF at every corner | 270 to 330 mV | 279.65 mV (fast) | 299.9 / 319.2 / 279.65 mV | powerup |
-| Offset after calibration, with mismatch | at most 0.5 mV | 0.237 mV (slow sample 8) | 0.14 / 0.06 / 0.09 mV nominal | powerup |
-| Offset before trim, with mismatch (printed) | none | 1.02 to 7.67 mV | 4.85 / 6.89 / 1.73 mV nominal | powerup |
-| Supply current, clock stopped | at most 4 uA | 1.75 uA (tt) | 1.75 uA | powerup |
-| Start-up of core and loop | at most 100 us | 67.6 us (slow) | 56.2 / 67.6 / 41.7 us | startup |
-| Loop phase margin | at least 50 deg | 59.2 deg (fast) | 73.2 / 81.3 / 59.2 deg | loop |
-| Temperature coefficient, 0 to 70 C at 1.2 V | at most 150 ppm/C (goal 100) | 33.7 ppm/C (fast) | 7.8 / 26.8 / 33.7 ppm/C | tempco |
-| Line regulation, 0.9 to 1.32 V | at most 4 mV | 0.186 mV (slow) | 0.178 / 0.186 / 0.123 mV | linereg |
-| Decision 5 us after the stage-1 reset, ±0.2 mV, with mismatch (own row) | at least 100 mV | 285 mV (slow sample 5) | 422 / 285 / 467 mV | amp_ol (commit 1802842) |
-| Supply rejection at 1 kHz (stretch) | at least 40 dB | 20.7 dB (slow), missed | 24.7 / 20.7 / 28.4 dB | psrr |
+| Settle time after the supply ramp | at most 300 us | 280.02 us (slow) | 280.01 / 280.02 / 280.01 / 280.02 / 280.01 us | powerup |
+| VREF at the typical corner | 294 to 306 mV | 299.06 mV | 299.06 mV | powerup |
+| VREF at every corner | 270 to 330 mV | 278.44 mV (ff_wcs) | 299.06 / 303.33 / 289.36 / 311.01 / 278.44 mV | powerup |
+| Offset after calibration, with mismatch | at most 0.5 mV | 0.262 mV (tt sample 4) | at most 0.262 / 0.217 / 0.219 mV over the samples | powerup |
+| Offset before trim, settled, with mismatch (printed) | none | −1.06 to 0.62 mV | −0.14 / −0.19 / 0.09 / −0.21 / 0.20 mV nominal | powerup |
+| Supply current, clock stopped | at most 4 uA | 1.86 uA (tt) | 1.86 uA | powerup |
+| Start-up of core and loop | at most 100 us | 64.3 us (ff_wcs) | 45.9 / 51.6 / 31.2 / 22.9 / 64.3 us | startup |
+| Loop phase margin | at least 50 deg | 74.2 deg (fast) | 76.9 / 81.2 / 74.2 / 77.9 / 78.0 deg | loop |
+| Temperature coefficient, 0 to 70 C at 1.2 V | at most 150 ppm/C | 117.6 ppm/C (ff_wcs) | 14.0 / 42.7 / 49.4 / 65.7 / 117.6 ppm/C | tempco |
+| Temperature coefficient, stretch goal | at most 100 ppm/C | 117.6 ppm/C (ff_wcs), missed | as above | tempco |
+| Line regulation, 0.9 to 1.32 V at 27 C | at most 4 mV | 0.870 mV (ss_bcs) | 0.697 / 0.654 / 0.621 / 0.870 / 0.414 mV | linereg |
+| Supply rejection at 1 kHz (stretch) | at least 40 dB | 19.9 dB (slow), missed | 23.9 / 19.9 / 27.6 / 25.1 / 22.3 dB | psrr |
+| Decision 5 us after the stage-1 reset, ±0.2 mV, with mismatch (own row) | at least 100 mV | 318 mV (slow sample 3) | at least 431 / 318 / 429 mV | amp_ol |
+| DAC differential nonlinearity, with mismatch (own row) | at most 0.5 LSB | 0.217 LSB (slow sample 1) | at most 0.195 / 0.217 / 0.178 LSB | dac_codes |
+| Input error at the open edge, 10 us and 1 ms ramps (own row) | at most 0.1 mV | 0.029 mV (ff_wcs) | 0.002 / 0.028 / 0.000 / 0.000 / 0.029 mV | startup |
+| Core current while core_ok is high, over its final value (own row) | at least 0.5 | 1.00 | 1.00 at every corner | startup |
+| Droop of the held G over the open phase (own row) | at most 2 mV | 0.45 mV (fast) | 0.45 mV at fast | hold |
 
-The spread and model rows, the logic bench, the reset test and the flow are not built yet.
+The drawn leaves, each judged alone on its extracted layout over 30 samples at tt (DRC clean in the
+kit's KLayout deck, LVS matched):
 
-No block is drawn yet. Rows that are not met, and parts not built yet, are listed in
-`signoff/pending` with their figures and reasons.
+| Block | Area | Row | Limit | Figure | Run |
+|---|---|---|---|---|---|
+| pair_array | 9237 um² | σ(VGS1 − VGS2) | at most 0.85 mV | 0.800 mV | clean clone of 86906ef |
+| res_string | 12865 um² | σ of the tap | at most 0.71 mV | 0.384 mV | main at commit 620aae6 |
+| input_pair | 530 um² | σ of the input offset | at most 0.43 mV | 0.326 mV | clean clone of 86906ef |
+
+At tt nominal the search ends on code 31, which leaves 0.18 mV where code 32 would leave 0.14 mV.
+The decision error behind this, about 0.16 mV against the 0.10 mV of its budget, is printed only.
+The nine pairings of MOS and rhigh corners and each block's shortest bench at the crossings of
+supply and temperature are in [Core and start-up](doc/core.rst) and
+[Crossings of the block benches](doc/crossings.rst); every pairing meets 270 to 330 mV and
+150 ppm/C (schematic). The spread and model rows, the logic bench, the reset test and the flow are
+not built yet. Rows that are not met, and parts not built yet, are listed in `signoff/pending`
+with their figures and reasons.
 
 ## Ports
 
