@@ -260,8 +260,8 @@ row or a recorded run.
        the 4 us before the open edge.
      - The project's row open_settled: startup.open_error_mv ≤ 0.1 mV at the earliest open edge, on
        a 10 us and a 1 ms ramp with rst_n released at the end of the ramp. The settle row holds.
-     - Judged in CI. 0.0014, 0.025 and below 0.0001 mV at tt, slow and fast on the schematic
-       (commit 0023f2e). Settle is 280 us, 20 us inside its row.
+     - Judged in CI. At most 0.029 mV (ff_wcs) over the five corners of CI, clean clone of commit
+       86906ef, drawn leaves extracted. Settle is 280.02 us, 20 us inside its row.
    * - R3
      - core_ok rose at 5% of the core current at slow, during the ramp at tt, because the fixed
        sink spanned 8 to 86 nA. The wait counter kept its count when core_ok fell.
@@ -270,7 +270,7 @@ row or a recorded run.
        (four degenerated NMOS units against one diode), so its threshold follows the core. The
        counter is cleared while the synchronized core_ok is low.
      - The project's row core_ok_level ≥ 0.5 on the startup bench; logic_seq drops core_ok once.
-     - Judged in CI (1.00 at each corner, commit 0023f2e). The static threshold lies at 0.61 to
+     - Judged in CI (1.00 at each of the five corners, clean clone of commit 86906ef). The static threshold lies at 0.61 to
        0.73 of the final current over 13 corner, supply and temperature cases in hand runs, which
        are not kept as a bench.
    * - R4
@@ -282,7 +282,8 @@ row or a recorded run.
        only leaked onto G, removed.
      - The project's row hold_droop ≤ 2 mV at fast, over the whole open phase with the core's gates
        on G and out at either rail; powerup prints the change of G over the open phase.
-     - Judged in CI. 1.70 mV with MPS (commit 6752823) and 0.45 mV without it (fast, schematic).
+     - Judged in CI. 1.70 mV with MPS (commit 6752823, schematic) and 0.45 mV without it (fast,
+       clean clone of commit 86906ef).
    * - R5
      - amp_ol biased the amplifier at 0.3 V and 100 nA, not at the core's 0.386 V and 66.6 nA
        (slow) or 0.255 V and 177 nA (fast).
@@ -290,7 +291,8 @@ row or a recorded run.
      - amp_ol takes ibias, V(a) and the level of G of the closed core at its corner, from the
        figures of core_dc at tt, slow and fast.
      - reset_decision over 10 samples at every corner in CI.
-     - Judged in CI. 326 mV at slow nominal (commit of this note).
+     - Judged in CI. At least 318 mV (slow sample 3) over the 30 samples, in a clean clone of
+       commit 86906ef with the input pair extracted.
    * - R6
      - About 3000 um2 of DAC gate on pb, inside the loop, made a slow doublet.
      - moderate
@@ -418,3 +420,36 @@ and the pole of the loop switch with the 19 pF on G, which the loop bench includ
 holds with 20 us, two clock cycles. A fall of core_ok during the wait restarts it and would take
 the power-up past 300 us, which is the correct report for a core that stopped. The CPU time,
 stability and start-up were not simulated by the reviewer.
+
+Found in the runs of this work
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 25 20 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - C1
+     - At tt nominal the offset before trim is −0.14 mV and the search ends on code 31, which leaves
+       0.18 mV where code 32 would leave 0.14 mV. At fast, sample 4 kept code 32 with 0.35 mV of
+       residual where code 33 would have left 0.07 mV (commit 88ad868). The decision error is thus
+       about 0.15 mV, against the 0.10 mV of its budget.
+     - moderate
+     - None yet. The likely causes are the replica's distance from the second stage's balance point
+       and the mid tap's offset, divided by the gain reached in 5 us.
+     - offset_after over the samples of CI; powerup prints offset_before and the code.
+     - Open. offset_after holds with at most 0.262 mV (tt sample 4, clean clone of commit 86906ef).
+   * - C2
+     - amp_ol biased from a closed reference loop in its own deck took 9 minutes a run at slow with
+       the extracted leaves, and with an ideal current source into the bias diode and Cc's plate
+       floating between off switches, some mismatch samples failed their operating points.
+     - moderate
+     - The bias diode is fed by a copy of MPB at the core's level of G from core_dc, every node gets
+       1 Tohm to ground, and the deck runs Sparse.
+     - reset_decision over 10 samples at every corner in CI.
+     - Judged in CI. About a minute a run, every sample converges.
