@@ -346,5 +346,13 @@ Design failures
   capacitor is now about 16 pF.
 - amp_ol biased the amplifier at 0.3 V and 100 nA. The circuit gives 386 mV and 66.6 nA at slow
   and 255 mV and 177 nA at fast, and at slow the tail then carries about 141 nA. The bench now
-  takes ibias, the input level and the G level from a closed reference loop at the same corner,
-  then switches the reference off.
+  took ibias, the input level and the G level from a closed reference loop at the same corner,
+  then switched the reference off.
+- With the drawn leaves extracted, that reference loop made one amp_ol run take 9 minutes at slow,
+  because its string's capacitors stayed in every one of the bench's hundred operating points. The
+  bench now takes V(a) and the level of G from the figures of core_dc at the corner that its
+  temperature names, and feeds the bias diode from a copy of the core's MPB at that level of G.
+- Two slow mismatch samples then failed operating points in the stage-1 reset search, at the bias
+  diode fed by an ideal current source and at Cc's plate, which floats between two off switches
+  while Cc is out. The copy of MPB, 1 Tohm from every node to ground (.options rshunt) and the
+  Sparse solver in this deck let all 30 samples converge, at about a minute a run.
