@@ -143,8 +143,9 @@ are recorded in the notes that own them.
 Time of CI
 ----------
 
-``.ci/run`` in a clean clone of commit 86906ef, with an empty HOME and CI=true, took 19 min 22 s on
-the eight cores of this machine (137 min of user CPU), within the aim of 30 minutes. That run
-stopped at the pair array's planted fault, whose build then failed, so the resistor string's
-configuration was not reached; it takes about half a minute alone. One powerup at slow took 129 s
-of ngspice analysis in it.
+``.ci/run`` in a clean clone of commit 6dc35d0, with an empty HOME and CI=true, took 18 min 0 s on
+the eight cores of this machine (126 min of user CPU), within the aim of 30 minutes. It ran the 44
+Python tests and ``signoff run`` on all four configurations: input_pair, pair_array and res_string
+end in SIGNOFF PASS, and mystic_null in SIGNOFF OPEN with only the items of signoff/pending open.
+An earlier run on commit 86906ef took 19 min 22 s and stopped at the pair array's planted fault,
+whose build then failed. One powerup at slow took 129 s of ngspice analysis in it.
