@@ -32,7 +32,8 @@ findings of the design review with their tests in [Design review](doc/design_rev
 
 ## Results
 
-Figures from `signoff run` in a clean clone of commit 86906ef (`.ci/run`). The whole circuit is
+Figures from `signoff run` in clean clones of commits 86906ef and 6dc35d0 (`.ci/run`), which gave
+the same figures. The whole circuit is
 simulated with the three drawn leaves (pair array, resistor string, input pair) from their
 extracted layouts and every other block from its schematic with estimated wire loads; signoff's
 own table calls such a run "on the schematic", because most blocks are not drawn. The leaves' rows
@@ -66,9 +67,9 @@ kit's KLayout deck, LVS matched):
 
 | Block | Area | Row | Limit | Figure | Run |
 |---|---|---|---|---|---|
-| pair_array | 9237 um² | σ(VGS1 − VGS2) | at most 0.85 mV | 0.800 mV | clean clone of 86906ef |
-| res_string | 12865 um² | σ of the tap | at most 0.71 mV | 0.384 mV | main at commit 620aae6 |
-| input_pair | 530 um² | σ of the input offset | at most 0.43 mV | 0.326 mV | clean clone of 86906ef |
+| pair_array | 9237 um² | σ(VGS1 − VGS2) | at most 0.85 mV | 0.800 mV | clean clones of 86906ef and 6dc35d0 |
+| res_string | 12865 um² | σ of the tap | at most 0.71 mV | 0.384 mV | clean clone of 6dc35d0 |
+| input_pair | 530 um² | σ of the input offset | at most 0.43 mV | 0.326 mV | clean clones of 86906ef and 6dc35d0 |
 
 At tt nominal the search ends on code 31, which leaves 0.18 mV where code 32 would leave 0.14 mV.
 The decision error behind this, about 0.16 mV against the 0.10 mV of its budget, is printed only.
