@@ -77,9 +77,10 @@ review-cpu: cosim layout | $(REVIEW)
 	grep -h -E "Total (elapsed|analysis) time" build/signoff/mystic_null.sim.powerup/spec/powerup/slow/run.log | tee -a $(REVIEW)/cpu.log
 
 # The whole-circuit power-up over 100 fixed-seed mismatch samples at slow and at fast, beyond the 10 of
-# CI. About 200 runs of 2 CPU minutes each.
+# CI. About 200 runs of 2 CPU minutes each; REVIEW_JOBS sets the cores they share.
+REVIEW_JOBS ?= 8
 review-powerup-100: cosim layout | $(REVIEW)
-	$(SIM) powerup --corner slow,fast --samples 100 --out $(REVIEW)/powerup100 | tee $(REVIEW)/powerup100.log
+	$(SIM) powerup -j $(REVIEW_JOBS) --corner slow,fast --samples 100 --out $(REVIEW)/powerup100 | tee $(REVIEW)/powerup100.log
 
 # LAYOUT
 # The drawn leaves, the project's own LU.b and wide-metal check on them, and their pictures in doc/.
