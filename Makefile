@@ -81,6 +81,7 @@ review-cpu: cosim layout | $(REVIEW)
 REVIEW_JOBS ?= 8
 review-powerup-100: cosim layout | $(REVIEW)
 	$(SIM) powerup -j $(REVIEW_JOBS) --corner slow,fast --samples 100 --out $(REVIEW)/powerup100 | tee $(REVIEW)/powerup100.log
+	$(PYTHON) review/powerup_samples.py $(REVIEW)/powerup100 | tee -a $(REVIEW)/powerup100.log
 
 # LAYOUT
 # The drawn leaves, the project's own LU.b and wide-metal check on them, and their pictures in doc/.

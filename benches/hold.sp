@@ -3,6 +3,10 @@ hold: loop switch resistance and droop of the held G over the open phase
 .include ../circuits/amp.sp
 .include logic_pinned.sp
 .include ../circuits/mystic_null.sp
+* Every node gets 1 Tohm to ground: at ss, 0 C, 1.32 V the transient operating point of the held
+* instances failed without it ("Timestep too small"). Its pA pull on G runs against the droop, which
+* goes toward vdd: at ff, 70 C, 0.9 V the droop read 1.718 mV with it and 1.750 mV without.
+.options rshunt=1e12
 
 * SUPPLY AND CONTROLS
 Vdd vdd 0 {vdd}

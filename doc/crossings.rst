@@ -5,13 +5,14 @@ These runs cross the MOS corner with the rhigh corner, and the supply with the t
 the three locked corners. They stay outside CI. ``make review-crossings`` runs them, each bench in its
 own run folder under build/review/, and ``make -j2 review-crossings`` runs its two halves side by
 side. The crossing corners are the block marked CROSSING CORNERS in the signoff configuration. Every
-figure below is from the schematic, on commit a323667 for the circuits (the bench files of the
-commit that adds this note).
+figure below is from the schematic. The commit of each run is given in its section.
 
 Core operating point
 --------------------
 
-Bench ``core_dc`` (``g`` swept by a bench source, balance where V(a) = V(b)). Each pairing takes the
+Bench ``core_dc`` (``g`` swept by a bench source, balance where V(a) = V(b)), ``make
+review-crossings-core``, first on commit a323667 and again on commit 0948b0a, which gave the same
+figures to the last digit shown (the core did not change between them). Each pairing takes the
 supply and temperature of the locked corner of its MOS process: tt at 1.2 V and 27 C, ss at 0.9 V
 and 0 C, ff at 1.32 V and 70 C, and sf and fs at 1.2 V and 27 C. The headroom is VDD − VZ − VSD,sat
 of MP3.
@@ -44,68 +45,80 @@ Block benches
 -------------
 
 Each block's shortest bench at slow and cold at 1.32 V (ss, wcs, 0 C) and at fast and hot at 0.9 V
-(ff, bcs, 70 C), with ``--at vdd``.
+(ff, bcs, 70 C), with ``--at vdd`` (``make review-crossings-blocks``). The circuits are those of
+commit 0948b0a, after the repairs of the sequence; the hold bench is that of the commit that adds
+this table, with the shunt described below.
 
 ============== ==================================================== ============ ============ ============
 Bench          Figure                                               Budget       ss, 0 C,     ff, 70 C,
                                                                                  1.32 V       0.9 V
 ============== ==================================================== ============ ============ ============
-startup_block  core_ok after the ramp starts (us)                   core starts  5            6.19
-startup_block  pump current after the start (nA)                    pump off     0.000483     0.0913
-startup_block  sense leg after the start (nA)                                    62.5         19.4
-amp_ol         A0 (dB)                                              at least 80  89.7         82.6
-amp_ol         unity-gain frequency (kHz)                                        19.4         17
-amp_ol         loop phase margin of the bench's own estimate (deg)               96.1         26.3
-amp_ol         decision 5 us after the stage-1 reset (mV)           at least 100 509          283
-amp_ol         amplifier current (uA)                               about 0.8    0.819        0.823
-dac_codes      unit (nA)                                            about 0.5    0.41         0.466
-dac_codes      largest DNL (LSB)                                                 0.00227      0.00276
-dac_codes      leakage of all off switches (% of unit)                           0.0705       0.941
-hold           worst loop switch (kohm)                             below 50     6.42         9.56
-hold           droop over 10 us (mV)                                below 2      0.0497       0.18
-hold           pedestal as the loop opens (mV)                                   0.0712       -0.18
+startup_block  core_ok after the ramp starts (us)                   core starts  6.38         6.63
+startup_block  pump current after the start (nA)                    pump off     0.382        0.126
+startup_block  start-up legs after the start, with the stand-in (uA)             1.42         0.784
+amp_ol         A0 (dB)                                              at least 80  91.2         80.2
+amp_ol         unity-gain frequency (kHz)                                        12.7         26.2
+amp_ol         loop phase margin of the bench's own estimate (deg)               104.9        61.9
+amp_ol         decision 5 us after the stage-1 reset (mV)           at least 100 528          246
+amp_ol         amplifier current (uA)                                            0.600        1.50
+amp_ol         ibias from the core's figures (nA)                                67.1         176.5
+dac_codes      unit (nA)                                            about 0.5    0.410        0.466
+dac_codes      largest DNL (LSB)                                                 0.00227      0.00280
+dac_codes      leakage of all off switches (% of unit)              below 5      0.0706       0.941
+hold           worst loop switch (kohm)                             below 50     6.42         9.59
+hold           droop over the 130 us of the open phase (mV)         below 2      0.153        1.718
+hold           pedestal as the loop opens (mV)                                   0.027        0.011
 latch          decision (ns)                                        within 2000  2.41         3.22
 latch          current with the clock low (nA)                      none         0.0766       7.49
 mid_tap        error of the mid tap (mV)                                         -0.0195      -0.0038
 mid_tap        current when off (nA)                                off          0.00949      1.13
 logic_seq      code error (LSB)                                     0            0            0
-logic_seq      cal_done (us)                                                     223          223
+logic_seq      cal_done in the bench's own timing (us)                           322.5        322.5
 ============== ==================================================== ============ ============ ============
 
-Every block works at both crossings and meets the budgets that the architecture gives it. Two
-figures stand out. The amplifier bench's own estimate of the loop phase margin falls to 26 deg at
-ff, 70 C, 0.9 V (96 deg at ss, 0 C, 1.32 V), against 50 deg for the loop row, which the loop bench
-judges at the locked corners only. The latch draws 7.5 nA with its clock low at ff, 70 C, 0.9 V,
-where the budget asks for no static current. The start-up bench ends with VREF unsettled (565 and
-367 mV), as at the locked corners, because its stand-in for the amplifier still pulls ``g``.
+Every block works at both crossings and meets the budgets that the architecture gives it, with three
+remarks.
+
+* The hold bench first failed at ss, 0 C, 1.32 V: the transient operating point of the two held
+  instances stopped with "Timestep too small" (singular matrix at the noise nodes of the extracted
+  pair, then NaN). The bench now gives every node 1 Tohm to ground, as amp_ol does. That shunt pulls
+  G down by about a picoampere, against the droop, which runs toward vdd: at ff, 70 C, 0.9 V the
+  droop read 1.718 mV with it and 1.750 mV without it, both below 2 mV. The droop row of CI (fast,
+  1.32 V) reads 0.395 mV with the shunt.
+* The latch draws 7.5 nA with its clock low at ff, 70 C, 0.9 V, where the budget asks for no static
+  current: it is the leakage of its devices, printed, not bounded by a row; the supply-current row
+  of the whole circuit holds it.
+* The start-up bench's stand-in for the amplifier pulls ``g`` toward vdd − 0.38 V, the level of tt.
+  At other supplies and corners the core then runs away from its balance (VREF 573 and 381 mV at the
+  end), so the start-up legs' 1.42 and 0.78 uA here are the stand-in's, not the circuit's. The whole
+  circuit's current after calibration is the row idd of powerup.
+
+The decision margin of amp_ol at ff, 70 C, 0.9 V (246 mV) is the smallest of the table and still
+2.5 times the row's 100 mV; the bench's own phase-margin estimate, 26 deg on the circuits of commit
+a323667, is 62 deg after the amplifier repairs.
 
 
 Rows at the crossing corners
 ----------------------------
 
-Every locked row without its own corners list would run at a crossing corner added to the signoff
-configuration. The row benches were run at the corners below with ``signoff sim`` (one run folder
-each), on the circuits of commit a323667. The tempco pairings are in *Core and start-up* (section
-Corner crossings), searched at 27 C.
+ss_bcs and ff_wcs are corners of the signoff configuration, so every locked row without its own
+corners list runs there in CI; their figures are in the README's results table. The linereg
+failure at ss_bcs recorded before (its transient operating point at 0.89 V stopped with "Timestep
+too small") was mended before those corners joined CI. The other pairings were run with the row
+benches once, on the circuits of commit a323667:
 
-======================================= ========== ====== =======
-Row and limit                           ss/bcs     ff/wcs ff/typ
-======================================= ========== ====== =======
-settle (us), at most 300                210.0      219.2  210.0
-VREF after calibration (mV), 270 to 330 311.0      278.4  283.1
-idd (uA), printed                       1.79       1.93   2.37
-offset after (mV), printed here         0.072      0.184  0.130
-start-up (us), at most 100              37.6       77.6   not run
-phase margin (deg), at least 50         67.6       75.8   68.3
-line (mV), at most 4                    failed (1) 0.413  0.501
-======================================= ========== ====== =======
+======================================= ======
+Row and limit                           ff/typ
+======================================= ======
+settle (us), at most 300                210.0
+VREF after calibration (mV), 270 to 330 283.1
+idd (uA), printed                       2.37
+offset after (mV), printed here         0.130
+phase margin (deg), at least 50         68.3
+line (mV), at most 4                    0.501
+======================================= ======
 
-(1) linereg stopped at ss/bcs: its transient operating point at the first point (0.89 V, 27 C) failed
-with "Timestep too small". A bench that cannot run at a condition inside the ranges is a failed check,
-so ss/bcs cannot join CI until linereg converges there.
-
-Pairings at ss take 0.9 V and 0 C, those at ff 1.32 V and 70 C (linereg runs at 27 C, tempco at
-1.2 V). The remaining crossing corners (tt/bcs, tt/wcs, and those marked not run) were not run with
-the row benches for lack of time. Every figure that was run meets its row, apart from the linereg
-failure. The tc_goal stretch row (100 ppm/C) is missed at ff/wcs (119.1 ppm/C).
-
+Pairings at ff take 1.32 V and 70 C (linereg runs at 27 C). ss/typ, tt/bcs, tt/wcs, sf and fs were
+not run with the row benches; their core operating points above and their tempco runs (in *Core
+and start-up*, section Corner crossings) were. The tc_goal stretch row (100 ppm/C) is missed at
+ff/wcs.
