@@ -444,6 +444,9 @@ Found in the runs of this work
        and the mid tap's offset, divided by the gain reached in 5 us.
      - offset_after over the samples of CI; powerup prints offset_before and the code.
      - Open. offset_after holds with at most 0.262 mV (tt sample 4, clean clone of commit 86906ef).
+       Over 100 samples at slow and at fast (``make review-powerup-100``, commit 0948b0a, extracted
+       leaves) the worst is 0.355 mV (fast sample 15, one code from the nearest) and no sample
+       exceeds 0.5 mV.
    * - C2
      - amp_ol biased from a closed reference loop in its own deck took 9 minutes a run at slow with
        the extracted leaves, and with an ideal current source into the bias diode and Cc's plate

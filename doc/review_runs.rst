@@ -135,10 +135,25 @@ are recorded in the notes that own them.
   the layouts.
 * ``make review-dac`` now runs 10 mismatch samples at tt and fast. The table above, from commit
   d966abd, has none. The same figure over mismatch at every corner is the row dac_dnl in CI.
-* ``make review-powerup-100`` (100 fixed-seed samples of the whole-circuit power-up at slow and at
-  fast, about 200 runs of two to three CPU minutes each) has not been run yet, because its seven
-  CPU hours did not fit beside the design work. Its worst offset after calibration and the count of
-  samples above 0.5 mV are therefore not known beyond the 10 samples of CI.
+* ``make review-powerup-100`` (100 fixed-seed mismatch samples of the whole-circuit power-up at slow
+  and at fast, beyond the 10 of CI; ``review/powerup_samples.py`` sums them up) ran on commit
+  0948b0a with the three drawn leaves extracted, four runs at a time (``REVIEW_JOBS=4``), in 87
+  minutes. Every one of the 200 samples printed its figures. The 200 runs took 9819 s (slow) and
+  10300 s (fast) of ngspice analysis, at most 115.7 s for one run.
+
+  ====== =================== ========================= ============= ============ ==============
+  Corner Worst |offset after| Sample, code, offset      Above 0.5 mV  VREF (mV)    Offset before
+                                before                                            (mV)
+  ====== =================== ========================= ============= ============ ==============
+  slow   0.253 mV            94, code 28, −0.883 mV    0 of 100      300.2–309.7  −1.802 to 1.043
+  fast   0.355 mV            15, code 34, 1.199 mV     0 of 100      286.3–295.0  −1.295 to 1.251
+  ====== =================== ========================= ============= ============ ==============
+
+  settle is 280.0 us in every sample. The worst residual, 0.355 mV at fast, is larger than half a
+  step there (the step is 0.415 mV, printed by amp_ol at ff, 70 C, 0.9 V in *Crossings of the block
+  benches*): the search ended one code from the nearest, the decision
+  error C1 of the design review. It stays inside the 0.5 mV of the specification with 0.145 mV to
+  spare.
 
 Time of CI
 ----------
