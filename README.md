@@ -73,6 +73,9 @@ kit's KLayout deck, LVS matched):
 
 At tt nominal the search ends on code 31, which leaves 0.18 mV where code 32 would leave 0.14 mV.
 The decision error behind this, about 0.16 mV against the 0.10 mV of its budget, is printed only.
+Over 100 fixed-seed mismatch samples at slow and at fast (`make review-powerup-100`, commit 0948b0a,
+extracted leaves, outside CI) the worst offset after calibration is 0.355 mV (fast sample 15) and no
+sample exceeds 0.5 mV; see [Design-review runs](doc/review_runs.rst).
 The nine pairings of MOS and rhigh corners and each block's shortest bench at the crossings of
 supply and temperature are in [Core and start-up](doc/core.rst) and
 [Crossings of the block benches](doc/crossings.rst); every pairing meets 270 to 330 mV and
