@@ -55,7 +55,7 @@ tt, slow and fast.
 | Temperature coefficient, 0 to 70 C at 1.2 V | at most 150 ppm/C | 117.6 ppm/C (ff_wcs) | 14.0 / 42.7 / 49.4 / 65.7 / 117.6 ppm/C | tempco |
 | Temperature coefficient, stretch goal | at most 100 ppm/C | 117.6 ppm/C (ff_wcs), missed | as above | tempco |
 | Line regulation, 0.9 to 1.32 V at 27 C | at most 4 mV | 0.870 mV (ss_bcs) | 0.697 / 0.654 / 0.621 / 0.870 / 0.414 mV | linereg |
-| Supply rejection at 1 kHz (stretch) | at least 40 dB | 19.9 dB (slow), missed | 23.9 / 19.9 / 27.6 / 25.1 / 22.3 dB | psrr |
+| Supply rejection at 1 kHz (stretch) | at least 40 dB | 19.9 dB (slow), missed; attempts in [Supply rejection](doc/psrr.rst) | 23.9 / 19.9 / 27.6 / 25.1 / 22.3 dB | psrr |
 | Decision 5 us after the stage-1 reset, ±0.2 mV, with mismatch (own row) | at least 100 mV | 318 mV (slow sample 3) | at least 431 / 318 / 429 mV | amp_ol |
 | DAC differential nonlinearity, with mismatch (own row) | at most 0.5 LSB | 0.217 LSB (slow sample 1) | at most 0.195 / 0.217 / 0.178 LSB | dac_codes |
 | Input error at the open edge, 10 us and 1 ms ramps (own row) | at most 0.1 mV | 0.029 mV (ff_wcs) | 0.002 / 0.028 / 0.000 / 0.000 / 0.029 mV | startup |
