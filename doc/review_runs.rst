@@ -164,3 +164,7 @@ Python tests and ``signoff run`` on all four configurations: input_pair, pair_ar
 end in SIGNOFF PASS, and mystic_null in SIGNOFF OPEN with only the items of signoff/pending open.
 An earlier run on commit 86906ef took 19 min 22 s and stopped at the pair array's planted fault,
 whose build then failed. One powerup at slow took 129 s of ngspice analysis in it.
+
+A clean clone of commit 5985d0a (the crossings rerun, the hold bench's shunt and the supply-rejection
+note) took 21 min 57 s (122 min of user CPU) with the same verdicts, while a design run of the window
+work used two of the eight cores beside it.
