@@ -70,15 +70,15 @@ set vdd_s = "$&vdd"
 op
 let temp_now = v(tsense)
 if temp_now < 13
-  let vcm_now = 0.38597
-  let vsg_now = 0.4216
+  let vcm_now = 0.40887
+  let vsg_now = 0.42250
 else
   if temp_now < 48
-    let vcm_now = 0.32265
-    let vsg_now = 0.37926
+    let vcm_now = 0.34840
+    let vsg_now = 0.38040
   else
-    let vcm_now = 0.25497
-    let vsg_now = 0.33435
+    let vcm_now = 0.28470
+    let vsg_now = 0.33640
   end
 end
 let g_now = vdd - vsg_now

@@ -4,7 +4,7 @@ Input pair alone, input difference that balances the drain currents at half the 
 
 * CORNER LEVELS
 * Common mode at VA (M1's level) from core_dc at each corner, told apart by the corner's supply.
-.param vcm = {vdd < 1.0 ? 0.386 : vdd > 1.25 ? 0.255 : 0.323}
+.param vcm = {vdd < 1.0 ? 0.409 : vdd > 1.25 ? 0.285 : 0.348}
 
 * TAIL
 Vdd vdd 0 {vdd}

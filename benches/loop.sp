@@ -25,8 +25,11 @@ XCWb b 0 cparasitic c=5f
 XCWinp inp 0 cparasitic c=5f
 XCWout outb 0 cparasitic c=5f
 
-* The reference has a zero-current state, so the operating point is started near the live one.
-.nodeset v(g)={vdd-0.38}
+* The reference has a zero-current state, so the operating point is started near the live one, the
+* levels of core_dc told apart by the corner's supply. With g alone the DC point failed, and with the
+* Rz fault at slow the transient fallback failed too.
+.nodeset v(g)={vdd < 1.0 ? vdd-0.42 : vdd > 1.25 ? vdd-0.34 : vdd-0.38}
++ v(a)={vdd < 1.0 ? 0.41 : vdd > 1.25 ? 0.28 : 0.35} v(b)={vdd < 1.0 ? 0.41 : vdd > 1.25 ? 0.28 : 0.35}
 .control
 op
 let vref_op_mv = v(vref) * 1000

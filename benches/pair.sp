@@ -4,7 +4,7 @@ Pair array alone, VGS(M1) minus VGS(M2) at the core's leg current
 
 * CORNER CURRENT
 * The core's leg current at each corner (core_dc), told apart by the corner's supply.
-.param ileg = {vdd < 1.0 ? 160n : vdd > 1.25 ? 424n : 249n}
+.param ileg = {vdd < 1.0 ? 164n : vdd > 1.25 ? 437n : 254n}
 
 * LEG CURRENTS
 * Each leg is a current source with the output resistance of a core PMOS unit.

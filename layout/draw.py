@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -89,13 +90,18 @@ def pair_array():
     height = generate.UNIT_W
     width = levels * FINGER_PITCH + 0.30
     column_pitch = width + 0.8
-    row_pitch = height + 2.2
     side = 7
-    tap_low, tap_high = -1.10, -0.50
     bar = height + 0.30, height + 0.60  # gate poly bar
-    tracks = [round(0.35 + level * (height - 0.7) / (levels - 1), 2) for level in range(levels)]
-    if tracks[1] - tracks[0] < TRACK + 0.21 + (PAD - TRACK) / 2:
-        raise RuntimeError(f"{levels} level tracks do not fit across a unit {height:g} um wide")
+
+    # level tracks
+    # Levels that do not fit across the unit at the least track pitch take tracks in a channel below
+    # it, reached by Metal1 stubs from their strips, and the tap row moves down below the channel.
+    least_pitch = math.ceil((TRACK + 0.21 + (PAD - TRACK) / 2) * 100) / 100
+    track_pitch = max((height - 0.7) / (levels - 1), least_pitch)
+    tracks = [round(height - 0.35 - (levels - 1 - level) * track_pitch, 2) for level in range(levels)]
+    tap_high = min(-0.50, math.floor((tracks[0] - PAD / 2 - 0.30) * 100) / 100)
+    tap_low = tap_high - 0.60
+    row_pitch = height + 1.70 - tap_high
 
     def strip(level):
         return STRIP_OFFSET + level * FINGER_PITCH
@@ -136,6 +142,8 @@ def pair_array():
             if role == "m2":
                 for level in range(levels):
                     drawing.via1(x + strip(level), y + tracks[level])
+                    if tracks[level] < 0.35:
+                        drawing.box(METAL1, x + strip(level) - 0.08, y + tracks[level], x + strip(level) + 0.08, y + 0.35)
 
         # tap row under every row of units
         drawing.ptap(-1.0, y + tap_low, right + 1.0, y + tap_high)
@@ -294,7 +302,7 @@ def pins_side(pins, net):
 # INPUT PAIR
 def input_pair():
     drawing = Drawing("input_pair")
-    finger_w, finger_l = 3.5, 6.0
+    finger_w, finger_l = 4.6, 4.6
     rows = ["ABBA", "BAAB"]
     active_w = finger_l + 0.68
     pitch = active_w + 1.0
@@ -322,10 +330,12 @@ def input_pair():
             sign = 1 if row == 0 else -1
             drawing.box(GATPOLY, x + 0.34, inner, x + 0.34 + finger_l, inner + sign * gate_ext)
             contact_y = inner + sign * (gate_ext - 0.15)
-            for index in range(11):
-                drawing.centred(CONT, x + 0.74 + index * 0.52, contact_y, 0.16, 0.16)
-            drawing.box(METAL1, x + 0.6, contact_y - 0.13, x + 6.08, contact_y + 0.13)
-            stub_x = x + (1.2 if row == 0 else 5.5)
+            contacts = int((finger_l - 0.8) / 0.52) + 1
+            first = x + 0.34 + (finger_l - (contacts - 1) * 0.52) / 2
+            for index in range(contacts):
+                drawing.centred(CONT, first + index * 0.52, contact_y, 0.16, 0.16)
+            drawing.box(METAL1, x + 0.6, contact_y - 0.13, x + finger_l + 0.08, contact_y + 0.13)
+            stub_x = x + (1.2 if row == 0 else finger_l - 0.5)
             drawing.box(METAL1, stub_x - 0.15, contact_y, stub_x + 0.15, gate_y[gate] - sign * 0.0)
             drawing.via1(stub_x, gate_y[gate])
 
