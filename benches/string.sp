@@ -3,11 +3,12 @@ Resistor string alone, tap voltage with the pair's PTAT voltage across R1
 .include ../circuits/res_string.sp
 
 * CORNER LEVELS
-* M2's level at x, the PTAT voltage across R1 and M3's level at d, from core_dc at each corner,
+* M2's level at x, the PTAT voltage across R1 and M3's level at d, from core_dc at each corner
+* (commit 83bca3a, pair unit of 28 levels, R2 of 25 segments),
 * told apart by the corner's supply. M3's level is VZ less R2's share of the current times R2.
-.param vx = {vdd < 1.0 ? 0.289 : vdd > 1.25 ? 0.125 : 0.209}
-.param vptat = {vdd < 1.0 ? 0.0964 : vdd > 1.25 ? 0.1303 : 0.1126}
-.param vd = {vdd < 1.0 ? 0.452 : vdd > 1.25 ? 0.332 : 0.394}
+.param vx = {vdd < 1.0 ? 0.311 : vdd > 1.25 ? 0.150 : 0.233}
+.param vptat = {vdd < 1.0 ? 0.0983 : vdd > 1.25 ? 0.1345 : 0.1151}
+.param vd = {vdd < 1.0 ? 0.448 : vdd > 1.25 ? 0.328 : 0.396}
 
 * PTAT DRIVE ACROSS R1
 * x is held at M2's level and b a PTAT voltage above it, each through 1 kOhm. Vsense reads R1's current.

@@ -38,7 +38,8 @@ XMone11_0 one11_0 one11_0 0 0 sg13_lv_nmos w=4u l=11u ng=1 as=1.36p ad=1.36p ps=
 Itwo11 0 two11_0 {250n/24}
 XMtwo11_0 two11_0 two11_0 0 0 sg13_lv_nmos w=4u l=11u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* CHOSEN STACKS, 22 x 11.5/0.18 FOR M1 AND M2, 24 x 6.5/0.13 FOR M3
+* STACKS OF THE FIRST CUT, 22 x 11.5/0.18 FOR M1 AND M2, 24 x 6.5/0.13 FOR M3 (THE CORE NOW USES
+* 28 x 9.05/0.18 AND A THICK-OXIDE M3)
 Im1 0 m1_0 250n
 XMm1_0 m1_0 m1_0 m1_1 0 sg13_lv_nmos w=11.5u l=0.18u ng=1 as=3.91p ad=3.91p ps=23.68u pd=23.68u
 XMm1_1 m1_1 m1_0 m1_2 0 sg13_lv_nmos w=11.5u l=0.18u ng=1 as=3.91p ad=3.91p ps=23.68u pd=23.68u

@@ -13,8 +13,9 @@ the park replica (50 nA) and the DAC units all follow the core current.
 Stage 1 is a PMOS pair (input_pair) with an NMOS mirror load. The load is a stack of four 1.5/10 um
 devices a side (60 um2). The second stage is three stacks with the load's W/L at half its length, at
 three times the load current, so o1 balances near the level of dn at every corner and temperature,
-and the load's output side stays in saturation. The pair's W/L (4 fingers of 3/5 um) sets its source
-high enough above dn at fast and 70 C, and low enough below vdd for the tail at 0.9 V and 0 C. Out
+and the load's output side stays in saturation. The pair's W/L (4 fingers of 4.6/4.6 um a side, 85 um2, since
+commit 3a3f06f) sets its source high enough above dn at fast and 70 C, and low enough below vdd for
+the tail at 0.9 V and 0 C (see *Core and start-up*, section Operating window at the crossings). Out
 rises when inp is above inn.
 
 Sizes
@@ -28,7 +29,7 @@ Sizes
      - Size
    * - Input pair
      - 4 fingers a side, ABBA BAAB
-     - 3/5 um a finger, 60 um2 a side
+     - 4.6/4.6 um a finger, 85 um2 a side (3/5 um and 3.5/6 um before)
    * - Tail
      - 4 PMOS units
      - 10/3 um each, 200 nA

@@ -96,8 +96,8 @@ so that a layout can replace each of them.
      - core_ok high only above 0.6 of the final core current, pump off once the core runs
    * - input_pair
      - inp inn dp dn cs
-     - PMOS pair, 4 fingers of 3.5/6 um a side (ABBA BAAB), own well on the common source
-     - 84 um2 a side
+     - PMOS pair, 4 fingers of 4.6/4.6 um a side (ABBA BAAB), own well on the common source
+     - 85 um2 a side
    * - amp
      - vdd vss inp inn out ibias cc rst1 d5 … d0 half
      - ibias mirror, tail, NMOS mirror load, NMOS second stage (three copies of the load stack)

@@ -39,21 +39,21 @@ Sizing
 =============== =========================================================== ==============================================================
 Device          Size                                                        Reason
 =============== =========================================================== ==============================================================
-M1, M2 unit     22 devices in series, each W/L = 11.5/0.18 um               45.5 um2, W/L(eff) = 2.9, weak inversion
-M2              22 levels of 24 devices (m=24), units joined level by level one line a level keeps the run time of the whole circuit low
+M1, M2 unit     28 devices in series, each W/L = 9.05/0.18 um               45.6 um2, W/L(eff) = 1.8, VGS2 ≥ 4·VT at ff/wcs
+M2              28 levels of 24 devices (m=24), units joined level by level one line a level keeps the run time of the whole circuit low
 M3              2 sg13_hv_nmos in series, each W/L = 20/1 um                40 um2, σ(VTH) 1.1 mV, threshold spread 5.7 % of its 0 K value
 MP1 to MP3      13/10 um                                                    130 um2, moderate inversion at 250 nA
 MPB (ibias)     5.2/10 um                                                   0.4 of a unit, 100 nA at tt
 rhigh segment   w = 1 um, l = 30.5 um, b = 0                                about 45 k at tt
 R1              10 segments (about 450 k)                                   I = 250 nA at tt
-R2              26 segments (R2/R1 = 2.6)                                   flat VZ, about 0.68 V
+R2              25 segments (R2/R1 = 2.5)                                   flat VREF at tt with the 28-level unit
 RA, RB          73 and 57 segments (about 5.9 M in all)                     VREF = 0.299 V at tt, divider 116 nA
 Start-up sink   10 sg13_hv_nmos in series, each 0.3/10 um, gate vdd         about 50 nA at tt
 Start-up pump   2 devices in series, each W/L = 0.5/0.13 um                 short L for a low off-state leakage
 Sense node cap  cmim 26 x 26 um (1 pF)                                      holds the sense node low during the ramp
 =============== =========================================================== ==============================================================
 
-The pair mismatch is σ(VTH) = 3.9 mV·um/sqrt(45.5 um2) = 0.58 mV for M1 and 0.12 mV for M2, so
+The pair mismatch is σ(VTH) = 3.9 mV·um/sqrt(45.6 um2) = 0.58 mV for M1 and 0.12 mV for M2, so
 σ(dVGS) = 0.59 mV. This assumes that a stack in weak inversion averages the VTH of its devices
 evenly. A Monte Carlo run of the pair has not been made yet.
 
@@ -91,7 +91,7 @@ Unit                                tt VGS1/VGS2  slow         fast
 =================================== ============ ============ ============
 single 11/4 um                      139 / 44     196 / 105    71 / 7
 single 4/11 um                      221 / 104    268 / 160    164 / 41
-stack 22 x 11.5/0.18 um (chosen)    323 / 210    401 / 303    232 / 105
+stack 22 x 11.5/0.18 um (first cut) 323 / 210    401 / 303    232 / 105
 =================================== ============ ============ ============
 
 A single long device puts VGS2 near or below 4·VT at the fast corner, where the PTAT voltage
@@ -110,22 +110,73 @@ of moderate inversion.
 ========================= ======== ======== ========
 Figure                    tt       slow     fast
 ========================= ======== ======== ========
-vgs1_mv                   322.7    386.0    255.0
-vgs2_over_vt              8.12     12.30    4.22
-ir1_mv                    112.6    96.4     130.3
-nvtln24_mv                120.7    102.6    143.1
-vz_mv                     681.7    691.6    660.4
-vref_mv                   298.9    303.3    289.6
-i_core_na                 248.8    160.3    423.6
-vsd_mp3_headroom_mv       397.6    102.5    514.2
-g at balance (mV)         820.7    478.4    985.7
-isense (nA)               248.9    160.6    423.7
-ibias (nA)                103.9    66.8     177.4
+vgs1_mv                   348.4    408.9    284.7
+vgs2_over_vt              9.02     13.19    5.08
+ir1_mv                    115.1    98.3     134.5
+nvtln24_mv                127.8    108.1    153.5
+vz_mv                     683.2    693.4    664.4
+vref_mv                   299.6    304.0    291.3
+i_core_na                 254.4    163.5    437.3
+vsd_mp3_headroom_mv       395.6    100.5    509.5
+g at balance (mV)         819.6    477.5    983.6
+ibias (nA)                106.2    68.1     183.1
 ========================= ======== ======== ========
 
-The window holds at both ends: VGS2 = 4.22·VT at fast (VGS1 = 255 mV), and VA = 386 mV at slow. The
-headroom of MP3 (VDD − VZ − VSD,sat, with VSD,sat the model's vdss) is 102 mV at slow against 50 mV
-required. The table was run on commit a323667 (thick-oxide M3, R2/R1 = 2.6, divider 73/57).
+The window holds at both ends: VGS2 = 5.08·VT at fast (VGS1 = 285 mV), and VA = 409 mV at slow,
+below its measured top (see the next section). The headroom of MP3 (VDD − VZ − VSD,sat, with VSD,sat
+the model's vdss) is 101 mV at slow against 50 mV required. The table was run on commit 83bca3a
+(pair unit 28 × 9.05/0.18 um, thick-oxide M3, R2/R1 = 2.5, divider 73/57).
+
+Operating window at the crossings
+---------------------------------
+
+With the earlier unit (22 × 11.5/0.18 um, input pair fingers 3.5/6 um) core_dc missed the window at
+four crossings of MOS and rhigh corners: VGS2 = 3.83·VT at ff/typ and 3.53·VT at ff/wcs, and VA = 393
+and 403 mV at ss/typ and ss/bcs against the plan's estimate of about 390 mV for the top.
+
+The top was then measured instead of estimated. The bench ``window_top`` runs the whole reference in
+closed loop with the code pinned at 100000 and a 10 us ramp, and averages over 250 to 300 us. The
+input pair sits in its own well on its common source, so its VSG does not move with the common
+mode, and the top is VA plus the tail's VSD − VSD,sat (the model's vdss). Lowering the supply at
+ss/bcs checked the reading: at 0.885 V the margin read 1.9 mV (1.6 mV predicted) and at 0.87 V
+−12.5 mV. With the earlier circuits the top was 420.0 mV at ss/bcs, 430.0 at ss/typ and 437.4 at
+slow (schematic, commit 0948b0a), so VA = 403 mV fitted, but the window between the top and 4·VT
+at ff/wcs, 301.7 mV, was only 2.6 mV wider than the spread of VGS1 from ss/bcs to VGS2 at ff/wcs
+(about 299 mV for every 0.18 um unit tried, from the process and temperature spread of the
+short-channel VTH).
+
+Three attempts, each run with core_dc and window_top (schematic) at the four crossings and at tt,
+slow and fast; VA is given with its measured top in brackets:
+
+============================== ============ ============ ================= ============ =============
+Attempt                        VGS2/VT      VA at ss/typ VA at ss/bcs      Headroom at  Result
+                               ff/typ, wcs                                 ss/bcs (mV)
+============================== ============ ============ ================= ============ =============
+earlier unit                   3.83 / 3.53  393.4 [430]  403.4 [420]       77.4         misses 4·VT
+1: R1 of 7 segments (+43 %     4.31 / 4.01  405.9 [417]  416.5 [407]       13.0         misses the top
+current), R2 18                                                                         and headroom
+2: unit 25 × 9.8/0.18 um       4.34 / 4.04  407.7 [430]  418.2 [420]       72.7         meets by 1.5 mV,
+                                                                                        not drawable
+3: unit 28 × 9.05/0.18 um,     4.68 / 4.37  416.9 [446]  427.8 [436]       72.4         meets, adopted
+input pair 4.6/4.6 um, R2 25
+============================== ============ ============ ================= ============ =============
+
+* Attempt 1 raises the current, but the amplifier's bias follows it, so the tail's VSG rises and the
+  top falls as fast as VA rises; MP3's headroom falls to 13 mV.
+* Attempt 2 lowers the unit's W/L at the same area. It meets both ends by 1.1 to 1.5 mV, and its 25
+  level tracks did not fit across a unit 9.8 um wide in the drawing script as it stood.
+* Attempt 3 lowers the unit's W/L further and gives the input pair a W/L of 1 (4.6/4.6 um, the same
+  21 um2 a finger), which lowers its VSG by 16.6 mV at ss/bcs and so raises the top. The pair's own
+  VSD at fast, 176 mV, is the floor of that step. R2 goes from 26 to 25 segments to keep VREF and its
+  drift at tt. The drawing script now runs the level tracks that do not fit across the narrower unit
+  in a channel below it. A shorter L was tried beside it (24 × 11.85/0.155 um): it meets the window,
+  but the kit's length mismatch, which does not scale with area, took σ(VGS1 − VGS2) to 0.872 mV on
+  the schematic, above the 0.85 mV of the pair's row.
+
+Attempt 3 leaves VGS2 10.8 mV above 4·VT at ff/wcs and VA 8.1 mV below its top at ss/bcs. Its
+cost: the pair array grows from 9237 to 13482 um2 and the input pair shrinks from 530 to 509 um2
+(extracted, signoff's area). Over four seeds of 30 samples at tt the extracted σ(VGS1 − VGS2) has a
+mean of 0.64 mV against 0.68 mV before, and the input pair's σ 0.328 against 0.329 mV.
 
 Corner crossings
 ----------------

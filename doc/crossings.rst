@@ -11,8 +11,10 @@ Core operating point
 --------------------
 
 Bench ``core_dc`` (``g`` swept by a bench source, balance where V(a) = V(b)), ``make
-review-crossings-core``, first on commit a323667 and again on commit 0948b0a, which gave the same
-figures to the last digit shown (the core did not change between them). Each pairing takes the
+review-crossings-core``, on commit 83bca3a, with the pair unit of 28 × 9.05/0.18 um and R2 of 25
+segments. The runs on commits a323667 and 0948b0a, with the earlier unit of 22 × 11.5/0.18 um and
+R2 of 26 segments, gave VGS2 = 3.83·VT at ff/typ and 3.53·VT at ff/wcs, and VA = 393 and 403 mV at
+ss/typ and ss/bcs. Each pairing takes the
 supply and temperature of the locked corner of its MOS process: tt at 1.2 V and 27 C, ss at 0.9 V
 and 0 C, ff at 1.32 V and 70 C, and sf and fs at 1.2 V and 27 C. The headroom is VDD − VZ − VSD,sat
 of MP3.
@@ -20,34 +22,35 @@ of MP3.
 ============== ========= ======== ========= ========= ========= ============= ==========
 Pairing        VGS1 (mV) VGS2/VT  VZ (mV)   VREF (mV) I (nA)    Headroom (mV) ibias (nA)
 ============== ========= ======== ========= ========= ========= ============= ==========
-tt/typ         322.6     8.12     681.6     298.9     248.8     397.6         103.8
-tt/bcs         334.1     8.52     693.0     303.9     334.9     380.9         139.6
-tt/wcs         314.1     7.82     673.5     295.3     197.9     409.2         82.7
-ss/typ         393.4     12.59    699.0     306.5     201.7     92.2          84.0
-ss/bcs         403.4     12.97    709.1     310.9     271.7     77.4          113.0
-ss/wcs (slow)  386.0     12.30    691.6     303.3     160.3     102.5         66.8
-ff/typ         241.7     3.83     646.4     283.4     313.8     534.8         131.6
-ff/bcs (fast)  255.0     4.22     660.4     289.6     423.6     514.2         177.4
-ff/wcs         231.6     3.53     635.9     278.8     248.8     549.3         104.5
-sf             350.2     9.31     691.3     303.1     241.6     388.7         101.4
-fs             296.1     7.06     665.2     291.7     250.9     413.6         104.4
+tt/typ         348.4     9.02     683.2     299.6     254.4     395.6         106.2
+tt/bcs         360.9     9.43     696.4     305.3     344.5     376.9         143.7
+tt/wcs         339.2     8.71     674.0     295.5     201.6     408.4         84.2
+ss/typ         416.9     13.49    701.7     307.7     206.6     89.1          86.0
+ss/bcs         427.8     13.87    713.6     312.9     280.2     72.4          116.6
+ss/wcs (slow)  408.9     13.19    693.4     304.0     163.5     100.5         68.1
+ff/typ         270.3     4.68     648.8     284.5     322.5     531.8         135.3
+ff/bcs (fast)  284.7     5.08     664.4     291.3     437.3     509.5         183.1
+ff/wcs         259.6     4.37     637.6     279.6     255.2     547.2         107.2
+sf             375.6     10.20    693.3     304.0     247.3     386.3         103.8
+fs             321.8     7.96     666.5     292.2     256.5     411.9         106.8
 ============== ========= ======== ========= ========= ========= ============= ==========
 
-The window asks for VGS2 ≥ 4·VT at ff, VA = VGS1 ≤ about 0.39 V at ss and a headroom of at least
-50 mV. The headroom holds at every pairing (77 mV at ss/bcs). VGS2 falls to 3.83·VT at ff/typ and
-3.53·VT at ff/wcs, and VA rises to 393 and 403 mV at ss/typ and ss/bcs. These four misses come from
-the pair and R1, which M3 does not touch, so they are the same as before the thick-oxide M3. Both
-ends follow the core current, which 1/R1 sets: ff/wcs needs about 38 % more current for 4·VT, which
-would raise VA at ss/bcs by about 11 mV. Counts of R1 alone cannot meet both, so the unit of the pair
-(its VTH through its length) is what must change.
+The window asks for VGS2 ≥ 4·VT at ff, VA = VGS1 at ss below the top that the amplifier's tail
+and input pair leave, and a headroom of at least 50 mV. VGS2 is at least 4.37·VT (ff/wcs), the
+headroom at least 72 mV (ss/bcs), and VA at most 428 mV (ss/bcs), below its measured top of 436 mV
+there. The top is measured by the bench ``window_top`` (the whole reference in closed loop, code
+pinned, VA plus the tail's VSD − VSD,sat), because the plan's estimate of about 0.39 V was about
+30 mV low. The earlier unit missed the window at four pairings; the three attempts that led to the
+present sizes are in *Core and start-up*, section Operating window at the crossings.
 
 Block benches
 -------------
 
 Each block's shortest bench at slow and cold at 1.32 V (ss, wcs, 0 C) and at fast and hot at 0.9 V
 (ff, bcs, 70 C), with ``--at vdd`` (``make review-crossings-blocks``). The circuits are those of
-commit 0948b0a, after the repairs of the sequence; the hold bench is that of the commit that adds
-this table, with the shunt described below.
+commit 0948b0a, after the repairs of the sequence and before the resizing of the pair unit and the
+input pair (commit 3a3f06f), after which this table was not run again; the hold bench is that of
+the commit that adds this table, with the shunt described below.
 
 ============== ==================================================== ============ ============ ============
 Bench          Figure                                               Budget       ss, 0 C,     ff, 70 C,

@@ -138,10 +138,15 @@ Runs outside CI are make targets (``make review-*``). Their results are recorded
    * - A2
      - At ss with bcs resistors and 0 C, VA reaches 403 mV, above the 0.39 V window, and at ff with wcs resistors and 70 C VGS2 falls to 3.5·VT.
      - moderate
-     - None yet. The input pair was moved to 3/5 um fingers, which raises its source and gains headroom.
+     - The input pair was moved to 3/5 um fingers, which raises its source and gains headroom; then the
+       pair unit and the input pair were resized (see the status).
      - ``core_dc`` at every pairing (``make review-crossings``, *Crossings of the block benches*).
-     - Run. The window is still missed at four crossings (VGS2 = 3.53·VT at ff with wcs rhigh, VA =
-       403 mV at ss with bcs rhigh), while every row run there is met. See R1 below.
+     - Fixed. The window was missed at four crossings (VGS2 = 3.53·VT at ff with wcs rhigh, VA =
+       403 mV at ss with bcs rhigh). The bench ``window_top`` measures the top (420 mV at ss/bcs
+       then, not 390), and after three recorded attempts the pair unit of 28 × 9.05/0.18 um and
+       input pair fingers of 4.6/4.6 um give VGS2 ≥ 4.37·VT and VA 8.1 mV below its top of 436 mV
+       at every crossing (core_dc and window_top, schematic, commits 3a3f06f and 83bca3a; *Core and
+       start-up*, section Operating window at the crossings).
    * - A3
      - The offset multiplier is about 1.0, not 0.75, because M3's own 1/gm adds to R2.
      - moderate
