@@ -112,7 +112,7 @@ pictures: $(LAYOUT_GDS)
 PAIRINGS := tt tt_bcs tt_wcs ss_typ ss_bcs slow ff_typ fast ff_wcs
 BLOCK_BENCHES := startup_block amp_ol dac_codes hold latch mid_tap logic_seq
 
-.PHONY: review-tempco-pairings review-tempco-worst review-crossings review-crossings-core review-crossings-blocks
+.PHONY: review-tempco-pairings review-tempco-worst review-crossings review-crossings-core review-crossings-blocks review-window
 
 # Tempco at the nine MOS and rhigh pairings, each calibrated at 27 C.
 review-tempco-pairings: cosim | $(REVIEW)
@@ -133,7 +133,14 @@ review-tempco-worst: cosim | $(REVIEW)
 
 # core_dc at the nine pairings and at sf and fs, then each block's shortest bench slow and cold at
 # 1.32 V and fast and hot at 0.9 V. A bench that fails is logged and the next one runs.
-review-crossings: review-crossings-core review-crossings-blocks
+review-crossings: review-crossings-core review-crossings-blocks review-window
+
+# The top of the core's operating window (VA plus the amplifier tail's saturation margin) at the
+# cold and slow pairings, where VA is highest.
+review-window: cosim | $(REVIEW)
+	for corner in ss_typ ss_bcs slow; do \
+		$(XSIM) window_top --schematic -j 1 --corner $$corner --samples 0 --out $(REVIEW)/window_$$corner; \
+	done 2>&1 | tee $(REVIEW)/window.log
 
 review-crossings-core: | $(REVIEW)
 	for corner in $(PAIRINGS) sf fs; do \
