@@ -196,8 +196,9 @@ Residual input-referred offset after calibration (row 0.5 mV, every sample, ever
      - 0.50 mV
 
 Temperature coefficient (row 150 ppm/C, 3.15 mV over 70 C at 0.3 V): after a calibration at
-27 C and at 1.2 V, the nine pairings of MOS and rhigh corners give 13 to 119 ppm/C, the worst at ff
-with wcs rhigh (sim, ``tempco``, see *Core and start-up*). The MOS corner moves the TC by at most
+27 C and at 1.2 V, the nine pairings of MOS and rhigh corners give 8.5 to 84.4 ppm/C, the worst at
+ff with wcs rhigh (sim with the drawn leaves extracted, ``tempco``, commit 83bca3a, see *Core and
+start-up*). The MOS corner moves the TC by at most
 about 45 ppm/C. Each rhigh corner adds about +60 (bcs) or −45 ppm/C (wcs), because every core
 current follows 1/R1 and moves VGS3 by n·VT·ln(R/Rtyp), which no choice of M3 removes.
 

@@ -188,28 +188,32 @@ stack at a fixed PTAT current). The pair adds about −3.5 % of PTAT slope at ff
 to 3.8·VT at 70 C. An rhigh corner scales every core current by 1/R, so VGS3 moves by n·VT·ln(R/Rtyp)
 and its slope by n·(k/q)·ln(R/Rtyp), about +30 uV/K at bcs and −22 uV/K at wcs.
 
-Tempco at the nine pairings, 1.2 V, each search at 27 C, schematic (``make review-tempco-pairings``).
-The first pair of columns is the core of commit 11bba63 with the tempco step control of commit
-0148fb5, the second is commit a323667.
+Tempco at the nine pairings, 1.2 V, each search at 27 C (``make review-tempco-pairings``). The
+first pair of columns is commit a323667 on the schematic, the second commit 83bca3a (pair unit of
+28 × 9.05/0.18 um, R2 of 25 segments) with the three drawn leaves extracted. The runs of the first
+cut (commit 11bba63) are in the history of this note.
 
 ========== ====================== ========== ====================== ==========
-Pairing    VREF, 11bba63 (mV)     TC (ppm/C) VREF, a323667 (mV)     TC (ppm/C)
+Pairing    VREF, a323667 (mV)     TC (ppm/C) VREF, 83bca3a (mV)     TC (ppm/C)
 ========== ====================== ========== ====================== ==========
-tt/typ     299.75 to 299.92       7.8        298.43 to 298.70       13.0
-tt/bcs     306.42 to 308.10       78.5       302.94 to 304.31       64.3
-tt/wcs     293.73 to 294.88       55.7       294.17 to 295.22       51.0
-ss/typ     323.76 to 325.50       76.5       307.00 to 307.28       13.1
-ss/bcs     330.00 to 333.33       143.5      311.59 to 313.02       65.7
-ss/wcs     319.22 to 319.82       26.8       302.79 to 303.69       42.7
-ff/typ     270.89 to 272.31       74.4       283.11 to 284.23       56.2
-ff/bcs     279.12 to 279.78       33.6       288.50 to 289.48       48.7
-ff/wcs     264.34 to 267.31       159.0      278.48 to 280.82       119.1
+tt/typ     298.43 to 298.70       13.0       299.42 to 299.60       8.5
+tt/bcs     302.94 to 304.31       64.3       304.36 to 305.85       70.1
+tt/wcs     294.17 to 295.22       51.0       294.58 to 295.70       54.1
+ss/typ     307.00 to 307.28       13.1       308.13 to 308.36       10.5
+ss/bcs     311.59 to 313.02       65.7       313.55 to 315.03       67.6
+ss/wcs     302.79 to 303.69       42.7       303.24 to 304.41       55.0
+ff/typ     283.11 to 284.23       56.2       284.09 to 284.61       26.2
+ff/bcs     288.50 to 289.48       48.7       289.63 to 290.99       66.6
+ff/wcs     278.48 to 280.82       119.1      279.12 to 280.77       84.4
 ========== ====================== ========== ====================== ==========
 
-Every pairing now meets 270 to 330 mV and 150 ppm/C. The MOS corner moves VREF by +8 and −10 mV
-instead of +25 and −28 mV, and the TC by at most about 45 ppm/C instead of 75. The resistor corner
-still adds +50 to +65 ppm/C at bcs and −40 to −50 ppm/C at wcs. ff with wcs rhigh stays the worst
-pairing and misses the stretch goal of 100 ppm/C.
+Every pairing meets 270 to 330 mV and 150 ppm/C, and since commit 83bca3a also the stretch goal of
+100 ppm/C: the worst is ff with wcs rhigh at 84.4 ppm/C, against 119.1 ppm/C before, while ff/bcs
+rose from 48.7 to 66.6 ppm/C. The resized pair keeps VGS2 at ff at 4.4 to 5.1·VT, where M2 was at
+3.5 to 3.8·VT before; the loss of PTAT slope that this caused (see above) is the likely reason for
+the gain at ff/wcs, which was not separated further. The MOS corner moves VREF by about +9 and
+−15 mV at typical rhigh, and the resistor corner still moves the TC by 40 to 65 ppm/C. The three
+attempts made against the resistor share at ff/wcs, before the resizing, follow.
 
 Candidates were compared in hand runs of the core alone with a bench loop (the deck that is kept as
 bench ``core_tc``), with R2 re-centred for a flat VZ at tt and the divider for 300 mV. The columns give

@@ -134,7 +134,8 @@ Runs outside CI are make targets (``make review-*``). Their results are recorded
      - R2/R1 re-centred at 1.4 from the whole circuit at tt (7.8 ppm/C there). Crossings are next to run; a PTAT-gain trim is the later remedy.
      - ``tempco`` at the nine pairings of MOS and resistor corners (``make
        review-tempco-pairings``); the rows at the crossing corners ss_bcs and ff_wcs in CI.
-     - Fixed by the thick-oxide M3 of R1 below: 13 to 119 ppm/C over the nine pairings.
+     - Fixed by the thick-oxide M3 of R1 below: 13 to 119 ppm/C over the nine pairings, and 8.5 to
+       84.4 ppm/C after the resizing of the pair unit (commit 83bca3a, extracted leaves).
    * - A2
      - At ss with bcs resistors and 0 C, VA reaches 403 mV, above the 0.39 V window, and at ff with wcs resistors and 70 C VGS2 falls to 3.5·VT.
      - moderate
@@ -253,9 +254,11 @@ row or a recorded run.
      - tempco at the nine pairings (``make review-tempco-pairings``); ss_bcs and ff_wcs are corners
        of the CI configuration, so every row without its own corner list is judged there.
      - Met at all nine pairings on the schematic (13 to 119 ppm/C, 278.5 to 313.0 mV, commit
-       a323667). The stretch goal of 100 ppm/C is missed at ff with wcs rhigh and is listed as
-       pending with its three attempts. The operating window is missed at four crossings
-       (*Crossings of the block benches*), with every row there met.
+       a323667), where the stretch goal of 100 ppm/C was missed at ff with wcs rhigh after three
+       recorded attempts. After the resizing of the pair unit for the operating window (A2) the
+       nine pairings give 8.5 to 84.4 ppm/C and 279.1 to 315.0 mV with the drawn leaves extracted
+       (commit 83bca3a), so the stretch goal is met at every pairing, and in CI at its five corners
+       (clean clone of commit 7280d38).
    * - R2
      - The offset before trim was taken from 50 to 59.5 us, while the loop still settled (4.85 mV
        printed at tt, −0.14 mV settled), and G was held with the core current 3.1, 5.5 and 0.8%

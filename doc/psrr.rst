@@ -4,7 +4,9 @@ Supply rejection at 1 kHz
 The specification's stretch goal asks for at least 40 dB of supply rejection at 1 kHz, extracted.
 The psrr bench (AC from vdd to vref) misses it at every corner of CI. This note gives the path by
 which the supply reaches VREF, the three attempts made to meet the goal and why none is adopted.
-The runs were made on the circuits of commit 0948b0a with the three drawn leaves extracted.
+The runs were made on the circuits of commit 0948b0a with the three drawn leaves extracted. After
+the resizing of the pair unit and the input pair, CI gives 24.8, 20.6, 28.7, 26.1 and 23.2 dB at tt,
+slow, fast, ss_bcs and ff_wcs (clean clone of commit 7280d38); the attempts were not run again.
 
 Coupling path
 -------------

@@ -32,8 +32,8 @@ findings of the design review with their tests in [Design review](doc/design_rev
 
 ## Results
 
-Figures from `signoff run` in clean clones of commits 86906ef and 6dc35d0 (`.ci/run`), which gave
-the same figures. The whole circuit is
+Figures from `signoff run` in a clean clone of commit 7280d38 (`.ci/run`), with the pair unit of
+28 × 9.05/0.18 um and the input pair of 4.6/4.6 um fingers. The whole circuit is
 simulated with the three drawn leaves (pair array, resistor string, input pair) from their
 extracted layouts and every other block from its schematic with estimated wire loads; signoff's
 own table calls such a run "on the schematic", because most blocks are not drawn. The leaves' rows
@@ -45,33 +45,33 @@ tt, slow and fast.
 | Row | Limit | Worst figure | tt / slow / fast / ss_bcs / ff_wcs | Bench |
 |---|---|---|---|---|
 | Settle time after the supply ramp | at most 300 us | 280.02 us (slow) | 280.01 / 280.02 / 280.01 / 280.02 / 280.01 us | powerup |
-| VREF at the typical corner | 294 to 306 mV | 299.06 mV | 299.06 mV | powerup |
-| VREF at every corner | 270 to 330 mV | 278.44 mV (ff_wcs) | 299.06 / 303.33 / 289.36 / 311.01 / 278.44 mV | powerup |
-| Offset after calibration, with mismatch | at most 0.5 mV | 0.262 mV (tt sample 4) | at most 0.262 / 0.217 / 0.219 mV over the samples | powerup |
-| Offset before trim, settled, with mismatch (printed) | none | −1.06 to 0.62 mV | −0.14 / −0.19 / 0.09 / −0.21 / 0.20 mV nominal | powerup |
-| Supply current, clock stopped | at most 4 uA | 1.86 uA (tt) | 1.86 uA | powerup |
-| Start-up of core and loop | at most 100 us | 64.3 us (ff_wcs) | 45.9 / 51.6 / 31.2 / 22.9 / 64.3 us | startup |
-| Loop phase margin | at least 50 deg | 74.2 deg (fast) | 76.9 / 81.2 / 74.2 / 77.9 / 78.0 deg | loop |
-| Temperature coefficient, 0 to 70 C at 1.2 V | at most 150 ppm/C | 117.6 ppm/C (ff_wcs) | 14.0 / 42.7 / 49.4 / 65.7 / 117.6 ppm/C | tempco |
-| Temperature coefficient, stretch goal | at most 100 ppm/C | 117.6 ppm/C (ff_wcs), missed | as above | tempco |
-| Line regulation, 0.9 to 1.32 V at 27 C | at most 4 mV | 0.870 mV (ss_bcs) | 0.697 / 0.654 / 0.621 / 0.870 / 0.414 mV | linereg |
-| Supply rejection at 1 kHz (stretch) | at least 40 dB | 19.9 dB (slow), missed; attempts in [Supply rejection](doc/psrr.rst) | 23.9 / 19.9 / 27.6 / 25.1 / 22.3 dB | psrr |
-| Decision 5 us after the stage-1 reset, ±0.2 mV, with mismatch (own row) | at least 100 mV | 318 mV (slow sample 3) | at least 431 / 318 / 429 mV | amp_ol |
+| VREF at the typical corner | 294 to 306 mV | 299.74 mV | 299.74 mV | powerup |
+| VREF at every corner | 270 to 330 mV | 279.25 mV (ff_wcs) | 299.74 / 304.08 / 291.13 / 312.96 / 279.25 mV | powerup |
+| Offset after calibration, with mismatch | at most 0.5 mV | 0.288 mV (fast sample 5) | at most 0.152 / 0.167 / 0.288 mV over the samples | powerup |
+| Offset before trim, settled, with mismatch (printed) | none | −1.33 to 0.62 mV | −0.13 / −0.18 / 0.07 / −0.20 / 0.17 mV nominal | powerup |
+| Supply current, clock stopped | at most 4 uA | 1.90 uA (tt) | 1.90 uA | powerup |
+| Start-up of core and loop | at most 100 us | 61.0 us (ff_wcs) | 43.6 / 49.4 / 28.7 / 21.0 / 61.0 us | startup |
+| Loop phase margin | at least 50 deg | 71.6 deg (fast) | 75.2 / 80.0 / 71.6 / 76.0 / 76.1 deg | loop |
+| Temperature coefficient, 0 to 70 C at 1.2 V | at most 150 ppm/C | 84.4 ppm/C (ff_wcs) | 8.5 / 55.0 / 66.6 / 67.6 / 84.4 ppm/C | tempco |
+| Temperature coefficient, stretch goal | at most 100 ppm/C | 84.4 ppm/C (ff_wcs), met | as above | tempco |
+| Line regulation, 0.9 to 1.32 V at 27 C | at most 4 mV | 0.880 mV (ss_bcs) | 0.682 / 0.634 / 0.625 / 0.880 / 0.418 mV | linereg |
+| Supply rejection at 1 kHz (stretch) | at least 40 dB | 20.6 dB (slow), missed; attempts in [Supply rejection](doc/psrr.rst) | 24.8 / 20.6 / 28.7 / 26.1 / 23.2 dB | psrr |
+| Decision 5 us after the stage-1 reset, ±0.2 mV, with mismatch (own row) | at least 100 mV | 318 mV (slow sample 3) | at least 432 / 318 / 431 mV | amp_ol |
 | DAC differential nonlinearity, with mismatch (own row) | at most 0.5 LSB | 0.217 LSB (slow sample 1) | at most 0.195 / 0.217 / 0.178 LSB | dac_codes |
-| Input error at the open edge, 10 us and 1 ms ramps (own row) | at most 0.1 mV | 0.029 mV (ff_wcs) | 0.002 / 0.028 / 0.000 / 0.000 / 0.029 mV | startup |
+| Input error at the open edge, 10 us and 1 ms ramps (own row) | at most 0.1 mV | 0.019 mV (slow) | 0.001 / 0.019 / 0.000 / 0.000 / 0.015 mV | startup |
 | Core current while core_ok is high, over its final value (own row) | at least 0.5 | 1.00 | 1.00 at every corner | startup |
-| Droop of the held G over the open phase (own row) | at most 2 mV | 0.45 mV (fast) | 0.45 mV at fast | hold |
+| Droop of the held G over the open phase (own row) | at most 2 mV | 0.52 mV (fast) | 0.52 mV at fast | hold |
 
 The drawn leaves, each judged alone on its extracted layout over 30 samples at tt (DRC clean in the
 kit's KLayout deck, LVS matched):
 
 | Block | Area | Row | Limit | Figure | Run |
 |---|---|---|---|---|---|
-| pair_array | 9237 um² | σ(VGS1 − VGS2) | at most 0.85 mV | 0.800 mV | clean clones of 86906ef and 6dc35d0 |
-| res_string | 12865 um² | σ of the tap | at most 0.71 mV | 0.384 mV | clean clone of 6dc35d0 |
-| input_pair | 530 um² | σ of the input offset | at most 0.43 mV | 0.326 mV | clean clones of 86906ef and 6dc35d0 |
+| pair_array | 13482 um² | σ(VGS1 − VGS2) | at most 0.85 mV | 0.567 mV | clean clone of 7280d38 |
+| res_string | 12790 um² | σ of the tap | at most 0.71 mV | 0.456 mV | clean clone of 7280d38 |
+| input_pair | 509 um² | σ of the input offset | at most 0.43 mV | 0.357 mV | clean clone of 7280d38 |
 
-At tt nominal the search ends on code 31, which leaves 0.18 mV where code 32 would leave 0.14 mV.
+At tt nominal the search ends on code 31, which leaves 0.17 mV where code 32 would leave about 0.13 mV.
 The decision error behind this, about 0.16 mV against the 0.10 mV of its budget, is printed only.
 Over 100 fixed-seed mismatch samples at slow and at fast (`make review-powerup-100`, commit 0948b0a,
 extracted leaves, outside CI) the worst offset after calibration is 0.355 mV (fast sample 15) and no
@@ -79,7 +79,8 @@ sample exceeds 0.5 mV; see [Design-review runs](doc/review_runs.rst).
 The nine pairings of MOS and rhigh corners and each block's shortest bench at the crossings of
 supply and temperature are in [Core and start-up](doc/core.rst) and
 [Crossings of the block benches](doc/crossings.rst); every pairing meets 270 to 330 mV and
-150 ppm/C (schematic). The spread and model rows, the logic bench, the reset test and the flow are
+the stretch goal of 100 ppm/C (extracted leaves, commit 83bca3a), and the core's operating window
+holds at every pairing after the resizing of the pair unit and the input pair. The spread and model rows, the logic bench, the reset test and the flow are
 not built yet. Rows that are not met, and parts not built yet, are listed in `signoff/pending`
 with their figures and reasons.
 
