@@ -454,7 +454,8 @@ Found in the runs of this work
      - Open. offset_after holds with at most 0.262 mV (tt sample 4, clean clone of commit 86906ef).
        Over 100 samples at slow and at fast (``make review-powerup-100``, commit 0948b0a, extracted
        leaves) the worst is 0.355 mV (fast sample 15, one code from the nearest) and no sample
-       exceeds 0.5 mV.
+       exceeds 0.5 mV. On the resized circuits of commit 3a3f06f the same run gives at most 0.317 mV
+       (fast sample 90, one code from the nearest) and none above 0.5 mV.
    * - C2
      - amp_ol biased from a closed reference loop in its own deck took 9 minutes a run at slow with
        the extracted leaves, and with an ideal current source into the bias diode and Cc's plate

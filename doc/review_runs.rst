@@ -149,11 +149,26 @@ are recorded in the notes that own them.
   fast   0.355 mV            15, code 34, 1.199 mV     0 of 100      286.3–295.0  −1.295 to 1.251
   ====== =================== ========================= ============= ============ ==============
 
-  settle is 280.0 us in every sample. The worst residual, 0.355 mV at fast, is larger than half a
+  The same target ran again on commit 3a3f06f (the pair unit of 28 × 9.05/0.18 um, input pair
+  fingers of 4.6/4.6 um, R2 of 25 segments, whose circuits are those of every later commit of this
+  note), five runs at a time beside other runs and a CI run, in 92 minutes (10772 s and 15990 s of
+  analysis at slow and fast, at most 255.8 s for one run while the cores were shared). Every sample
+  printed its figures.
+
+  ====== =================== ========================= ============= ============ ==============
+  Corner Worst |offset after| Sample, code, offset      Above 0.5 mV  VREF (mV)    Offset before
+                                before                                            (mV)
+  ====== =================== ========================= ============= ============ ==============
+  slow   0.188 mV            23, code 34, 0.676 mV     0 of 100      300.0–308.3  −1.598 to 1.053
+  fast   0.317 mV            90, code 32, 0.317 mV     0 of 100      286.9–294.8  −1.161 to 1.154
+  ====== =================== ========================= ============= ============ ==============
+
+  settle is 280.0 us in every sample of both runs. The worst residual, 0.355 mV at fast, is larger than half a
   step there (the step is 0.415 mV, printed by amp_ol at ff, 70 C, 0.9 V in *Crossings of the block
   benches*): the search ended one code from the nearest, the decision
   error C1 of the design review. It stays inside the 0.5 mV of the specification with 0.145 mV to
-  spare.
+  spare. On the resized circuits fast sample 90 kept code 32 with its whole 0.317 mV offset, where
+  code 33 would have left about 0.1 mV: the same decision error.
 
 Time of CI
 ----------

@@ -73,9 +73,10 @@ kit's KLayout deck, LVS matched):
 
 At tt nominal the search ends on code 31, which leaves 0.17 mV where code 32 would leave about 0.13 mV.
 The decision error behind this, about 0.16 mV against the 0.10 mV of its budget, is printed only.
-Over 100 fixed-seed mismatch samples at slow and at fast (`make review-powerup-100`, commit 0948b0a,
-extracted leaves, outside CI) the worst offset after calibration is 0.355 mV (fast sample 15) and no
-sample exceeds 0.5 mV; see [Design-review runs](doc/review_runs.rst).
+Over 100 fixed-seed mismatch samples at slow and at fast (`make review-powerup-100`, extracted
+leaves, outside CI) the worst offset after calibration is 0.317 mV (fast sample 90) on the resized
+circuits of commit 3a3f06f, and 0.355 mV on those of commit 0948b0a before the resizing; no sample
+of either run exceeds 0.5 mV. See [Design-review runs](doc/review_runs.rst).
 The nine pairings of MOS and rhigh corners and each block's shortest bench at the crossings of
 supply and temperature are in [Core and start-up](doc/core.rst) and
 [Crossings of the block benches](doc/crossings.rst); every pairing meets 270 to 330 mV and
