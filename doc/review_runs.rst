@@ -183,3 +183,8 @@ whose build then failed. One powerup at slow took 129 s of ngspice analysis in i
 A clean clone of commit 5985d0a (the crossings rerun, the hold bench's shunt and the supply-rejection
 note) took 21 min 57 s (122 min of user CPU) with the same verdicts, while a design run of the window
 work used two of the eight cores beside it.
+
+A clean clone of commit 7280d38 (the resized pair unit and input pair) passed with the same verdicts
+in 31 min 55 s (138 min of user CPU) while six other simulations (the 100-sample power-up and the
+tempco pairings) shared the eight cores, so its time does not show the time of CI alone; one
+powerup at slow took 211 s of ngspice analysis in it.
