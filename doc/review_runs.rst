@@ -188,3 +188,6 @@ A clean clone of commit 7280d38 (the resized pair unit and input pair) passed wi
 in 31 min 55 s (138 min of user CPU) while six other simulations (the 100-sample power-up and the
 tempco pairings) shared the eight cores, so its time does not show the time of CI alone; one
 powerup at slow took 211 s of ngspice analysis in it.
+
+A clean clone of commit 80d7fd0 (circuits and benches as in 7280d38) passed with the same verdicts
+in 20 min 7 s (130 min of user CPU) with the eight cores to itself, within the aim of 30 minutes.
