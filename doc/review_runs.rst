@@ -191,3 +191,6 @@ powerup at slow took 211 s of ngspice analysis in it.
 
 A clean clone of commit 80d7fd0 (circuits and benches as in 7280d38) passed with the same verdicts
 in 20 min 7 s (130 min of user CPU) with the eight cores to itself, within the aim of 30 minutes.
+One powerup at slow took 214 s of ngspice analysis in it, above the 2.5 CPU minutes that the
+architecture's CPU-time budget gives one run (129 s on commit 6dc35d0); the extracted pair array of
+28 levels, with more devices than the 22 before, is the likely cause, not yet separated.
