@@ -125,3 +125,20 @@ Pairings at ff take 1.32 V and 70 C (linereg runs at 27 C). ss/typ, tt/bcs, tt/w
 not run with the row benches; their core operating points above and their tempco runs (in *Core
 and start-up*, section Corner crossings) were. The tc_goal stretch row (100 ppm/C) is missed at
 ff/wcs.
+
+Design failures met in this work
+--------------------------------
+
+* hold at ss, 0 C, 1.32 V: the transient operating point of the held instances stopped with
+  "Timestep too small" (singular matrix at the extracted pair's noise nodes, then NaN). Cause: no DC
+  path on nodes that the open switches leave floating. Fix: 1 Tohm from every node to ground, its
+  effect on the droop stated above.
+* loop with the planted Rz fault at slow, after the pair was resized: no operating point, so the
+  fault read as not caught. Cause: the nodeset on g alone left a and b free to find the zero-current
+  state. Fix: a and b start near their core_dc levels as well; the unfaulted margins did not move.
+* Operating window at four crossings: missed with the pair unit of 22 × 11.5/0.18 um. Cause: the
+  window between the amplifier's headroom and 4·VT at ff/wcs was only 2.6 mV wider than the spread
+  of the short-channel VTH. Fix: the resized pair unit and input pair (*Core and start-up*, section
+  Operating window at the crossings).
+* Drawing the resized pair: 28 level tracks did not fit across a 9.05 um unit at the least track
+  pitch. Fix: the tracks that do not fit run in a channel below the unit (*Layout*, Pair array).
