@@ -57,8 +57,9 @@ Runs outside CI are make targets (``make review-*``). Their results are recorded
      - With long-channel NMOS (VTH about 0.2 V) the diode M2 sits below 4·VT when fast and hot, and
        the PTAT voltage collapses.
      - serious
-     - Units are stacks of 22 devices of 11.5/0.18 um, which keep the short-channel VTH. The
-       choice comes from the VTH-against-L sweep in *Core and start-up*.
+     - Units are stacks of short devices, which keep the short-channel VTH (first 22 of
+       11.5/0.18 um, now 28 of 9.05/0.18 um after the crossings). The choice comes from the
+       VTH-against-L sweep in *Core and start-up*.
      - ``core_dc`` at ff, 1.32 V, 70 C and at ss, 0.9 V, 0 C, printing VGS1, VGS2/VT and I·R1
        against n·VT·ln(24) (``make review-core``).
      - Run at tt, slow and fast (see *Core and start-up*).

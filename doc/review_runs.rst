@@ -193,4 +193,11 @@ A clean clone of commit 80d7fd0 (circuits and benches as in 7280d38) passed with
 in 20 min 7 s (130 min of user CPU) with the eight cores to itself, within the aim of 30 minutes.
 One powerup at slow took 214 s of ngspice analysis in it, above the 2.5 CPU minutes that the
 architecture's CPU-time budget gives one run (129 s on commit 6dc35d0); the extracted pair array of
-28 levels, with more devices than the 22 before, is the likely cause, not yet separated.
+28 levels, with more devices than the 22 before, was the first suspect.
+
+``make review-cpu`` on commit 8f1afb4 (the same circuits) separated the two. One powerup at slow,
+nominal, run alone with about three other jobs on the machine, took 117.3 s of ngspice analysis
+(19949 time points, 51079 iterations), within the 150 s budget. The 211 to 214 s in CI therefore
+come from the eight cores all running ngspice at once (each run slows down when every core is
+busy), not from the larger netlist. The budget is a figure for one run alone, and CI's own time is
+what the aim of 30 minutes bounds.
