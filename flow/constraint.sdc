@@ -1,12 +1,15 @@
 current_design sar_control
 
 set clk_period 10000.0
-set clk_uncertainty 0.5
+set setup_uncertainty 0.5
+set hold_uncertainty 0.1
 set io_max 2000.0
 set io_min 0.0
 
 create_clock -name clk -period $clk_period [get_ports clk]
-set_clock_uncertainty $clk_uncertainty [get_clocks clk]
+# Hold is checked on one edge, so jitter drops out and only skew variation is left.
+set_clock_uncertainty -setup $setup_uncertainty [get_clocks clk]
+set_clock_uncertainty -hold $hold_uncertainty [get_clocks clk]
 set_clock_transition 0.5 [get_clocks clk]
 if { [info exists ::clock_tree_built] && $::clock_tree_built } {
   set_propagated_clock [all_clocks]

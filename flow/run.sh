@@ -2,6 +2,8 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
+: "${FLOW_HOME:?FLOW_HOME must point at OpenROAD-flow-scripts}"
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 work=${SIGNOFF_DIR:-$root/build/flow}
 orfs=$work/orfs
 mkdir -p "$orfs"
