@@ -33,8 +33,8 @@ Runs outside CI are make targets (``make review-*``). Their results are recorded
      - ``dac_codes`` over all 64 codes (``make review-dac``); the offset_after row over 10
        mismatch samples at every corner in CI; the logic bench's quarter-step sweep.
      - The project's row dac_dnl judges the DAC's largest DNL over 10 mismatch samples at every
-       corner in CI (0.22 LSB at most, slow sample 1, schematic). The logic bench with its
-       quarter-step sweep is not built yet and is listed as pending.
+       corner in CI (0.22 LSB at most, slow sample 1, schematic). The logic bench's quarter-step
+       sweep ends on the nearest code at every offset, residual within half a step (commit 1621507).
    * - D2
      - Seven equal shares of the VREF spread give 2.65% at three sigma, dominated by MP3 against
        MP1.
@@ -69,7 +69,8 @@ Runs outside CI are make targets (``make review-*``). Their results are recorded
        second releases the reset and enables the latch, which fires on the falling edge.
      - powerup at the slow corner over 10 mismatch samples in CI; the logic bench with a 2 us
        comparator delay and unknown start state.
-     - powerup in CI. The logic bench is not built yet and is listed as pending.
+     - powerup in CI. The logic bench passes its 64 cases with the late comparator and its 16
+       unknown starts (commit 1621507).
    * - D6
      - The DAC correction is PTAT while most of the offset is flat, so a trimmed large offset
        drifts enough to break the temperature coefficient.
@@ -192,7 +193,7 @@ Runs outside CI are make targets (``make review-*``). Their results are recorded
      - moderate
      - Already handled: the half unit is one whole unit Iu, half of the step of 2·Iu.
      - ``dac_codes``; the logic bench's quarter-step sweep.
-     - DAC bench run. The logic bench is not built yet.
+     - DAC bench run. The logic bench's sweep passes (commit 1621507).
    * - A10
      - If each bit's first edge registers the previous decision, the last bit's decision is never registered.
      - minor
@@ -204,7 +205,8 @@ Runs outside CI are make targets (``make review-*``). Their results are recorded
      - minor
      - Already handled: reset forces rst1 released, the loop closed and the latch disabled.
      - The Icarus reset test with a reset in every state.
-     - The reset test is not built yet.
+     - Run: the reset test finds no unknown output bit after a reset in any state, and the logic
+       bench sees rst1 released after every reset (signoff sim, commit 1621507).
    * - A12
      - 1100 PSP devices in the core (stacks and dummies) would take the powerup run past its CPU budget.
      - moderate
@@ -277,7 +279,9 @@ row or a recorded run.
      - The detector compares a 0.2-unit copy of the core current with a PTAT replica of the core
        (four degenerated NMOS units against one diode), so its threshold follows the core. The
        counter is cleared while the synchronized core_ok is low.
-     - The project's row core_ok_level ≥ 0.5 on the startup bench; logic_seq drops core_ok once.
+     - The project's row core_ok_level ≥ 0.5 on the startup bench; logic_seq drops core_ok once;
+       the logic bench drops it after every edge of the wait, and the planted fault wait_count
+       undoes the clearing.
      - Judged in CI (1.00 at each of the five corners, clean clone of commit 86906ef). The static threshold lies at 0.61 to
        0.73 of the final current over 13 corner, supply and temperature cases in hand runs, which
        are not kept as a bench.

@@ -123,8 +123,8 @@ vlnggen reorders ports. The first pin on the instance is the most significant bi
    * - outs[13:0]
      - d5, d4, d3, d2, d1, d0, half, loop, sel, cc, rst1, latch_en, mid_en, cal_done
 
-The library is built by ``make cosim`` (build/sar_control.so). Synthesis of sar_control with
-Yosys gives 29 flops and about 45 gates.
+The library is built by ``make cosim`` (build/sar_control.so). The flow's synthesis of
+sar_control gives 31 flops and 159 cells after timing repair (see Flow).
 
 Start-up detector
 -----------------
@@ -330,6 +330,221 @@ six lclk pulses and seven rst1 pulses, and cal_done still high with the clock st
 the first cut (K = 37 and 26 at tt, K = 37 at slow and fast, K = 0 and 63 at tt) ended on their
 codes with the 3-cycle wait and have not been repeated.
 
+Logic bench
+-----------
+
+The logic bench (bench logic) compiles sar_control with Verilator and drives it from a C++
+testbench in steps of 0.1 us, with clk at 100 kHz. A reference model in the testbench steps the
+sequence table on every rising edge and makes its own comparator calls, and every output of the
+RTL is compared with it at every step once the first reset has been seen. A behavioural latch
+fires on the falling edge of clk while latch_en is high, reads code and half at that moment and
+drives dec after a set delay. Until then dec keeps the previous decision, as the SR latch does.
+
+The comparator works in DAC steps on the offset before trim, o, which is V(+in) - V(-in) of the
+closed loop at code 100000 with the half unit parked (the figure offset_before_mv of powerup).
+The output is above vmid, and dec = 1, when
+
+    (code - 32) - half/2 - o > 0
+
+because raising the code raises out and the steered half unit lowers it by half a step (see
+Amplifier, trim DAC and calibration switches). dec = 1 clears the trial bit in the RTL, so the
+search ends on floor(o + 32.5), the nearest code, and a positive offset ends above code 32. The
+whole circuit agrees: fast sample 15 of the 100-sample power-up had +1.199 mV before trim and
+ended on code 34, slow sample 94 had -0.883 mV and ended on code 28 (see Design-review runs).
+
+.. list-table:: Cases of the logic bench
+   :header-rows: 1
+
+   * - Group
+     - Cases
+     - Stimulus
+   * - Every code
+     - 64
+     - o = code - 32, so every code is the expected result once
+   * - Quarter-step sweep
+     - 261
+     - o from -32.5 to +31.5 steps in quarter steps, and two points beyond each end, which must
+       saturate at code 0 or 63
+   * - Late comparator
+     - 64
+     - dec 2 us after the fire, o a quarter step above each code, dec starting at 0 or 1
+   * - Unknown start
+     - 16
+     - Verilator's random start values (``--x-initial unique``) with seeds 1 to 16 and a random
+       dec. Odd seeds hold rst_n low from power-up, even seeds run three cycles unreset first.
+   * - core_ok drops
+     - 26
+     - core_ok low for 1 or 3 cycles after each edge from 3 to 14, a low pulse between two
+       edges, and a drop during the search, which the state machine ignores
+   * - Reset in every state
+     - 62
+     - rst_n asserted after every edge from 2 to 32, in the high and in the low half of clk,
+       held for 1.5 cycles, then a whole calibration
+
+In these cases core_ok first rises before edge 3, the loop opens on edge 14 and cal_done rises on
+edge 29. Every case checks:
+
+- every output against the reference at every step,
+- rst1 = 0, half = 1, sel = 1, loop = 0, cc = 0 and mid_en = 1 at each latch fire,
+- six fires after the last reset and cal_done high at the end,
+- the final code against floor(o + 32.5), saturated at 0 and 63,
+- a residual (code - 32 - o) within half a step for every offset inside the range.
+
+A check counts once a case in the figure failures. The bench also fails if no seeded case starts
+away from the reset values, because the unknown start would then test nothing. All 16 did.
+
+.. list-table:: logic, commit 1621507
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Row
+   * - failures
+     - 0
+     - logic_failures, at most 0
+   * - cases
+     - 493
+     - logic_cases, at least 64
+
+A run takes 7 s, the Verilator build included. The bench was also run on copies of the RTL with
+five slips, and each one failed it:
+
+.. list-table:: Slips tried on copies of the RTL
+   :header-rows: 1
+
+   * - Slip
+     - failures
+   * - wait counter not cleared while the synchronized core_ok is low (the planted fault wait_count)
+     - 18
+   * - decision applied to the next bit instead of the trial bit
+     - 1450
+   * - half unit not steered during the search
+     - 1246
+   * - decision registered on the first edge of a bit, before the latch fires
+     - 1122
+   * - second close step skipped
+     - 493
+
+The planted fault wait_count fails 18 checks, all in the core_ok cases with drops after edges 3 to
+11. A later drop comes too late to shorten the wait, because the synchronizer delays it past the
+open edge.
+
+Reset test
+----------
+
+The reset test (bench reset) runs sar_control in Icarus, where every flop starts at X. A fixed
+comparator (dec = 1 above code 37) answers on the falling edges of clk. The test asserts rst_n
+after every edge from the release of the previous reset to five edges past cal_done, once in the
+high and once in the low half of clk, and reads the 14 output bits at once and again after two
+clock edges with rst_n still low. Every bit that is X or Z counts in unknown_bits, and every bit
+read in checked_bits.
+
+The test must be able to see an X. Before the first reset all 14 outputs are X, and one search
+run on unknown decisions (dec = X) leaves 3 unknown code bits before its reset. The test fails if
+either count is zero. It also forces the unused state codes 6 and 7, which the state machine
+leaves only through a reset, and fails unless rst_n has been asserted in all 8 codes.
+
+.. list-table:: reset, commit 1621507
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Row
+   * - unknown_bits
+     - 0
+     - reset_unknown, at most 0
+   * - checked_bits
+     - 2072
+     - reset_checked, at least 8
+   * - wrong_bits (bits unlike the reset values)
+     - 0
+     - printed
+   * - unknown_before_reset, unknown_cleared
+     - 14, 3
+     - printed
+   * - states_reset
+     - 8
+     - printed
+
+The test takes under a second. It targets module sar_control, not the cosim wrapper, whose
+initial block exists only for d_cosim.
+
+Flow
+----
+
+The flow bench (bench flow) runs sar_control through the kit's stock OpenROAD-flow-scripts flow
+for ihp-sg13g2, to finish, in a work folder of its own under the bench's run folder. The
+settings are in flow/config.mk and the constraints in flow/constraint.sdc.
+
+.. list-table:: Flow settings
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - Synthesis
+     - Yosys with read_slang, top sar_control
+   * - Corners
+     - slow (sg13g2_stdcell 1.08 V, 125 C) and fast (1.32 V, -40 C), the kit's Liberty
+   * - Clock
+     - clk, 10 us period, uncertainty 0.5 ns for setup and 0.1 ns for hold, transition 0.5 ns
+   * - Inputs
+     - rst_n and core_ok 0 to 2000 ns after the rising edge, dec 0 to 2000 ns after the falling
+       edge, driven by sg13g2_buf_1
+   * - Outputs
+     - 0 to 2000 ns before the rising edge, 10 fF load
+   * - Derate
+     - 0.95 early and 1.05 late on cell and net delays
+   * - Floorplan
+     - die 150 x 150 um, core 20 to 130 um, placement density 0.6
+   * - Routing tracks
+     - 0.48 um in x and 0.42 um in y on Metal1 to Metal5, layer adjustment 0.3
+   * - Clock tree
+     - cluster size 8, buffer distance 100 um
+   * - Repair after the clock tree
+     - SKIP_CTS_REPAIR_TIMING = 1, and POST_CTS_TCL reads the SDC again and repairs both
+       corners with a hold margin of 0.1 ns
+   * - Fill
+     - sg13g2_fill_1 and sg13g2_fill_2 only
+   * - Threads
+     - 2
+
+Hold is checked on a single clock edge, so jitter drops out of it, and we give it 0.1 ns of
+uncertainty against 0.5 ns for setup. The derate covers the variation of the skew.
+
+After the flow, flow/report.tcl loads the routed design (6_final.odb) with both Liberty corners,
+the flow's final SDC and its extracted SPEF, and writes setup and hold reports at each corner.
+Each slack is the worst over the path groups of its report, the asynchronous group (recovery and
+removal of rst_n) included. The derate is read back from an SDC that the timer writes after
+loading, and the violations are the detailed router's final count.
+
+.. list-table:: flow, commit 1621507
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - fast
+   * - Setup slack
+     - 2998.92 ns
+     - 2999.27 ns
+   * - Hold slack
+     - 0.3665 ns
+     - 0.0959 ns
+
+The flow ends with 0 violations after detailed routing and a derate of 5 %. The design has 159
+cells and 2863 um² without fill. These include 31 flops, 9 clock buffers and 40 buffers that
+the flow added, 17 on the ports, 18 for hold and 5 during placement. The worst setup
+path runs from dec, which arrives 7 us after the rising edge, and the worst hold path at fast is
+a code bit that feeds back to itself. The bench takes 66 s wall on 2 threads.
+
+Synthesis merges loop and cc into one flop, since the RTL always gives them the same value, and
+re-encodes the state one-hot. The unused codes 6 and 7 of the reset test therefore exist only
+in the RTL.
+
+rst_n is released without regard to clk. The first edge after a release changes only the first
+synchronizer flop, because every other flop is loaded with its reset value again in WAIT. A
+release close to an edge therefore cannot leave the state split, and the recovery and removal
+checks of rst_n are not binding.
+
 Design failures
 ---------------
 
@@ -385,3 +600,11 @@ Design failures
   copy. A pull-up gated by core_ok cured it but made a latch with a second DC state at zero
   current. The present replica has four units on det, so the NMOS leakage holds det low with no
   core current at every corner.
+- The first logic bench checked the analog state at every latch fire, also before the first reset
+  of an unknown start, when the state machine may fire from any state. Six seeded cases failed.
+  The check now starts with the first reset, as the comparison with the reference does.
+- The first flow report took the slack of the first path group printed, which was the recovery
+  of rst_n (7997 ns) and not the dec path (2998 ns). The figure is now the worst over all groups.
+- With 0.5 ns of clock uncertainty on hold as well, the flow found 76 hold violations after the
+  clock tree and added 89 hold buffers (230 cells in all). The hold uncertainty is now 0.1 ns,
+  which leaves 17 buffers after the clock tree and 159 cells.

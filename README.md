@@ -81,8 +81,9 @@ The nine pairings of MOS and rhigh corners and each block's shortest bench at th
 supply and temperature are in [Core and start-up](doc/core.rst) and
 [Crossings of the block benches](doc/crossings.rst); every pairing meets 270 to 330 mV and
 the stretch goal of 100 ppm/C (extracted leaves, commit 83bca3a), and the core's operating window
-holds at every pairing after the resizing of the pair unit and the input pair. The spread and model rows, the logic bench, the reset test and the flow are
-not built yet. Rows that are not met, and parts not built yet, are listed in `signoff/pending`
+holds at every pairing after the resizing of the pair unit and the input pair. The logic bench, the
+reset test and the flow of the state machine meet their rows (see
+[Calibration logic, latch and mid tap](doc/logic.rst)). The spread and model rows are not built yet. Rows that are not met, and parts not built yet, are listed in `signoff/pending`
 with their figures and reasons.
 
 ## Ports
@@ -121,7 +122,8 @@ Magic, which signoff runs for extraction. Only the last line of `signoff run`, `
 | circuits/ | one SPICE subcircuit a block; `generate.py` types out the two regular netlists |
 | layout/ | the klayout.db script that draws the three leaves, the rule check, the merge of parallel extracted devices and the picture script |
 | rtl/ | the SAR state machine in SystemVerilog |
-| benches/ | ngspice decks, their post scripts and the tempco command |
+| flow/ | the OpenROAD-flow-scripts configuration, constraints and timing report of the state machine |
+| benches/ | ngspice decks, their post scripts, the tempco command, the logic bench and the reset test |
 | mysticnull/ | settle time, offset and box-method temperature coefficient, used by the benches |
 | signoff/ | the sign-off configurations (the whole circuit and the three drawn leaves), their locked limits and the pending list |
 | review/ | the configuration with every corner crossing, for the runs outside CI |
