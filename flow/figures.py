@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Figures of the flow bench from the flow's route metrics and the timing reports of the routed design."""
 
 import json
 import re

@@ -1,4 +1,3 @@
-# Timing repair after the clock tree, at both corners, with the propagated clock
 set ::clock_tree_built 1
 read_sdc $::env(SAR_SDC_FILE)
 set_propagated_clock [all_clocks]

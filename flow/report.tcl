@@ -1,4 +1,3 @@
-# Timing of the routed design at each corner, with the flow's own extraction
 set results $::env(RESULTS_DIR)
 set reports $::env(REPORT_DIR)
 set stdcells $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib

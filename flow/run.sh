@@ -25,7 +25,7 @@ for file in "$results/6_final.odb" "$results/6_final.sdc" "$logs/5_2_route.json"
 done
 
 # REPORTS OF THE ROUTED DESIGN
-RESULTS_DIR=$results REPORT_DIR=$work PROJECT_ROOT=$root \
+RESULTS_DIR=$results REPORT_DIR=$work \
     openroad -no_init -exit -threads 2 "$root/flow/report.tcl" > "$work/report.log" 2>&1 || {
     tail -n 40 "$work/report.log" >&2
     echo "flow: the timing report failed, see $work/report.log" >&2
