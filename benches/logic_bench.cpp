@@ -195,6 +195,7 @@ class Bench {
 
   void run(const Case& c) {
     ++cases;
+    case_ = c.name;
     failed_.clear();
 
     auto context = std::make_unique<VerilatedContext>();
@@ -285,8 +286,6 @@ class Bench {
     ++failures;
     std::fprintf(stderr, "FAIL %s: %s\n", name.c_str(), why.c_str());
   }
-
-  void set_case(const std::string& name) { case_ = name; }
 
  private:
   std::string case_;
@@ -391,10 +390,7 @@ int main(int argc, char** argv) {
     }
   }
 
-  for (const Case& c : cases) {
-    bench.set_case(c.name);
-    bench.run(c);
-  }
+  for (const Case& c : cases) bench.run(c);
   if (bench.random_starts == 0)
     bench.fail_group("unknown start", "no seeded case started away from the reset values");
 
