@@ -19,5 +19,8 @@ meas dc vref_max max v(vref) from=0.9 to=1.32
 meas dc vref_min min v(vref) from=0.9 to=1.32
 let line = (vref_max - vref_min) * 1000
 echo "line_mv = $&line"
+set wr_singlescale
+set wr_vecnames
+wrdata linereg.txt v(vref)
 .endc
 .end

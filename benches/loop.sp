@@ -60,5 +60,8 @@ let gm = -gain_at_f180
 echo "pm_deg = $&pm"
 echo "ugf_khz = $&ugf_k"
 echo "gain_margin_db = $&gm"
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt gain_db phase_deg
 .endc
 .end
