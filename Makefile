@@ -83,6 +83,14 @@ review-powerup-100: cosim layout | $(REVIEW)
 	$(SIM) powerup -j $(REVIEW_JOBS) --corner slow,fast --samples 100 --out $(REVIEW)/powerup100 | tee $(REVIEW)/powerup100.log
 	$(PYTHON) review/powerup_samples.py $(REVIEW)/powerup100 | tee -a $(REVIEW)/powerup100.log
 
+# DATASHEET PLOTS
+# The benches of the datasheet's figures into build/plots/, then the PNGs in doc/. The spread
+# histogram reads the model bench's samples, so it fails until that bench runs.
+.PHONY: plots
+
+plots: cosim layout
+	$(PYTHON) doc/plots.py
+
 # LAYOUT
 # The drawn leaves, the project's own LU.b and wide-metal check on them, and their pictures in doc/.
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
