@@ -19,7 +19,7 @@ from mysticnull import measure  # noqa: E402
 CONFIG = "signoff/mystic_null.toml"
 CORNERS = ("tt", "slow", "fast")
 COLOURS = {"tt": "black", "slow": "tab:blue", "fast": "tab:red"}
-LEAVES = "whole circuit, drawn leaves extracted"
+LEAVES = "schematic, drawn leaves extracted"
 
 plt.rcParams.update({"font.size": 8, "axes.grid": True, "grid.alpha": 0.3, "lines.linewidth": 1.2})
 
@@ -93,8 +93,8 @@ def samples(path):
 
 # FIGURES
 
-def source(axis, text):
-    axis.set_title(text, loc="left", fontsize=6, color="0.4")
+def source(figure, text):
+    figure.suptitle(text, x=0.01, ha="left", fontsize=6, color="0.4")
 
 
 def save(figure, path):
@@ -113,8 +113,8 @@ def vref_temperature(runs, out):
     axis.set_xlabel("Temperature (C)")
     axis.set_ylabel("VREF (mV)")
     axis.set_xlim(0, 70)
-    axis.legend(title="vdd 1.2 V", frameon=False)
-    source(axis, f"tempco, calibrated at the corner, commit {run_commit(runs, 'tempco')}, {LEAVES}")
+    axis.legend(title="vdd 1.2 V", frameon=False, ncol=3, loc="center", bbox_to_anchor=(0.5, 0.35))
+    source(figure, f"tempco, commit {run_commit(runs, 'tempco')}, {LEAVES}")
     save(figure, out / "vref_temperature.png")
 
 
@@ -129,7 +129,7 @@ def vref_supply(runs, out):
     axis.set_ylabel("VREF (mV)")
     axis.set_xlim(0.9, 1.32)
     axis.legend(title="27 C, code 100000", frameon=False)
-    source(axis, f"linereg, commit {run_commit(runs, 'linereg')}, {LEAVES}")
+    source(figure, f"linereg, commit {run_commit(runs, 'linereg')}, {LEAVES}")
     save(figure, out / "vref_supply.png")
 
 
@@ -139,15 +139,15 @@ def powerup(runs, out):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(4.8, 3.6), sharex=True, layout="constrained",
                                          height_ratios=(1, 1.4))
     top.plot(time, wave["v(vdd)"], color="black", label="vdd")
-    top.plot(time, wave["v(cal_done)"], color="tab:green", label="cal_done")
+    top.plot(time, wave["v(cal_done)"], color="tab:green", linestyle="--", label="cal_done")
     top.set_ylabel("V")
     top.legend(frameon=False, loc="center right")
     bottom.plot(time, wave["v(vref)"] * 1e3, color="tab:red")
     bottom.set_ylabel("VREF (mV)")
-    bottom.set_ylim(0, 400)
+    bottom.set_ylim(bottom=0)
     bottom.set_xlabel("Time (us)")
     bottom.set_xlim(0, time[-1])
-    source(top, f"powerup at tt, 10 us ramp, commit {run_commit(runs, 'powerup')}, {LEAVES}")
+    source(figure, f"powerup at tt, 10 us ramp, commit {run_commit(runs, 'powerup')}, {LEAVES}")
     save(figure, out / "powerup.png")
 
 
@@ -166,7 +166,7 @@ def loop_gain(runs, out):
     phase.set_ylabel("Phase (deg)")
     phase.set_xlabel("Frequency (Hz)")
     phase.set_xlim(frequency[0], frequency[-1])
-    source(gain, f"loop, broken at the amplifier output, commit {run_commit(runs, 'loop')}, {LEAVES}")
+    source(figure, f"loop, broken at the amplifier output, commit {run_commit(runs, 'loop')}, {LEAVES}")
     save(figure, out / "loop_gain.png")
 
 
@@ -181,7 +181,7 @@ def spread(runs, out):
     axis.set_ylabel("Samples")
     axis.set_ylim(top=axis.get_ylim()[1] * 1.3)
     axis.legend(frameon=False, fontsize=7)
-    source(axis, f"model, commit {run_commit(runs, 'model')}, error model")
+    source(figure, f"model, commit {run_commit(runs, 'model')}, error model")
     save(figure, out / "spread.png")
 
 
