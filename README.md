@@ -29,6 +29,7 @@ search, so that the offset, which the PTAT gain carries into VREF, is nulled to 
 
 The blocks, their ports and budgets are in [Architecture](doc/architecture.rst), and the
 findings of the design review with their tests in [Design review](doc/design_review.rst).
+The ratings, operating conditions, characteristics and plots are in the [Datasheet](doc/datasheet.rst).
 
 ## Results
 
@@ -98,7 +99,8 @@ with their figures and reasons.
 ## Using the repository
 
 The project needs ngspice 45 with XSPICE d_cosim and vlnggen, Verilator, the IHP SG13G2 kit
-under `PDK_ROOT`, Python 3 with NumPy 2 (the measurements use `np.trapezoid`) and pytest, and `signoff`, the sign-off command of this
+under `PDK_ROOT`, Python 3 with NumPy 2 (the measurements use `np.trapezoid`) and pytest, matplotlib for `make plots` (the only
+place the project imports it), and `signoff`, the sign-off command of this
 machine, KLayout with its Python module (`klayout` from PyPI for the rule check and its tests) and
 Magic, which signoff runs for extraction. Only the last line of `signoff run`, `SIGNOFF PASS`, counts as signed off.
 
@@ -106,6 +108,7 @@ Magic, which signoff runs for extraction. Only the last line of `signoff run`, `
 |---|---|
 | `make layout` | draws the pair array, the resistor string and the input pair into build/gds/, runs the project's LU.b and wide-metal check on them, and writes the merged extraction of the pair array that the whole circuit simulates |
 | `make pictures` | writes the layout pictures in doc/ again |
+| `make plots` | runs the benches behind the datasheet's plots into build/plots/ and writes the plots in doc/ |
 | `make sim` | builds the logic model and runs the whole-circuit power-up at the typical corner, printing VREF, the trim code and the time of cal_done |
 | `make test` | builds everything from source, runs the Python tests, then `signoff run` on each configuration in `signoff/` |
 | `make review` | the design-review runs that stay outside CI; their results are kept in [Design-review runs](doc/review_runs.rst) |
