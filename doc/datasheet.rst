@@ -247,34 +247,34 @@ the PMOS mirror, which the loop corrects only by its own gain, so the rejection 
 
 The rows of the VREF spread and of the noise come from the error model and are not given here yet.
 
-Printed figures of our own runs of the benches behind the plots below, on commit ba5a005 (circuits
-and benches as in 7280d38, with the curves written to the run folders):
+The loop bench also prints the following figures, which no row bounds. They come from the runs
+behind the plots below, on commit 865d15b, whose circuits are those of 7280d38.
 
 .. list-table::
    :header-rows: 1
    :widths: 30 10 10 10 10 30
 
    * - Parameter
-     - slow
      - tt
+     - slow
      - fast
      - Unit
      - Run
    * - Loop crossover
-     - 40.6
      - 59.4
+     - 40.6
      - 73.1
      - kHz
      - loop, S, printed
    * - Loop gain margin
-     - 20.2
      - 17.7
+     - 20.2
      - 15.8
      - dB
      - loop, S, printed
    * - Loop gain at 10 Hz
-     - 68.7
      - 72.4
+     - 68.7
      - 75.1
      - dB
      - loop, S, printed
@@ -357,7 +357,7 @@ falling edge 5 us after the stage-1 reset is released.
      - cal_done high, clk may stop
 
 If core_ok is already high when rst_n is released, cal_done rises on the 27th rising clk edge after
-the release. In the powerup bench at tt (run of the plots below, commit b0c2887, S), core_ok rises
+the release. In the powerup bench at tt (run of the plots below, commit 865d15b, S), core_ok rises
 at 6.6 us, the loop opens at 130.0 us, the search ends on code 31 and cal_done rises at 280.0 us.
 The start-up overshoots, and VREF peaks at 464 mV at 18 us before it settles near 0.3 V. While the
 loop is open G is held, so VREF stays near its value. It steps by about 6 mV when the loop closes
@@ -372,19 +372,19 @@ commit named in its caption and above the plot itself.
 .. figure:: vref_temperature.png
 
    VREF against temperature at 1.2 V after a calibration at the corner's temperature, at tt, slow
-   and fast. Bench tempco, commit b0c2887, schematic with the drawn leaves extracted.
+   and fast. Bench tempco, commit 865d15b, schematic with the drawn leaves extracted.
 
 .. figure:: vref_supply.png
 
    VREF against vdd at 27 C with the code pinned at 100000, at tt, slow and fast. Bench linereg,
-   commit ba5a005, schematic with the drawn leaves extracted.
+   commit 865d15b, schematic with the drawn leaves extracted.
 
 .. figure:: powerup.png
 
    Power-up at tt: vdd ramps in 10 us, rst_n is released at 15 us and clk runs at 100 kHz from
-   20 us. Bench powerup, commit b0c2887, schematic with the drawn leaves extracted.
+   20 us. Bench powerup, commit 865d15b, schematic with the drawn leaves extracted.
 
 .. figure:: loop_gain.png
 
    Loop gain and phase with the loop broken at the amplifier output, at tt, slow and fast. Bench
-   loop, commit ba5a005, schematic with the drawn leaves extracted.
+   loop, commit 865d15b, schematic with the drawn leaves extracted.

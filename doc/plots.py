@@ -64,8 +64,11 @@ def data_file(runs, bench, corner, name):
     found = [path for path in base.glob(f"{corner}*/{name}")
              if path.parent.name == corner or path.parent.name.startswith(corner + "_")]
     if not found:
-        raise MissingData(f"{bench} at {corner}: no {name} in a run folder under {base}; "
-                          f"see {runs / (bench + '.log')} and the run's run.log")
+        log = runs / f"{bench}.log"
+        lines = log.read_text().splitlines() if log.is_file() else []
+        last = f" (signoff: {lines[-1]})" if lines else ""
+        raise MissingData(f"{bench} at {corner}: no {name} in a run folder under {base}{last}; "
+                          f"see {log} and the run's run.log")
     if len(found) > 1:
         raise MissingData(f"{bench} at {corner}: more than one {name} under {base}")
     return found[0]
