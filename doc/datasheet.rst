@@ -6,7 +6,7 @@ SG13G2. It uses sg13_lv and sg13_hv MOS devices, rhigh resistors and cmim capaci
 bipolar device. Two NMOS diode arrays in weak inversion at a 1:24 ratio put a PTAT voltage across
 an rhigh resistor, a thick-oxide NMOS diode adds a CTAT voltage, and a divider tap gives VREF.
 
-At every release of rst_n the reference trims the offset of its own error amplifier. The loop is
+At every release of rst_n the reference trims the offset of its error amplifier. The loop is
 opened, the amplifier inputs are shorted, and a 6-bit successive-approximation search on a current
 DAC nulls the offset within 0.5 mV. The loop is then closed and cal_done is asserted. After that
 the clock may stop, and the trim code is held in the logic for as long as vdd is present.
@@ -61,12 +61,12 @@ full supply, so the thin-oxide rating sets the supply limit.
    * - vdd, clk and rst_n to vss
      - 1.65 V
      - \|VGS\| of sg13_lv_nmos and sg13_lv_pmos at up to 125 C, sections 2.1 and 2.2
-   * - Gate voltage of the sg13_hv_nmos diodes
+   * - VGS of the two sg13_hv_nmos devices of M3
      - 3.3 V
      - \|VGS\| of HV-NMOS at 27 C for L of at least 0.6 um, section 2.4
-   * - Temperature
+   * - Temperature range of the kit's models
      - −40 to 125 C
-     - range over which the kit's temperature coefficients are extracted, section 1.2
+     - range over which the temperature coefficients are extracted, section 1.2
 
 Recommended operating conditions
 --------------------------------
@@ -242,7 +242,7 @@ the sign-off.
 
 The stretch goal of at least 40 dB of supply rejection at 1 kHz is missed at every corner. The best
 figure is 28.7 dB at fast and the worst 20.6 dB at slow. The supply reaches VREF through the VSG of
-the PMOS mirror, which the loop corrects only by its own gain, so the rejection is the loop gain at
+the PMOS mirror, which the loop corrects only by its gain, so the rejection is the loop gain at
 1 kHz less about 8 dB. The attempts made are in *Supply rejection at 1 kHz*, section Attempts.
 
 The rows of the VREF spread and of the noise come from the error model and are not given here yet.
@@ -337,7 +337,7 @@ falling edge 5 us after the stage-1 reset is released.
      - loop closed, code 100000, cal_done low
    * - wait
      - 2 for the synchronizer, then 10 with core_ok high
-     - 120 us
+     - 110 to 120 us
      - core and loop settle. The count restarts whenever the synchronized core_ok is low.
    * - open
      - 1

@@ -129,4 +129,4 @@ Magic, which signoff runs for extraction. Only the last line of `signoff run`, `
 | signoff/ | the sign-off configurations (the whole circuit and the three drawn leaves), their locked limits and the pending list |
 | review/ | the configuration with every corner crossing, for the runs outside CI |
 | tests/ | tests of the measurement code, the rule check and the merge; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
-| doc/ | design notes, the design review and the records of runs outside CI |
+| doc/ | design notes, the datasheet with its plot script, the design review and the records of runs outside CI |
