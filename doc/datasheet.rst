@@ -33,7 +33,7 @@ Ports
      - 0.9 to 1.32 V
    * - vref
      - out
-     - 0.3 V, high impedance (about 1.2 MΩ source). Load at most 2 pF of cmim and one MOS gate.
+     - 0.3 V, high impedance (1.66 MΩ source at tt). Load at most 2 pF of cmim and one MOS gate.
    * - clk
      - in
      - calibration clock, 100 kHz, may stop once cal_done is high

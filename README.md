@@ -92,7 +92,7 @@ with their figures and reasons.
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 0.9 to 1.32 V |
-| vref | out | 0.3 V, about 1.2 MΩ source; load 2 pF and one gate |
+| vref | out | 0.3 V, 1.66 MΩ source at tt (1.13 to 2.22 MΩ over the corners); load 2 pF and one gate |
 | clk | in | calibration clock, 100 kHz, may stop once cal_done is high |
 | rst_n | in | active low; its release starts a calibration |
 | cal_done | out | high once the loop has closed and settled after the trim; load one sg13g2_buf_1 |
