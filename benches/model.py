@@ -382,8 +382,10 @@ Xdut vdd 0 vref 0 0 cal_done mystic_null
 """ + LOAD + analysis])
 
 
-def whole_sweep(folder, netlist):
-    body = whole_body(netlist, """* The first point, 72 C, is outside the range and is dropped, as in the tempco bench.
+def whole_sweep(folder, netlist, temp):
+    """VREF from 70 to 0 C, then a second sweep down to the corner's temperature for the noise deck's start."""
+    steps = max(1, int(np.ceil((72 - temp) / 2)))
+    body = whole_body(netlist, f"""* The first point, 72 C, is outside the range and is dropped, as in the tempco bench.
 .options itl2=400 gminsteps=20
 .dc temp 72 0 -2
 .control
@@ -392,6 +394,8 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata model_whole.txt v(vref)
+dc temp 72 {temp:g} {-(72 - temp) / steps:.9g}
+wrnodev model_whole_nodes.txt
 rusage time
 .endc
 """)
@@ -410,8 +414,13 @@ def noise(folder, netlist):
 let total = onoise_total
 echo "band {name} $&total"
 """)
-    body = whole_body(netlist, f"""* KLU breaks .noise, so this deck goes back to Sparse. The output noise is wanted, so the
-* input source is a dummy.
+    nodes = (folder / "model_whole_nodes.txt").read_text()
+    if ".ic " not in nodes:
+        raise SimulationError("the whole-circuit sweep left no node voltages for the noise deck")
+    body = whole_body(netlist, re.sub(r"(?m)^\.ic ", ".nodeset ", nodes) + f"""
+* KLU breaks .noise, so this deck goes back to Sparse. It starts from the node voltages of the KLU
+* sweep, because at slow Sparse took minutes to find the operating point alone. The output noise is
+* wanted, so the input source is a dummy.
 Vnoise nin 0 dc 0 ac 1
 Rnoise nin 0 1k
 .options sparse itl2=400 gminsteps=20
@@ -443,7 +452,7 @@ def main():
         amp = amp_sweep(folder, netlist, temperature, sweep)
         rows = mismatch_runs(folder, netlist, core, amp, temp, float(np.interp(temp, temperature, sweep["g_n"])))
         mismatch, offset_sigma, bit_sigma, half_sigma = block_sigmas(rows)
-        whole_temperature, whole_vref = whole_sweep(folder, netlist)
+        whole_temperature, whole_vref = whole_sweep(folder, netlist, temp)
         bands = noise(folder, netlist)
     except (SimulationError, measure.MeasureError, model.ModelError) as error:
         print(f"model: {error}", file=sys.stderr)
