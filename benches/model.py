@@ -419,11 +419,12 @@ echo "band {name} $&total"
         raise SimulationError("the whole-circuit sweep left no node voltages for the noise deck")
     body = whole_body(netlist, re.sub(r"(?m)^\.ic ", ".nodeset ", nodes) + f"""
 * KLU breaks .noise, so this deck goes back to Sparse. It starts from the node voltages of the KLU
-* sweep, because at slow Sparse took minutes to find the operating point alone. The output noise is
-* wanted, so the input source is a dummy.
+* sweep, because at slow Sparse took minutes to find the operating point alone, and at ss with bcs
+* rhigh it found none until 1 Tohm was put from every node to ground (its noise is 0.15 nV/rtHz
+* on the 1.2 Mohm of VREF). The output noise is wanted, so the input source is a dummy.
 Vnoise nin 0 dc 0 ac 1
 Rnoise nin 0 1k
-.options sparse itl2=400 gminsteps=20
+.options sparse itl2=400 gminsteps=20 rshunt=1e12
 .control
 {''.join(analyses)}rusage time
 .endc
