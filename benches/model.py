@@ -111,11 +111,11 @@ CORE_NODES = ["a", "b", "x", "z", "d", "vref", "g", "i1", "i2", "i3", "i3a"]
 
 def core_sweep(folder, netlist):
     """The core with an ideal loop, and a copy of it with LOOP_STEP in the loop, from 70 to 0 C."""
-    saves, names = [], []
+    copies, names = [], []
     for copy, offset in (("n", 0.0), ("s", LOOP_STEP)):
         for node in CORE_NODES:
             names.append(f"{node}_{copy}")
-        saves.append(f"""Bloop_{copy} g_{copy} 0 V=max(0, min({{vdd}}, {{vdd}} - 0.4 + 1e4*(v(b_{copy}) - v(a_{copy}) - {offset:g})))
+        copies.append(f"""Bloop_{copy} g_{copy} 0 V=max(0, min({{vdd}}, {{vdd}} - 0.4 + 1e4*(v(b_{copy}) - v(a_{copy}) - {offset:g})))
 Xcore_{copy} vdd 0 g_{copy} a_{copy} b_{copy} vref_{copy} ibias_{copy} core
 Vbias_{copy} ibias_{copy} 0 0
 """)
@@ -131,7 +131,7 @@ Vbias_{copy} ibias_{copy} 0 0
     nodes = " ".join(f"v({node}_{copy})" for copy in "ns" for node in ("a", "b", "vref", "g")) + " " + " ".join(f"v(xcore_{copy}.{node})" for copy in "ns" for node in ("x", "z", "d"))
     body = project_file("circuits/core.sp") + f"""
 Vdd vdd 0 {{vdd}}
-{''.join(saves)}
+{''.join(copies)}
 .nodeset v(g_n)={{vdd - 0.4}} v(g_s)={{vdd - 0.4}}
 
 * The first point, 72 C, lies outside the range and is dropped.
@@ -482,6 +482,8 @@ def report(folder, temp, core, amp, mismatch, offset_sigma, bit_sigma, half_sigm
 
     values = model.samples(core, mismatch, trim, temp, SAMPLES, SEED)
     sigmas = model.term_sigmas(core, mismatch, trim, temp, SAMPLES, SEED)
+    epsilon = float(np.mean(model.residual(trim)))
+    gain = float((model.vref(core, temp, epsilon + 1e-3) - model.vref(core, temp, epsilon)) / 1e-3)
     predicted = model.vref(core, whole_temperature, offset_32.at(whole_temperature, core.reference))
     agreement = float(np.max(np.abs(predicted - whole_vref)))
     with open(folder / "model_samples.txt", "w") as handle:
@@ -495,6 +497,7 @@ def report(folder, temp, core, amp, mismatch, offset_sigma, bit_sigma, half_sigm
         **{f"sigma_{term}_mv": sigma * 1e3 for term, sigma in sigmas.items()},
         "sigma_sum_mv": float(np.sqrt(sum(s * s for s in sigmas.values()))) * 1e3,
         **{name: value * 1e6 for name, value in bands.items()},
+        "offset_gain": gain,
         "step_mv": step * 1e3,
         "offset_code32_mv": trim.offset * 1e3,
         "a0_db": 20 * np.log10(amp["a0"]),

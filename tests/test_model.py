@@ -173,7 +173,7 @@ def test_identical_block_samples_fail(bench):
 def test_missing_core_column_fails(bench, tmp_path):
     text = (CASES / "model_core_short.txt").read_text()
     (tmp_path / "model_core.txt").write_text(text)
-    with pytest.raises(Exception, match="no column"):
+    with pytest.raises(bench.measure.MeasureError, match="no column"):
         wave = bench.measure.read_table(tmp_path / "model_core.txt")
         bench.core_parameters(wave[next(iter(wave))], {name: wave[name] for name in (f"{n}_{c}" for c in "ns" for n in bench.CORE_NODES)})
 

@@ -1,0 +1,121 @@
+Error model of VREF
+===================
+
+Equations
+---------
+
+The loop holds V(b) at V(a) + e, where e is what is left of the amplifier offset after the trim.
+With I1 the current of MP1 and M1, MP2 feeds I2 = I1 (1 + d12) through R1 into M2, so
+
+    VGS1(I1) - VGS2(I2) + dP + e = R1 I2,    VGS(I) = VGS(I0) + n VT ln(I / I0)
+
+where dP is the mismatch of the pair and n VT the slope of each diode per e-fold of its current.
+MP3 copies I3 = I1 (1 + d31) into Z. There it splits between R2 in series with M3 and the divider,
+so with I3a the part in M3
+
+    VZ = VGS3(I3a) + dM3 + R2 I3a = (RA + RB) (I3 - I3a),    VREF = RB / (RA + RB) VZ
+
+With the divider unloaded and equal diode slopes this is the familiar
+VREF = RB / (RA + RB) (VGS3 + R2/R1 (dVGS + e)). The model keeps the load of the divider and the
+slopes, because together they set the gain from e to VREF (1.14 to 1.17 at slow, where the simple
+form gives 1.10). The equations are solved by Newton's method for all samples at once
+(``mysticnull/model.py``).
+
+Every quantity is a term with a value at 27 C, a slope and a curvature in temperature, fitted to the
+core's sweep from 0 to 70 C. The slopes at tt are -872 uV/K for VGS3 and +351 uV/K for the pair
+voltage dVGS, and VREF drifts by -1.1 uV/K.
+
+The residual e is found as the search finds it. An untrimmed offset is drawn, the six bits are
+decided from the top with the half unit steered, and a trial code stays while the amplifier still
+needs a positive input. e is then the offset at the final code, at most half a step away, plus the
+distance between the mid tap and the level of G divided by A0. The latch offset over A0 shifts every
+decision of a sample, and each bit and the half unit carry their own unit mismatch.
+
+Parameters
+----------
+
+The bench ``model`` (``benches/model.py``) simulates the blocks at the corner through the
+configuration's header and netlist, so the three drawn leaves are their extractions. Nothing is
+typed in.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Run
+   * - VGS1, VGS2, VGS3, I1, I2, I3, I3a, R1, R2, RA, RB against temperature
+     - the core with an ideal loop, DC sweep 72 to 0 C
+   * - diode slopes n VT
+     - a second copy of the core in the same sweep with 5 mV in its loop
+   * - offset at codes 32 and 31 (the step), against temperature
+     - the amplifier with its output held at the core's level of G, inputs at V(a), bias from a copy
+       of MPB
+   * - A0, mid tap level, DAC bias level
+     - the same deck at the corner's temperature
+   * - dP, d31, d12, dM3, R1, R2, RA, RB, input pair offset, DAC unit
+     - the blocks alone with the kit's mismatch sections, 60 draws
+   * - latch offset
+     - the kit's VTH mismatch (sg13g2_lv_nmos_delvto_mm, read from the kit) over the area of the
+       latch's input pair in ``circuits/latch.sp``, times the square root of 2
+   * - VREF against temperature at code 32
+     - the whole circuit with the code pinned, DC sweep 72 to 0 C
+
+The mismatch comes from Monte Carlo runs of the blocks, not from sensitivities. MP1 to MP3 and M3
+are taken line by line from ``circuits/core.sp`` and the DAC unit from ``circuits/dac.sp``, so the
+runs follow the schematic. The latch is the one exception, because its offset is divided by A0 and
+a transient Monte Carlo of it would cost more than its 0.4 uV is worth.
+
+ngspice evaluates agauss when it builds the circuit. A ``reset`` builds it again and draws new
+values, but only when the deck sets no seed in ``.option``, because that seed is applied again at
+every reset and gives the same sample each time. The block deck therefore removes the header's seed
+and calls ``setseed`` once. The bench stops when the draws come out the same.
+
+Results
+-------
+
+Bench ``model``, commit COMMIT, the three drawn leaves extracted, all other blocks on their
+schematics. The spread and its terms are model figures at the corner's own temperature, 1000
+samples with a fixed seed. Agreement compares the model at code 32 with the extracted whole circuit
+at code 32 from 0 to 70 C.
+
+RESULTS
+
+The terms are one sigma at VREF. The largest are the pair (0.84 to 0.91 mV) and the two mirror
+terms. MP1 against MP2 is as large as MP3 against MP1, because an error of MP2 changes the current
+that R1 must carry, and so I3, with a gain of about 1.4. The estimate of 0.17 to 0.30 mV in the
+architecture note left this out.
+
+Noise
+-----
+
+The noise figures are estimates. They come from ``.noise`` on the whole circuit with the code
+pinned, closed loop, at the corner's temperature. ngspice has no periodic noise analysis and its
+devices are silent in transient, so the calibration's own noise and any noise folded by the clock
+are not included. The deck selects Sparse, because KLU breaks ``.noise``. rhigh does make thermal
+noise in ``.noise``: a divider of two rhigh resistors of about 1 Mohm gave 2.93 uV from 1 Hz to 1 kHz
+with no current, against 2.88 uV for two ideal resistors, and 3.31 uV with 1 V across it, which
+adds the flicker noise of the kit's model.
+
+Planted fault
+-------------
+
+``tests/faults/loop_pulldown_gate.patch`` gates the pull-down of the loop switch's middle node with
+loopt instead of loopb. It then conducts while the loop is closed, which no block run of the model
+contains. The row model_agreement reads 89.5, 86.0, 150.7, 74.4 and 172.6 mV at tt, slow, fast,
+ss_bcs and ff_wcs against at most 2 mV.
+
+Design failures
+---------------
+
+- The first block deck redrew the mismatch with ``reset`` in a loop and kept the header's
+  ``.option seed=1``. Every sample came out the same. The seed is now removed and ``setseed`` is
+  called once.
+- Sixty copies of every block in one deck took 287 CPU s at tt, almost all of it parsing, against
+  45 s for the reset loop. Most of each redraw went to the DAC's 110 kit devices, so eight copies of
+  one unit line now stand in for the DAC, and a run takes 19 to 24 CPU s.
+- One draw of the input pair settled with its input at 4.4 V, where the unlimited balancing source
+  found a second solution. The source is now limited to 50 mV, and the bench stops if a sample
+  reaches 40 mV.
+- The noise deck needs Sparse, which took minutes to find the operating point of the whole circuit
+  at slow. It now starts from the node voltages of the KLU sweep, written by ``wrnodev``. At ss with
+  bcs rhigh it still found none until 1 Tohm was put from every node to ground.
