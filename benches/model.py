@@ -89,8 +89,8 @@ def run(folder, name, body, netlist, header=None):
     return log
 
 
-def echoed(log, key):
-    """Rows of numbers that a deck echoed after the word key."""
+def echoed(log, key, width=None):
+    """Rows of numbers that a deck echoed after the word key, width numbers a row when given."""
     rows = []
     for line in log.splitlines():
         words = line.split()
@@ -99,6 +99,8 @@ def echoed(log, key):
                 rows.append([float(word) for word in words[1:]])
             except ValueError:
                 raise SimulationError(f"a line '{key}' holds a word that is not a number: {line.strip()}") from None
+            if width is not None and len(rows[-1]) != width:
+                raise SimulationError(f"a line '{key}' holds {len(rows[-1])} numbers, not {width}: {line.strip()}")
     if not rows:
         raise SimulationError(f"the deck echoed no line '{key}'")
     return np.array(rows)
@@ -245,8 +247,8 @@ rusage time
     wave = measure.read_table(folder / "model_amp.txt")
     amp_temperature = wave[next(iter(wave))]
     inside = amp_temperature <= 70
-    levels = echoed(log, "levels")[-1]
-    gain = echoed(log, "gain")[-1][0]
+    levels = echoed(log, "levels", 7)[-1]
+    gain = echoed(log, "gain", 1)[-1][0]
     return {
         "temperature": amp_temperature[inside][::-1],
         "offset_32": wave["v(e_32)"][inside][::-1],
@@ -305,7 +307,7 @@ Vload iload 0 {amp['load']:.6g}
 Xinput iinp icm dp dn cs input_pair
 
 * DAC UNITS AT THE LEVEL OF THEIR BIAS
-* Copies of one unit line stand in for the whole DAC, whose 110 kit devices took most of each redraw.
+* Copies of one unit line stand in for the whole DAC, whose 107 kit devices took most of each redraw.
 Vpbd pbd 0 {amp['dac_gate']:.6g}
 {dac_units}
 .control
@@ -332,7 +334,7 @@ rusage time
 .endc
 """])
     log = run(folder, "blocks", body, netlist, mismatch_header(Path(os.environ["SIGNOFF_HEADER"]).read_text()))
-    rows = echoed(log, "block")
+    rows = echoed(log, "block", 10 + DAC_UNITS)
     if len(rows) != BLOCK_SAMPLES:
         raise SimulationError(f"the block run gave {len(rows)} samples, not {BLOCK_SAMPLES}")
     return rows

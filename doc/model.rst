@@ -5,13 +5,13 @@ Equations
 ---------
 
 The loop holds V(b) at V(a) + e, where e is what is left of the amplifier offset after the trim.
-With I1 the current of MP1 and M1, MP2 feeds I2 = I1 (1 + d12) through R1 into M2, so
+With I1 the current of MP1 and M1, MP2 feeds I2 = I1 (1 + d12) through R1 into M2, so::
 
     VGS1(I1) - VGS2(I2) + dP + e = R1 I2,    VGS(I) = VGS(I0) + n VT ln(I / I0)
 
 where dP is the mismatch of the pair and n VT the slope of each diode per e-fold of its current.
 MP3 copies I3 = I1 (1 + d31) into Z. There it splits between R2 in series with M3 and the divider,
-so with I3a the part in M3
+so with I3a the part in M3::
 
     VZ = VGS3(I3a) + dM3 + R2 I3a = (RA + RB) (I3 - I3a),    VREF = RB / (RA + RB) VZ
 
@@ -73,17 +73,191 @@ and calls ``setseed`` once. The bench stops when the draws come out the same.
 Results
 -------
 
-Bench ``model``, commit COMMIT, the three drawn leaves extracted, all other blocks on their
+Bench ``model``, commit f89cdca, the three drawn leaves extracted, all other blocks on their
 schematics. The spread and its terms are model figures at the corner's own temperature, 1000
 samples with a fixed seed. Agreement compares the model at code 32 with the extracted whole circuit
 at code 32 from 0 to 70 C.
 
-RESULTS
+.. list-table::
+   :header-rows: 1
 
-The terms are one sigma at VREF. The largest are the pair (0.84 to 0.91 mV) and the two mirror
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - ss_bcs
+     - ff_wcs
+   * - Spread, three sigma over the mean (%)
+     - 1.55
+     - 1.59
+     - 1.51
+     - 1.47
+     - 1.66
+   * - Mean VREF after calibration (mV)
+     - 299.7
+     - 304.1
+     - 291.4
+     - 313.0
+     - 279.7
+   * - Agreement with the whole circuit (mV)
+     - 0.18
+     - 0.20
+     - 0.38
+     - 0.12
+     - 0.70
+   * - Pair, dP (mV)
+     - 0.86
+     - 0.89
+     - 0.84
+     - 0.91
+     - 0.82
+   * - MP3 against MP1 (mV)
+     - 0.67
+     - 0.71
+     - 0.60
+     - 0.63
+     - 0.68
+   * - MP1 against MP2 (mV)
+     - 0.95
+     - 1.00
+     - 0.86
+     - 0.90
+     - 0.96
+   * - R1 and R2 (mV)
+     - 0.36
+     - 0.32
+     - 0.43
+     - 0.33
+     - 0.41
+   * - RA and RB (mV)
+     - 0.28
+     - 0.29
+     - 0.27
+     - 0.29
+     - 0.26
+   * - M3 (mV)
+     - 0.35
+     - 0.35
+     - 0.35
+     - 0.35
+     - 0.35
+   * - Residual offset (mV)
+     - 0.100
+     - 0.088
+     - 0.129
+     - 0.096
+     - 0.120
+   * - Root sum (mV)
+     - 1.56
+     - 1.62
+     - 1.49
+     - 1.54
+     - 1.56
+   * - Gain from e to VREF
+     - 1.14
+     - 1.17
+     - 1.14
+     - 1.20
+     - 1.12
+   * - Step at code 32 (mV)
+     - 0.302
+     - 0.254
+     - 0.384
+     - 0.267
+     - 0.365
+   * - A0 (dB)
+     - 88.5
+     - 88.8
+     - 82.5
+     - 87.6
+     - 82.9
+   * - Noise estimate, 0.1 to 10 Hz (uV rms)
+     - 21.8
+     - 22.3
+     - 21.3
+     - 20.7
+     - 22.7
+   * - Noise estimate, 10 Hz to 100 kHz (uV rms)
+     - 94
+     - 88
+     - 102
+     - 92
+     - 97
+   * - CPU time of one run (s)
+     - 28
+     - 32
+     - 28
+     - 36
+     - 42
+
+The block runs behind these terms gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block, one sigma
+     - tt
+     - slow
+     - fast
+     - ss_bcs
+     - ff_wcs
+   * - dP, pair at equal currents (mV)
+     - 0.726
+     - 0.737
+     - 0.713
+     - 0.735
+     - 0.712
+   * - MP3 against MP1 (%)
+     - 0.54
+     - 0.65
+     - 0.42
+     - 0.56
+     - 0.49
+   * - MP2 against MP1 (%)
+     - 0.56
+     - 0.67
+     - 0.44
+     - 0.58
+     - 0.51
+   * - R1, R2, RA, RB (%)
+     - 0.28 / 0.16 / 0.12 / 0.12
+     - 0.28 / 0.16 / 0.12 / 0.12
+     - 0.28 / 0.16 / 0.12 / 0.12
+     - 0.28 / 0.16 / 0.12 / 0.12
+     - 0.28 / 0.16 / 0.12 / 0.12
+   * - VGS3 (mV)
+     - 0.99
+     - 0.99
+     - 0.99
+     - 0.99
+     - 0.98
+   * - Input pair offset (mV)
+     - 0.322
+     - 0.322
+     - 0.323
+     - 0.323
+     - 0.322
+   * - DAC unit (%)
+     - 1.01
+     - 1.15
+     - 0.84
+     - 1.11
+     - 0.88
+
+Both rows are met: the spread (at most 2 %, judged at slow and fast) is 1.47 to 1.66 % at every
+corner, and the model stays within 0.70 mV of the whole circuit (at most 2 mV). One run takes 28 to
+42 CPU s, of which the block Monte Carlo is 19 to 30 s.
+
+The terms are one sigma at VREF. The largest are the pair (0.82 to 0.91 mV) and the two mirror
 terms. MP1 against MP2 is as large as MP3 against MP1, because an error of MP2 changes the current
-that R1 must carry, and so I3, with a gain of about 1.4. The estimate of 0.17 to 0.30 mV in the
-architecture note left this out.
+that R1 must carry, and so I3, with a gain of about 1.4. The estimate of 0.17 to 0.30 mV in
+*Architecture* left this out. A shift of M3 reaches VREF with a gain of 0.35, not 0.44, because
+the current in M3 falls as its VGS rises.
+
+Each block run draws 60 samples with one seed at every corner, so a block's sigma is known to about
+9 % and the same draws stand behind every corner. The pair's 0.71 to 0.74 mV lies above the 0.567 mV
+of the pair array's own row (30 samples of its unmerged extraction) and the 0.64 mV mean of four
+seeds recorded in *Core and start-up*. The input pair's 0.32 mV is close to its row's 0.357 mV.
 
 Noise
 -----
@@ -111,7 +285,7 @@ Design failures
   ``.option seed=1``. Every sample came out the same. The seed is now removed and ``setseed`` is
   called once.
 - Sixty copies of every block in one deck took 287 CPU s at tt, almost all of it parsing, against
-  45 s for the reset loop. Most of each redraw went to the DAC's 110 kit devices, so eight copies of
+  45 s for the reset loop. Most of each redraw went to the DAC's 107 kit devices, so eight copies of
   one unit line now stand in for the DAC, and a run takes 19 to 24 CPU s.
 - One draw of the input pair settled with its input at 4.4 V, where the unlimited balancing source
   found a second solution. The source is now limited to 50 mV, and the bench stops if a sample

@@ -164,6 +164,11 @@ def test_garbled_or_missing_block_figures_fail(bench, name, message):
         bench.echoed((CASES / name).read_text(), "block")
 
 
+def test_short_block_line_fails(bench):
+    with pytest.raises(bench.SimulationError, match="not 18"):
+        bench.echoed("block 0.1 0.2 0.3\n", "block", 18)
+
+
 def test_identical_block_samples_fail(bench):
     rows = bench.echoed((CASES / "model_blocks.log").read_text(), "block")
     with pytest.raises(bench.SimulationError, match="not drawn"):
