@@ -73,8 +73,8 @@ and calls ``setseed`` once. The bench stops when the draws come out the same.
 Results
 -------
 
-Bench ``model``, commit f89cdca, the three drawn leaves extracted, all other blocks on their
-schematics. The spread and its terms are model figures at the corner's own temperature, 1000
+Bench ``model``, commits f89cdca and 9fc38f7 (the same figures), the three drawn leaves extracted,
+all other blocks on their schematics. The spread and its terms are model figures at the corner's own temperature, 1000
 samples with a fixed seed. Agreement compares the model at code 32 with the extracted whole circuit
 at code 32 from 0 to 70 C.
 
@@ -245,8 +245,9 @@ The block runs behind these terms gave:
      - 0.88
 
 Both rows are met: the spread (at most 2 %, judged at slow and fast) is 1.47 to 1.66 % at every
-corner, and the model stays within 0.70 mV of the whole circuit (at most 2 mV). One run takes 28 to
-42 CPU s, of which the block Monte Carlo is 19 to 30 s.
+corner, and the model stays within 0.70 mV of the whole circuit (at most 2 mV). One run took 28 to
+42 CPU s over two runs of each corner, of which the block Monte Carlo is 19 to 30 s. The table gives
+the first run.
 
 The terms are one sigma at VREF. The largest are the pair (0.82 to 0.91 mV) and the two mirror
 terms. MP1 against MP2 is as large as MP3 against MP1, because an error of MP2 changes the current
