@@ -483,6 +483,9 @@ def report(folder, temp, core, amp, mismatch, offset_sigma, bit_sigma, half_sigm
     )
 
     values = model.samples(core, mismatch, trim, temp, SAMPLES, SEED)
+    step_term = model.Term(offset_31.value - offset_32.value, offset_31.slope - offset_32.slope, offset_31.curve - offset_32.curve)
+    box = np.arange(0.0, 70.5, 2.0)
+    tc = model.tc_ppm(model.trimmed_vref(core, mismatch, trim, temp, offset_32, step_term, box, SAMPLES, SEED), box)
     sigmas = model.term_sigmas(core, mismatch, trim, temp, SAMPLES, SEED)
     epsilon = float(np.mean(model.residual(trim)))
     gain = float((model.vref(core, temp, epsilon + 1e-3) - model.vref(core, temp, epsilon)) / 1e-3)
@@ -499,6 +502,8 @@ def report(folder, temp, core, amp, mismatch, offset_sigma, bit_sigma, half_sigm
         **{f"sigma_{term}_mv": sigma * 1e3 for term, sigma in sigmas.items()},
         "sigma_sum_mv": float(np.sqrt(sum(s * s for s in sigmas.values()))) * 1e3,
         **{name: value * 1e6 for name, value in bands.items()},
+        "tc_mean_ppm": float(np.mean(tc)),
+        "tc_max_ppm": float(np.max(tc)),
         "offset_gain": gain,
         "step_mv": step * 1e3,
         "offset_code32_mv": trim.offset * 1e3,

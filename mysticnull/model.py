@@ -178,15 +178,20 @@ def nominal_weights(step):
     return step / 2 * 2.0 ** np.arange(BITS)
 
 
-def residual(trim, draws=None):
-    """Input offset that the loop carries after calibration, measured at the output level of G."""
+def calibrate(trim, draws=None):
+    """Code that the search ends on, and the residual it leaves, measured at the output level of G."""
     draws = draws or {}
     unit = trim.step / 2
     weights = nominal_weights(trim.step) * (1 + draws.get("bits", np.zeros(BITS)))
     half = unit * (1 + draws.get("half", 0.0))
     untrimmed = trim.offset + unit - trim.finite_gain + draws.get("offset", 0.0)
-    _, left = search(untrimmed, weights, half, draws.get("decision", 0.0))
-    return left + trim.finite_gain
+    code, left = search(untrimmed, weights, half, draws.get("decision", 0.0))
+    return code, left + trim.finite_gain
+
+
+def residual(trim, draws=None):
+    """Input offset that the loop carries after calibration, measured at the output level of G."""
+    return calibrate(trim, draws)[1]
 
 
 # SAMPLES
@@ -237,3 +242,32 @@ def three_sigma_pct(values):
 def term_sigmas(core, mismatch, trim, temp, count=1000, seed=1):
     """One sigma of VREF (V) with each term alone, the others at their nominal values."""
     return {term: float(np.std(samples(core, mismatch, trim, temp, count, seed, (term,)), ddof=1)) for term in TERMS}
+
+
+# DRIFT OF THE TRIM
+
+def trimmed_vref(core, mismatch, trim, temp, offset_32, step, temperatures, count=1000, seed=1):
+    """VREF of every sample (last axis) at each of temperatures (first axis), trimmed at temp and held.
+
+    offset_32 and step are Terms of the untrimmed offset at code 32 and of the step against
+    temperature. The DAC's weights follow the step, which is proportional to absolute temperature,
+    while the mismatch offset of each sample is taken as flat, so a large trim drifts.
+    """
+    over = np.asarray(temperatures, dtype=float)[:, None]
+    if over.size < 2 or not np.all(np.isfinite(over)):
+        raise ModelError("trimmed_vref: needs at least two finite temperatures")
+    draws = draw(mismatch, trim, count, seed)
+    code, _ = calibrate(trim, draws)
+    weights = nominal_weights(trim.step) * (1 + draws["bits"])
+    steps = step.at(over, core.reference)
+    epsilon = offset_32.at(over, core.reference) + steps / 2 + draws["offset"] - dac_level(code, weights) * steps / trim.step
+    return vref(core, over, epsilon, draws)
+
+
+def tc_ppm(values, temperatures):
+    """Box-method temperature coefficient of each column of values over temperatures."""
+    values = np.asarray(values, dtype=float)
+    span = np.ptp(np.asarray(temperatures, dtype=float))
+    if values.ndim != 2 or len(values) != len(temperatures) or span <= 0 or not np.all(np.isfinite(values)):
+        raise ModelError("tc_ppm: needs one finite row of values for each of at least two temperatures")
+    return (values.max(axis=0) - values.min(axis=0)) / (values.mean(axis=0) * span) * 1e6

@@ -185,3 +185,59 @@ def test_missing_core_column_fails(bench, tmp_path):
 
 def test_latch_sigma_comes_from_the_kit(bench):
     assert bench.latch_sigma() == pytest.approx(0.0039 * np.sqrt(2 / 0.25), rel=1e-6)
+
+
+# DRIFT OF THE TRIM
+
+def trim_drift(offset, step_slope):
+    """Change of VREF from 0 to 70 C that a trim of offset adds, against no offset."""
+    step = 0.3e-3
+    ends = np.array([0.0, 70.0])
+
+    def drift(untrimmed):
+        trim = model.Trim(step=step, offset=untrimmed, offset_sigma=0.0)
+        values = model.trimmed_vref(TEXTBOOK, model.Mismatch(), trim, TEXTBOOK.reference, model.Term(untrimmed),
+                                    model.Term(step, step_slope), ends, count=4, seed=1)
+        return values[1, 0] - values[0, 0]
+
+    return drift(offset) - drift(0.0)
+
+
+def expected_drift(offset, step_slope):
+    """A trim of offset carried by a step that changes by step_slope per K leaves offset times the step's change."""
+    gain = TEXTBOOK.rb.value / (TEXTBOOK.ra.value + TEXTBOOK.rb.value) * TEXTBOOK.r2.value / TEXTBOOK.r1.value
+    return -gain * offset * step_slope * 70.0 / 0.3e-3
+
+
+@pytest.mark.parametrize("offset", [4e-3, -4e-3])
+def test_a_ptat_step_drifts_the_trim_by_its_known_amount(offset):
+    slope = 0.3e-3 / (273.15 + TEXTBOOK.reference)
+    assert trim_drift(offset, slope) == pytest.approx(expected_drift(offset, slope), rel=0.1)
+
+
+def test_a_doubled_step_slope_doubles_the_drift():
+    slope = 0.3e-3 / (273.15 + TEXTBOOK.reference)
+    assert trim_drift(4e-3, 2 * slope) == pytest.approx(expected_drift(4e-3, 2 * slope), rel=0.1)
+    assert abs(trim_drift(4e-3, 2 * slope) / expected_drift(4e-3, slope) - 1) > 0.5
+
+
+def test_a_flat_step_holds_the_trim():
+    assert abs(trim_drift(4e-3, 0.0)) < 0.02 * abs(expected_drift(4e-3, 0.3e-3 / 300))
+
+
+def test_tc_of_known_curves():
+    temperatures = np.array([0.0, 35.0, 70.0])
+    rising = np.array([0.299, 0.300, 0.301])
+    bowl = np.array([0.300, 0.2995, 0.300])
+    found = model.tc_ppm(np.stack([rising, bowl], axis=1), temperatures)
+    assert found == pytest.approx([0.002 / (0.3 * 70) * 1e6, 0.0005 / (0.29983333 * 70) * 1e6], rel=1e-4)
+
+
+@pytest.mark.parametrize("values, temperatures", [
+    (np.array([[0.3], [np.nan]]), [0.0, 70.0]),
+    (np.array([[0.3], [0.3]]), [27.0, 27.0]),
+    (np.array([0.3, 0.3]), [0.0, 70.0]),
+])
+def test_a_garbled_curve_fails_tc(values, temperatures):
+    with pytest.raises(model.ModelError):
+        model.tc_ppm(values, temperatures)
