@@ -283,7 +283,7 @@ temperature coefficient of every sample (``trimmed_vref`` and ``tc_ppm``). The b
 mean and the largest over the 1000 samples (tc_mean_ppm, tc_max_ppm). These figures are printed
 only, the row tc judges the transistors.
 
-.. list-table:: Model, bench ``model``, 1000 samples
+.. list-table:: Model, bench ``model``, commit e0e3583, 1000 samples
    :header-rows: 1
 
    * - Figure
