@@ -42,7 +42,10 @@ Runs outside CI are make targets (``make review-*``). Their results are recorded
      - MP units 13/10 um (130 um2) in moderate inversion, pair units 45.5 um2, rhigh 1 um wide,
        M3 20.3 um2.
      - The model prints each sigma of the spread; a 30-sample core run at the slow corner.
-     - Not run yet. The model is not built yet and is listed as pending.
+     - The model prints each term at every corner of CI (bench ``model``, *Error model of VREF*):
+       1.47 to 1.66% at three sigma, row spread judged at slow and fast. MP1 against MP2 came out
+       at 0.86 to 1.0 mV, not the 0.3 mV of the split. The 30-sample core run was not made; the
+       model's block Monte Carlo (60 draws a block) stands in its place.
    * - D3
      - The Miller zero and the loop crossover sit at nearly the same frequency for any Cc, and G
        carries about 3 pF, so the phase margin comes to 35 to 46 degrees.
@@ -81,8 +84,9 @@ Runs outside CI are make targets (``make review-*``). Their results are recorded
      - tempco on the sample with the largest offset before trim (``make review-tempco-worst``);
        the model prints the spread of the TC.
      - Run (``make review-tempco-worst``, R7 below): every trim of the 10 samples at slow and fast
-       lies within 3 codes of 32, and the worst TC is 72.4 ppm/C (slow sample 5). The model, which
-       would print the spread of the TC, is not built yet.
+       lies within 3 codes of 32, and the worst TC is 72.4 ppm/C (slow sample 5). The model prints
+       the mean and the largest TC of its 1000 samples with the trim held (tc_mean_ppm,
+       tc_max_ppm, printed only; largest 108 ppm/C at fast, commit e0e3583).
    * - D7
      - Switch leakage at 70 C discharges the held G by 5 to 40 mV over the open phase.
      - moderate
@@ -155,7 +159,7 @@ Runs outside CI are make targets (``make review-*``). Their results are recorded
      - moderate
      - Plan corrected. The model takes the multiplier from a core run at each corner.
      - Model printout, and a core run with 1 mV in series with +in.
-     - Plan corrected. The model is not built yet.
+     - Plan corrected. The model prints the gain at every corner (offset_gain, 1.12 to 1.20).
    * - A4
      - G carries 4.3 pF and the plan gave no Cc, so the phase margin could not be checked from it.
      - moderate
@@ -173,7 +177,8 @@ Runs outside CI are make targets (``make review-*``). Their results are recorded
      - moderate
      - None yet. Mirroring the DAC unit from a copy of the divider current would make the correction flat.
      - Model over mismatch samples; one transistor run calibrated at 27 C and swept with the code frozen.
-     - Run as D6 (``make review-tempco-worst``). The model is not built yet.
+     - Run as D6 (``make review-tempco-worst``). The model prints the TC of its samples with
+       the trim held (see D6).
    * - A7
      - The close step holds stage 1 at its reset for a whole cycle with the loop closed, so the second stage drives G open loop and a replica mismatch can move G by about 170 mV.
      - moderate
@@ -225,7 +230,7 @@ Runs outside CI are make targets (``make review-*``). Their results are recorded
      - minor
      - The spread is taken about each corner's mean; the later PTAT-gain trim takes up the process shift.
      - The model prints each corner's mean with its three-sigma spread.
-     - The model is not built yet.
+     - Printed at every corner of CI (vref_mean_mv, vref_3sigma_pct).
 
 Review of the first cut
 -----------------------
@@ -409,16 +414,16 @@ ideal equal currents), which reproduced the plan's figures within a few millivol
        the divider's load at Z.
      - minor
      - Plan corrected. The model takes the gain from a core run at each corner.
-     - The model (not built yet).
-     - Plan corrected. The model is listed as pending.
+     - The model's offset_gain.
+     - Plan corrected. The model prints 1.12 to 1.20 over the corners of CI.
    * - B4
      - The spread budget named only the pair and the offset. MP3 against MP1 and MP2, M3, R1, RA
        against RB, MP1 against MP2 and R2 add 0.1 to 0.8 mV each at one sigma, 3.4 to 4.1 mV at
        three sigma in all.
      - minor
      - Every term is listed in the plan, and the model must print each of them.
-     - The model's spread row at slow and fast (not built yet).
-     - Plan corrected. The model is listed as pending.
+     - The model's spread row at slow and fast.
+     - Judged in CI, every term printed (*Error model of VREF*).
    * - B5
      - The supply budget counted the divider twice and left out the first cut's sense copy.
      - minor

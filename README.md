@@ -84,7 +84,7 @@ supply and temperature are in [Core and start-up](doc/core.rst) and
 the stretch goal of 100 ppm/C (extracted leaves, commit 83bca3a), and the core's operating window
 holds at every pairing after the resizing of the pair unit and the input pair. The logic bench, the
 reset test and the flow of the state machine meet their rows (see
-[Calibration logic, latch and mid tap](doc/logic.rst)). The spread and model rows are not built yet. Rows that are not met, and parts not built yet, are listed in `signoff/pending`
+[Calibration logic, latch and mid tap](doc/logic.rst)). The spread and agreement rows come from the error model ([Error model of VREF](doc/model.rst)). Rows that are not met, and parts not built yet, are listed in `signoff/pending`
 with their figures and reasons.
 
 ## Ports
