@@ -11,14 +11,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from mysticnull import measure, model  # noqa: E402
+from mysticnull.decks import KIT, LOAD, PARENTS, SimulationError, kit_cells, project_file  # noqa: E402
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 MOS_MISMATCH = KIT / "libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
-PARENTS = ["circuits/core.sp", "circuits/amp.sp", "circuits/mystic_null.sp"]
-LOAD = """XCload vref 0 cap_cmim w=36.5u l=36.5u
-XMgate 0 vref 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-"""
 SAMPLES = 1000
 SEED = 20260
 BLOCK_SAMPLES = 60
@@ -28,23 +23,7 @@ LOOP_STEP = 5e-3  # V in the second core's loop, for the slopes of VGS against l
 NOISE_BANDS = {"noise_uv": (0.1, 10.0), "noise_wide_uv": (10.0, 100e3)}
 
 
-class SimulationError(RuntimeError):
-    pass
-
-
 # DECK PARTS
-
-def kit_cells(netlist_text, wanted_text):
-    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist_text)}
-    used = {name.lower() for name in re.findall(r"\b(sg13g2_\w+)", wanted_text)} - defined
-    parts = re.split(r"(?im)^(?=\.subckt\s)", STDCELLS.read_text())
-    return "\n".join(part.split("\n.ends", 1)[0] + "\n.ends" for part in parts
-                     if re.match(r"(?i)\.subckt\s+(\S+)", part) and re.match(r"(?i)\.subckt\s+(\S+)", part)[1].lower() in used)
-
-
-def project_file(name):
-    return (ROOT / name).read_text().replace("$ROOT", str(ROOT))
-
 
 def device_lines(name, pattern):
     """Instance lines of a schematic whose names match pattern, without their comments."""

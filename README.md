@@ -103,7 +103,9 @@ The project needs ngspice 45 with XSPICE d_cosim and vlnggen, Verilator, the IHP
 under `PDK_ROOT`, Python 3 with NumPy 2 (the measurements use `np.trapezoid`) and pytest, matplotlib for `make plots` (the only
 place the project imports it), and `signoff`, the sign-off command of this
 machine, KLayout with its Python module (`klayout` from PyPI for the rule check and its tests) and
-Magic, which signoff runs for extraction. Only the last line of `signoff run`, `SIGNOFF PASS`, counts as signed off.
+Magic, which signoff runs for extraction. The logic's benches and flow also need a C++ compiler
+for the Verilator bench, Icarus Verilog (iverilog, vvp) for the reset test, and Yosys, OpenROAD and
+OpenROAD-flow-scripts under `FLOW_HOME` with its ihp-sg13g2 platform. Only the last line of `signoff run`, `SIGNOFF PASS`, counts as signed off.
 
 | Command | What it does |
 |---|---|
@@ -126,9 +128,9 @@ Magic, which signoff runs for extraction. Only the last line of `signoff run`, `
 | layout/ | the klayout.db script that draws the three leaves, the rule check, the merge of parallel extracted devices and the picture script |
 | rtl/ | the SAR state machine in SystemVerilog |
 | flow/ | the OpenROAD-flow-scripts configuration, constraints and timing report of the state machine |
-| benches/ | ngspice decks, their post scripts, the tempco command, the logic bench and the reset test |
-| mysticnull/ | settle time, offset and box-method temperature coefficient, used by the benches |
+| benches/ | ngspice decks, their post scripts, the tempco and model commands, the logic bench and the reset test |
+| mysticnull/ | settle time, offset and box-method temperature coefficient, used by the benches, and the error model of VREF |
 | signoff/ | the sign-off configurations (the whole circuit and the three drawn leaves), their locked limits and the pending list |
 | review/ | the configuration with every corner crossing, for the runs outside CI |
-| tests/ | tests of the measurement code, the rule check and the merge; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
+| tests/ | tests of the measurement code, the error model, the rule check and the merge; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | doc/ | design notes, the datasheet with its plot script, the design review and the records of runs outside CI |
