@@ -31,9 +31,14 @@ class MissingData(RuntimeError):
 # RUNS
 
 def commit():
-    done = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], cwd=ROOT,
-                          capture_output=True, text=True)
-    return done.stdout.strip() or "unknown"
+    """The commit of the sources, marked dirty when a tracked file other than the plots has changed."""
+    head = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    # The plots themselves are left out, because this script rewrites them between its runs.
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc/*.png"],
+                             cwd=ROOT, capture_output=True, text=True)
+    if head.returncode != 0 or changed.returncode != 0:
+        return "unknown"
+    return head.stdout.strip() + ("-dirty" if changed.stdout.strip() else "")
 
 
 def simulate(runs, bench, corners):
@@ -42,12 +47,13 @@ def simulate(runs, bench, corners):
     log = runs / f"{bench}.log"
     runs.mkdir(parents=True, exist_ok=True)
     (runs / f"{bench}.commit").unlink(missing_ok=True)
+    sources = commit()
     command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--samples", "0",
                "-j", "2", "--out", str(out)]
     print(" ".join(command), flush=True)
     with open(log, "w") as handle:
         subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
-    (runs / f"{bench}.commit").write_text(commit() + "\n")
+    (runs / f"{bench}.commit").write_text(sources + "\n")
 
 
 def run_commit(runs, bench):
