@@ -128,7 +128,7 @@ Electrical characteristics
 --------------------------
 
 Unless a row says otherwise, the figures come from ``signoff run`` in a clean clone of commit
-7280d38. Every whole-circuit run simulates the three drawn leaves (pair array, resistor string and
+46728e7. Every whole-circuit run simulates the three drawn leaves (pair array, resistor string and
 input pair) from their extracted layouts and every other block from its schematic with estimated
 wire loads, marked "S" below. The corners are tt (1.2 V, 27 C), slow (ss, wcs rhigh, 0.9 V, 0 C),
 fast (ff, bcs rhigh, 1.32 V, 70 C), ss_bcs (ss, bcs rhigh, 0.9 V, 0 C) and ff_wcs (ff, wcs rhigh,
@@ -245,10 +245,89 @@ figure is 28.7 dB at fast and the worst 20.6 dB at slow. The supply reaches VREF
 the PMOS mirror, which the loop corrects only by its gain, so the rejection is the loop gain at
 1 kHz less about 8 dB. The attempts made are in *Supply rejection at 1 kHz*, section Attempts.
 
-The rows of the VREF spread and of the noise come from the error model and are not given here yet.
+The following figures come from the error model (bench ``model``, *Error model of VREF*), which
+takes its parameters from block runs at each corner and draws 1000 fixed-seed samples. Its noise
+figures are estimates from ``.noise`` on the closed loop with the code pinned, because ngspice has no
+periodic noise analysis and its devices are silent in transient. The output impedance comes from
+the zout bench (S, commit 62ecc73).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 19 19 8 8 8 6 14 18
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Run
+   * - VREF spread after calibration, three sigma over the mean
+     - 1000 model samples
+     - 1.47 (ss_bcs)
+     - 1.55
+     - 1.66 (ff_wcs)
+     - %
+     - at most 2 at slow (1.59) and fast (1.51), checked
+     - model, five corners, model
+   * - Agreement of the model with the whole circuit
+     - 0 to 70 C, code 100000, largest difference
+     - 0.12 (ss_bcs)
+     - 0.18
+     - 0.70 (ff_wcs)
+     - mV
+     - at most 2, checked
+     - model, five corners, model against S
+   * - Mean VREF of the model's samples
+     - after calibration
+     - 279.7 (ff_wcs)
+     - 299.7
+     - 313.0 (ss_bcs)
+     - mV
+     - printed
+     - model, five corners, model
+   * - Temperature coefficient of the model's samples, largest
+     - trim held from the corner's temperature, 0 to 70 C
+     - 41.7 (tt)
+     - 41.7
+     - 108.0 (fast)
+     - ppm/C
+     - printed
+     - model, five corners, model
+   * - Output noise, estimate
+     - 0.1 to 10 Hz
+     - 20.7 (ss_bcs)
+     - 21.8
+     - 22.7 (ff_wcs)
+     - uV rms
+     - printed
+     - model, five corners, S
+   * - Output noise, estimate
+     - 10 Hz to 100 kHz, 2 pF load
+     - 88.5 (slow)
+     - 94.2
+     - 101.6 (fast)
+     - uV rms
+     - printed
+     - model, five corners, S
+   * - Output impedance
+     - 10 Hz, code 100000
+     - 1128 (fast)
+     - 1664
+     - 2219 (slow)
+     - kΩ
+     - printed
+     - zout, tt, slow and fast, S
+
+The largest TC of the model's samples passes the stretch goal of 100 ppm/C at slow (102.2), fast
+(108.0) and ff_wcs (106.2 ppm/C) for the samples with the largest trims, because the DAC's step is
+proportional to absolute temperature while the offset it cancels is flat. It stays within the
+binding 150 ppm/C. The transistor runs of the largest trims (*Design-review runs*) reached
+72.4 ppm/C.
 
 The loop bench also prints the following figures, which no row bounds. They come from the runs
-behind the plots below, on commit 865d15b, whose circuits are those of 7280d38.
+behind the plots below, on commit bad6b70, whose circuits are those of 46728e7.
 
 .. list-table::
    :header-rows: 1
@@ -283,7 +362,7 @@ Drawn leaves
 ~~~~~~~~~~~~
 
 Each drawn leaf is judged alone on its extracted layout over 30 mismatch samples at tt, in the same
-clean clone of commit 7280d38. All three are DRC clean in the kit's KLayout deck and match their
+clean clone of commit 46728e7. All three are DRC clean in the kit's KLayout deck and match their
 schematics in LVS.
 
 .. list-table::
@@ -357,7 +436,7 @@ falling edge 5 us after the stage-1 reset is released.
      - cal_done high, clk may stop
 
 If core_ok is already high when rst_n is released, cal_done rises on the 27th rising clk edge after
-the release. In the powerup bench at tt (run of the plots below, commit 865d15b, S), core_ok rises
+the release. In the powerup bench at tt (run of the plots below, commit bad6b70, S), core_ok rises
 at 6.6 us, the loop opens at 130.0 us, the search ends on code 31 and cal_done rises at 280.0 us.
 The start-up overshoots, and VREF peaks at 464 mV at 18 us before it settles near 0.3 V. While the
 loop is open G is held, so VREF stays near its value. It steps by about 6 mV when the loop closes
@@ -372,19 +451,43 @@ commit named in its caption and above the plot itself.
 .. figure:: vref_temperature.png
 
    VREF against temperature at 1.2 V after a calibration at the corner's temperature, at tt, slow
-   and fast. Bench tempco, commit 865d15b, schematic with the drawn leaves extracted.
+   and fast. Bench tempco, commit bad6b70, schematic with the drawn leaves extracted.
 
 .. figure:: vref_supply.png
 
    VREF against vdd at 27 C with the code pinned at 100000, at tt, slow and fast. Bench linereg,
-   commit 865d15b, schematic with the drawn leaves extracted.
+   commit bad6b70, schematic with the drawn leaves extracted.
 
 .. figure:: powerup.png
 
    Power-up at tt: vdd ramps in 10 us, rst_n is released at 15 us and clk runs at 100 kHz from
-   20 us. Bench powerup, commit 865d15b, schematic with the drawn leaves extracted.
+   20 us. Bench powerup, commit bad6b70, schematic with the drawn leaves extracted.
 
 .. figure:: loop_gain.png
 
    Loop gain and phase with the loop broken at the amplifier output, at tt, slow and fast. Bench
-   loop, commit 865d15b, schematic with the drawn leaves extracted.
+   loop, commit bad6b70, schematic with the drawn leaves extracted.
+
+.. figure:: spread.png
+
+   VREF after calibration over 1000 samples of the error model at slow and fast. Bench model,
+   commit bad6b70, model with its parameters from block runs at each corner.
+
+Layout
+------
+
+The three drawn leaves are placed by a klayout.db script from the kit's PCells. Each is DRC clean in
+the kit's KLayout deck and matches its schematic in LVS, and every whole-circuit figure above
+simulates their extracted netlists.
+
+.. figure:: pair_array.png
+
+   pair_array, 5 by 5 common centroid with a dummy ring, 13482 um².
+
+.. figure:: res_string.png
+
+   res_string, rhigh unit segments of R1, R2, RA and RB interleaved, with dummies, 12790 um².
+
+.. figure:: input_pair.png
+
+   input_pair, common centroid in its own well, 509 um².

@@ -201,3 +201,10 @@ nominal, run alone with about three other jobs on the machine, took 117.3 s of n
 come from the eight cores all running ngspice at once (each run slows down when every core is
 busy), not from the larger netlist. The budget is a figure for one run alone, and CI's own time is
 what the aim of 30 minutes bounds.
+
+A clean clone of commit 46728e7 (the error model, the logic bench, the reset test and the flow added)
+passed in 21 min 1 s with the eight cores to itself. All four configurations ended SIGNOFF PASS,
+mystic_null with its 26 rows and its three planted faults (rz_length caught by pm at 33.5 to
+44.0 deg, loop_pulldown_gate by model_agreement at 74.4 to 172.6 mV, wait_count by
+logic_failures at 18). The powerups at slow took 113 to 125 s of ngspice analysis each, within the
+150 s budget, while the other runs of CI shared the cores.
