@@ -33,8 +33,10 @@ The ratings, operating conditions, characteristics and plots are in the [Datashe
 
 ## Results
 
-Figures from `signoff run` in a clean clone of commit 7280d38 (`.ci/run`), with the pair unit of
-28 × 9.05/0.18 um and the input pair of 4.6/4.6 um fingers. The whole circuit is
+Figures from `signoff run` in a clean clone of commit 46728e7 (`.ci/run`, 21 min 1 s on 8 cores),
+with the pair unit of 28 × 9.05/0.18 um and the input pair of 4.6/4.6 um fingers. Every
+configuration ends `SIGNOFF PASS`; the one row missed, the stretch goal of supply rejection, gates
+nothing and stays on `signoff/pending` with its figures. The whole circuit is
 simulated with the three drawn leaves (pair array, resistor string, input pair) from their
 extracted layouts and every other block from its schematic with estimated wire loads; signoff's
 own table calls such a run "on the schematic", because most blocks are not drawn. The leaves' rows
@@ -62,15 +64,24 @@ tt, slow and fast.
 | Input error at the open edge, 10 us and 1 ms ramps (own row) | at most 0.1 mV | 0.019 mV (slow) | 0.001 / 0.019 / 0.000 / 0.000 / 0.015 mV | startup |
 | Core current while core_ok is high, over its final value (own row) | at least 0.5 | 1.00 | 1.00 at every corner | startup |
 | Droop of the held G over the open phase (own row) | at most 2 mV | 0.52 mV (fast) | 0.52 mV at fast | hold |
+| VREF spread after calibration, three sigma over 1000 samples (model) | at most 2 % at slow and fast | 1.59 % (slow) | 1.55 / 1.59 / 1.51 / 1.47 / 1.66 % (printed at tt and the crossings) | model |
+| Model against the whole circuit, 0 to 70 C | at most 2 mV | 0.70 mV (ff_wcs) | 0.18 / 0.20 / 0.38 / 0.12 / 0.70 mV | model |
+| Failed checks of the logic bench (RTL, no corner) | at most 0 | 0 | 0 of 493 cases | logic |
+| Calibration cases checked (RTL) | at least 64 | 493 | 493 | logic |
+| Output bits X or Z after reset (RTL, Icarus) | at most 0 | 0 | 0 of 2072 bits checked | reset |
+| Violations after detailed routing | at most 0 | 0 | 0 | flow |
+| Derate on cells and nets | at least 5 % | 5 % | 5 % | flow |
+| Setup slack, slow / fast Liberty, derated | at least 0 ns | 2998.9 ns (slow) | 2998.9 / 2999.3 ns | flow |
+| Hold slack, slow / fast Liberty, derated | at least 0 ns | 0.096 ns (fast) | 0.367 / 0.096 ns | flow |
 
 The drawn leaves, each judged alone on its extracted layout over 30 samples at tt (DRC clean in the
 kit's KLayout deck, LVS matched):
 
 | Block | Area | Row | Limit | Figure | Run |
 |---|---|---|---|---|---|
-| pair_array | 13482 um² | σ(VGS1 − VGS2) | at most 0.85 mV | 0.567 mV | clean clone of 7280d38 |
-| res_string | 12790 um² | σ of the tap | at most 0.71 mV | 0.456 mV | clean clone of 7280d38 |
-| input_pair | 509 um² | σ of the input offset | at most 0.43 mV | 0.357 mV | clean clone of 7280d38 |
+| pair_array | 13482 um² | σ(VGS1 − VGS2) | at most 0.85 mV | 0.567 mV | clean clone of 46728e7 |
+| res_string | 12790 um² | σ of the tap | at most 0.71 mV | 0.456 mV | clean clone of 46728e7 |
+| input_pair | 509 um² | σ of the input offset | at most 0.43 mV | 0.357 mV | clean clone of 46728e7 |
 
 At tt nominal the search ends on code 31, which leaves 0.17 mV where code 32 would leave about 0.13 mV.
 The decision error behind this, about 0.16 mV against the 0.10 mV of its budget, is printed only.
