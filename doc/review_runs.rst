@@ -208,3 +208,8 @@ mystic_null with its 26 rows and its three planted faults (rz_length caught by p
 44.0 deg, loop_pulldown_gate by model_agreement at 74.4 to 172.6 mV, wait_count by
 logic_failures at 18). The powerups at slow took 113 to 125 s of ngspice analysis each, within the
 150 s budget, while the other runs of CI shared the cores.
+
+A clean clone of commit e60e553 (the deck helpers shared by tempco and model, the plot script's
+commit stamp, docs) passed in 22 min 26 s with the same verdicts and every figure of the
+specification table the same as on 46728e7. Its powerups at slow took up to 132 s of ngspice
+analysis.

@@ -33,7 +33,8 @@ The ratings, operating conditions, characteristics and plots are in the [Datashe
 
 ## Results
 
-Figures from `signoff run` in a clean clone of commit 46728e7 (`.ci/run`, 21 min 1 s on 8 cores),
+Figures from `signoff run` in a clean clone of commit 46728e7 (`.ci/run`, 21 min 1 s on 8 cores;
+a clean clone of e60e553 gave the same figures in 22 min 26 s),
 with the pair unit of 28 × 9.05/0.18 um and the input pair of 4.6/4.6 um fingers. Every
 configuration ends `SIGNOFF PASS`; the one row missed, the stretch goal of supply rejection, gates
 nothing and stays on `signoff/pending` with its figures. The whole circuit is
