@@ -213,3 +213,7 @@ A clean clone of commit e60e553 (the deck helpers shared by tempco and model, th
 commit stamp, docs) passed in 22 min 26 s with the same verdicts and every figure of the
 specification table the same as on 46728e7. Its powerups at slow took up to 132 s of ngspice
 analysis.
+
+``signoff run --release`` ran once on each configuration in the clean clone of e60e553: mystic_null
+ended SIGNOFF PASS in 20 min 53 s (its three faults caught again), and pair_array, res_string and
+input_pair ended SIGNOFF PASS.

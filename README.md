@@ -99,6 +99,21 @@ reset test and the flow of the state machine meet their rows (see
 [Calibration logic, latch and mid tap](doc/logic.rst)). The spread and agreement rows come from the error model ([Error model of VREF](doc/model.rst)). Rows that are not met, and parts not built yet, are listed in `signoff/pending`
 with their figures and reasons.
 
+## Release
+
+`signoff run --release` was run once on each configuration in a clean clone of commit e60e553.
+Its last lines:
+
+| Configuration | Last line |
+|---|---|
+| mystic_null | `SIGNOFF PASS mystic_null: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` |
+| pair_array | `SIGNOFF PASS pair_array: 6 passed; not applicable: lef, rebuilt, goals` |
+| res_string | `SIGNOFF PASS res_string: 5 passed; not applicable: lef, rebuilt, goals, faults` |
+| input_pair | `SIGNOFF PASS input_pair: 5 passed; not applicable: lef, rebuilt, goals, faults` |
+
+The stretch goal of supply rejection stays missed and listed in `signoff/pending`; a stretch row
+gates neither CI nor the release.
+
 ## Ports
 
 | Port | Direction | Description |
