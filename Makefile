@@ -84,8 +84,7 @@ review-powerup-100: cosim layout | $(REVIEW)
 	$(PYTHON) review/powerup_samples.py $(REVIEW)/powerup100 | tee -a $(REVIEW)/powerup100.log
 
 # DATASHEET PLOTS
-# The benches of the datasheet's figures into build/plots/, then the PNGs in doc/. The spread
-# histogram reads the model bench's samples, so it fails until that bench runs.
+# The benches of the datasheet's figures into build/plots/, then the PNGs in doc/.
 .PHONY: plots
 
 plots: cosim layout

@@ -128,10 +128,8 @@ rusage time
 .endc
 """
     run(folder, "core", body, netlist)
-    wave = measure.read_table(folder / "model_core.txt")
-    temperature = wave[next(iter(wave))]
-    inside = temperature <= 70
-    return temperature[inside][::-1], {name: wave[name][inside][::-1] for name in names}
+    temperature, columns = measure.temperature_sweep(folder / "model_core.txt")
+    return temperature, {name: columns[name] for name in names}
 
 
 def core_parameters(temperature, sweep, reference=27.0):
@@ -223,15 +221,13 @@ rusage time
 .endc
 """])
     log = run(folder, "amp", body, netlist)
-    wave = measure.read_table(folder / "model_amp.txt")
-    amp_temperature = wave[next(iter(wave))]
-    inside = amp_temperature <= 70
+    amp_temperature, columns = measure.temperature_sweep(folder / "model_amp.txt")
     levels = echoed(log, "levels", 7)[-1]
     gain = echoed(log, "gain", 1)[-1][0]
     return {
-        "temperature": amp_temperature[inside][::-1],
-        "offset_32": wave["v(e_32)"][inside][::-1],
-        "offset_31": wave["v(e_31)"][inside][::-1],
+        "temperature": amp_temperature,
+        "offset_32": columns["v(e_32)"],
+        "offset_31": columns["v(e_31)"],
         "tail": levels[0], "dac_gate": levels[1], "out": levels[2], "mid": levels[3],
         "load": levels[4], "stage": levels[5], "cm": levels[6], "a0": gain,
     }
@@ -381,10 +377,8 @@ rusage time
 .endc
 """)
     run(folder, "whole", body, netlist)
-    wave = measure.read_table(folder / "model_whole.txt")
-    temperature = wave[next(iter(wave))]
-    inside = temperature <= 70
-    return temperature[inside][::-1], wave["v(vref)"][inside][::-1]
+    temperature, columns = measure.temperature_sweep(folder / "model_whole.txt")
+    return temperature, columns["v(vref)"]
 
 
 def noise(folder, netlist):

@@ -88,10 +88,8 @@ wrdata sweep.txt v(vref)
 .endc
 """])
     run(folder, "sweep", body, netlist)
-    wave = measure.read_table(folder / "sweep.txt")
-    temperature, vref = wave[next(iter(wave))][::-1], wave["v(vref)"][::-1]
-    inside = temperature <= 70
-    return temperature[inside], vref[inside]
+    temperature, columns = measure.temperature_sweep(folder / "sweep.txt")
+    return temperature, columns["v(vref)"]
 
 
 def main():

@@ -355,3 +355,8 @@ Design failures met
 * The tempco sweep stopped at 6 C for mismatch sample 7 at slow ("Timestep too small" in the DC
   sweep, trouble at node ``a``), because 50 DC iterations did not reach the point from its neighbour.
   Fix: the sweep allows 400 iterations and 20 gmin steps.
+* The port tables gave VREF a source of about 1.2 MΩ, taken from RA ∥ RB of an earlier divider.
+  The zout bench (1 A of AC into vref, code 100000, commit 62ecc73, schematic with the drawn leaves
+  extracted) gives 1.66 MΩ at tt, 1.13 MΩ at fast and 2.22 MΩ at slow, because RA ∥ RB of the
+  73/57 divider alone is 1.44 MΩ at typical rhigh and the rhigh corner scales it. Fix: the port
+  tables and the datasheet give the simulated figures.

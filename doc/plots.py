@@ -14,7 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from mysticnull import measure  # noqa: E402
+from mysticnull import measure, model  # noqa: E402
 
 CONFIG = "signoff/mystic_null.toml"
 CORNERS = ("tt", "slow", "fast")
@@ -112,34 +112,28 @@ def save(figure, path):
     print(f"wrote {path} ({path.stat().st_size // 1024} kB)")
 
 
-def vref_temperature(runs, out):
+def vref_curves(runs, out, bench, data, abscissa, span, xlabel, title, name):
+    """VREF of one bench at tt, slow and fast against the swept quantity, inside span."""
     figure, axis = plt.subplots(figsize=(4.8, 3.0), layout="constrained")
     for corner in CORNERS:
-        wave = table(runs, "tempco", corner, "sweep.txt")
-        temperature, vref = wave[next(iter(wave))], wave["v(vref)"]
-        inside = temperature <= 70
-        axis.plot(temperature[inside], vref[inside] * 1e3, color=COLOURS[corner], label=corner)
-    axis.set_xlabel("Temperature (C)")
+        wave = table(runs, bench, corner, data)
+        swept = wave[abscissa] if abscissa else wave[next(iter(wave))]
+        inside = (swept >= span[0] - 1e-9) & (swept <= span[1] + 1e-9)
+        axis.plot(swept[inside], wave["v(vref)"][inside] * 1e3, color=COLOURS[corner], label=corner)
+    axis.set_xlabel(xlabel)
     axis.set_ylabel("VREF (mV)")
-    axis.set_xlim(0, 70)
-    axis.legend(title="vdd 1.2 V", frameon=False, ncol=3, loc="center", bbox_to_anchor=(0.5, 0.35))
-    source(figure, f"tempco, commit {run_commit(runs, 'tempco')}, {LEAVES}")
-    save(figure, out / "vref_temperature.png")
+    axis.set_xlim(*span)
+    axis.legend(title=title, frameon=False, ncol=3, loc="center", bbox_to_anchor=(0.5, 0.35))
+    source(figure, f"{bench}, commit {run_commit(runs, bench)}, {LEAVES}")
+    save(figure, out / name)
+
+
+def vref_temperature(runs, out):
+    vref_curves(runs, out, "tempco", "sweep.txt", None, (0, 70), "Temperature (C)", "vdd 1.2 V", "vref_temperature.png")
 
 
 def vref_supply(runs, out):
-    figure, axis = plt.subplots(figsize=(4.8, 3.0), layout="constrained")
-    for corner in CORNERS:
-        wave = table(runs, "linereg", corner, "linereg.txt")
-        supply, vref = wave["v-sweep"], wave["v(vref)"]
-        inside = supply >= 0.9 - 1e-9
-        axis.plot(supply[inside], vref[inside] * 1e3, color=COLOURS[corner], label=corner)
-    axis.set_xlabel("vdd (V)")
-    axis.set_ylabel("VREF (mV)")
-    axis.set_xlim(0.9, 1.32)
-    axis.legend(title="27 C, code 100000", frameon=False, ncol=3, loc="center", bbox_to_anchor=(0.5, 0.35))
-    source(figure, f"linereg, commit {run_commit(runs, 'linereg')}, {LEAVES}")
-    save(figure, out / "vref_supply.png")
+    vref_curves(runs, out, "linereg", "linereg.txt", "v-sweep", (0.9, 1.32), "vdd (V)", "27 C, code 100000", "vref_supply.png")
 
 
 def powerup(runs, out):
@@ -185,8 +179,8 @@ def spread(runs, out):
     figure, axis = plt.subplots(figsize=(4.8, 3.0), layout="constrained")
     for corner in ("slow", "fast"):
         values = samples(data_file(runs, "model", corner, "model_samples.txt"))
-        mean, sigma = values.mean(), values.std(ddof=1)
-        label = f"{corner}: mean {mean:.1f} mV, 3 sigma {300 * sigma / mean:.2f} %, {len(values)} samples"
+        label = (f"{corner}: mean {values.mean():.1f} mV, 3 sigma {model.three_sigma_pct(values):.2f} %, "
+                 f"{len(values)} samples")
         axis.hist(values, bins=40, histtype="stepfilled", alpha=0.5, color=COLOURS[corner], label=label)
     axis.set_xlabel("VREF after calibration (mV)")
     axis.set_ylabel("Samples")

@@ -217,3 +217,15 @@ analysis.
 ``signoff run --release`` ran once on each configuration in the clean clone of e60e553: mystic_null
 ended SIGNOFF PASS in 20 min 53 s (its three faults caught again), and pair_array, res_string and
 input_pair ended SIGNOFF PASS.
+
+Failures of the run scripts
+---------------------------
+
+* The slow powerup's 211 to 214 s of analysis in CI were first put down to the larger extracted
+  pair array. Cause: the figure was read from runs that shared all eight cores. Fix: the budget is
+  read from ``make review-cpu`` run alone (117 s on 8f1afb4), and CI's own time is bounded by the
+  aim of 30 minutes.
+* The first datasheet plots named commit 65c299a-dirty. Cause: the plot script took each run's
+  commit stamp after the run, with ``git describe --dirty``, and by then it had rewritten the PNGs of
+  the earlier plots. Fix: the stamp is taken before each run and ignores doc/*.png (commit bad6b70),
+  and the plots were made again.

@@ -153,3 +153,18 @@ def read_table(path):
             raise MeasureError(f"read_table: {path} line {number} holds a word that is not a number") from None
     data = np.array(rows)
     return Table(path, {name.lower(): data[:, i] for i, name in enumerate(names)})
+
+
+def temperature_sweep(path, low=0.0, high=70.0):
+    """A DC temperature sweep from a wrdata file, its points from low to high in rising order.
+
+    The decks sweep downward and start outside the range, so the order is put right and the points
+    outside are dropped. A sweep that does not reach both ends fails.
+    """
+    table = read_table(path)
+    temperature = table[next(iter(table))]
+    order = np.argsort(temperature)
+    inside = order[(temperature[order] >= low - 1e-9) & (temperature[order] <= high + 1e-9)]
+    if len(inside) < 2 or temperature[inside[0]] > low + 1e-6 or temperature[inside[-1]] < high - 1e-6:
+        raise MeasureError(f"temperature_sweep: {path} does not reach from {low:g} to {high:g} C")
+    return temperature[inside], Table(path, {name: values[inside] for name, values in table.items()})

@@ -142,3 +142,21 @@ def test_missing_column_fails_clearly():
 def test_nan_in_a_waveform_fails():
     with pytest.raises(measure.MeasureError, match="finite"):
         measure.box_tc([0, 35, 70], [0.3, float("nan"), 0.3])
+
+
+# TEMPERATURE SWEEPS
+
+def test_a_downward_sweep_comes_back_rising_within_the_range():
+    temperature, columns = measure.temperature_sweep(CASES / "sweep_down.txt")
+    assert temperature[0] == 0 and temperature[-1] == 70 and np.all(np.diff(temperature) > 0)
+    assert columns["v(vref)"] == pytest.approx(0.3 + 1e-5 * temperature)
+
+
+def test_a_sweep_that_stops_short_fails():
+    with pytest.raises(measure.MeasureError, match="does not reach"):
+        measure.temperature_sweep(CASES / "sweep_short.txt")
+
+
+def test_a_garbled_sweep_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.temperature_sweep(CASES / "garbled_word.txt")

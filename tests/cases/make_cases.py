@@ -117,6 +117,13 @@ write("tc_rising.txt", {"temp": temperature, "v(vref)": rising})
 write("tc_falling.txt", {"temp": temperature, "v(vref)": rising[::-1].copy()})
 answers["tc_line"] = {"answer": 2e-3 / (0.3 * 70) * 1e6}
 
+# TEMPERATURE SWEEPS
+# Written from 72 C downward as the decks sweep, so 72 C must be dropped and the order put right.
+# The short one stops at 10 C and must fail.
+downward = np.arange(72.0, -1.0, -2.0)
+write("sweep_down.txt", {"temp-sweep": downward, "v(vref)": 0.3 + 1e-5 * downward})
+write("sweep_short.txt", {"temp-sweep": downward[downward >= 10], "v(vref)": 0.3 + 1e-5 * downward[downward >= 10]})
+
 # GARBLED FILES
 with open(HERE / "garbled_word.txt", "w") as handle:
     handle.write(STAMP + "\ntime v(vref)\n0 0.1\n1e-6 0.2\n2e-6 abc\n3e-6 0.3\n")
