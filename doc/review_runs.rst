@@ -218,6 +218,12 @@ analysis.
 ended SIGNOFF PASS in 20 min 53 s (its three faults caught again), and pair_array, res_string and
 input_pair ended SIGNOFF PASS.
 
+A clean clone of commit b716aa0 (one reader of the downward temperature sweeps for tempco and the
+model, the plot script folded) with nothing beside it passed in 21 min 51 s. Every configuration
+ended SIGNOFF PASS, the lock check not applicable because no lock lies beside the clone, and every
+figure of the specification table was the same as on e60e553. The one row missed is the supply
+rejection stretch goal, which signoff/pending lists.
+
 Failures of the run scripts
 ---------------------------
 
