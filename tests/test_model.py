@@ -187,6 +187,49 @@ def test_latch_sigma_comes_from_the_kit(bench):
     assert bench.latch_sigma() == pytest.approx(0.0039 * np.sqrt(2 / 0.25), rel=1e-6)
 
 
+
+# KNOWN BLOCK RUN AND CORE SWEEP
+
+KNOWN = json.loads((CASES / "model_answers.json").read_text())
+CORE_TERMS = [name for name in KNOWN["core"] if name != "reference"]
+
+
+@pytest.fixture(scope="module")
+def known_blocks(bench):
+    rows = bench.echoed((CASES / "model_blocks_known.log").read_text(), "block", 10 + bench.DAC_UNITS)
+    assert len(rows) == bench.BLOCK_SAMPLES
+    return bench.block_sigmas(rows)
+
+
+@pytest.mark.parametrize("name", ["pair", "mirror", "mp1mp2", "r1", "r2", "ra", "rb", "m3"])
+def test_known_block_run_gives_each_sigma(known_blocks, name):
+    mismatch = known_blocks[0]
+    assert getattr(mismatch, name) == pytest.approx(KNOWN["blocks"][name], rel=1e-6)
+
+
+def test_known_block_run_gives_the_offset_and_dac_sigmas(known_blocks):
+    _, offset_sigma, bits, unit = known_blocks
+    assert offset_sigma == pytest.approx(KNOWN["blocks"]["offset"], rel=1e-6)
+    assert unit == pytest.approx(KNOWN["blocks"]["unit"], rel=1e-6)
+    assert bits == pytest.approx(KNOWN["blocks"]["bits"], rel=1e-6)
+
+
+@pytest.fixture(scope="module")
+def known_core(bench):
+    temperature, columns = bench.measure.temperature_sweep(CASES / "model_core_known.txt")
+    names = [f"{node}_{copy}" for copy in "ns" for node in bench.CORE_NODES]
+    return bench.core_parameters(temperature, {name: columns[name] for name in names}, KNOWN["core"]["reference"])
+
+
+@pytest.mark.parametrize("name", CORE_TERMS)
+def test_known_core_sweep_gives_each_term(known_core, name):
+    reference = KNOWN["core"]["reference"]
+    known = model.Term(*KNOWN["core"][name])
+    temperatures = np.array([0.0, reference, 70.0])
+    assert known_core.reference == reference
+    assert getattr(known_core, name).at(temperatures, reference) == pytest.approx(known.at(temperatures, reference), rel=1e-6)
+
+
 # DRIFT OF THE TRIM
 
 def trim_drift(offset, step_slope):
