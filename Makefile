@@ -33,6 +33,8 @@ signoff: cosim layout
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py
+	$(PYTHON) tests/cases/make_model_cases.py
+	$(PYTHON) tests/cases/make_post_cases.py
 
 clean:
 	rm -rf build
