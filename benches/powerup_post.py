@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from mysticnull import measure  # noqa: E402
 
-CLOCK_STOP = 307e-6
+DONE_DEADLINE = 307e-6
 IDLE = (330e-6, 380e-6)
 
 
@@ -18,7 +18,7 @@ def figures(wave, vdd):
     t = wave["time"]
     half = vdd / 2
     done = measure.crossing(t, wave["v(cal_done)"], half)
-    if done > CLOCK_STOP:
+    if done > DONE_DEADLINE:
         raise measure.MeasureError(f"cal_done rose at {done * 1e6:.1f} us, after the bench clock stopped")
     opened = measure.crossing(t, wave["v(xdut.sel)"], half)
     closed = measure.crossing(t, wave["v(xdut.sel)"], half, rising=False, after=opened)
@@ -43,6 +43,7 @@ def figures(wave, vdd):
         "open_g_droop_mv": (np.interp(closed - 0.5e-6, t, wave["v(xdut.g)"]) - np.interp(opened + 2e-6, t, wave["v(xdut.g)"])) * 1e3,
         "search_input_mv": measure.mean(t, plus - minus, opened + 1e-6, closed - 0.5e-6) * 1e3,
         "search_input_peak_mv": measure.extreme(t, plus - minus, opened + 1e-6, closed - 0.5e-6) * 1e3,
+        "vref_overshoot_pct": (float(np.max(wave["v(vref)"][t <= done])) / measure.mean(t, wave["v(vref)"], *IDLE) - 1) * 100,
     }
 
 

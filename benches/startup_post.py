@@ -51,6 +51,7 @@ def figures(wave, name, ramp_end, cycles):
     # end of the ramp, once vdd is inside its range.
     opened = max(last_rise, ramp_end) + (cycles + 1) * CLOCK_PERIOD
     offset = wave[f"v(x{name}.inp)"] - wave[f"v(x{name}.a)"]
+    vref = wave[f"v(vref_{name})"]
     return {
         f"settle_{name}_ramp_us": measure.settle_time(t, wave[f"v(vref_{name})"], ramp_end) * 1e6,
         f"core_ok_us_{name}": last_rise * 1e6,
@@ -59,6 +60,9 @@ def figures(wave, name, ramp_end, cycles):
         f"open_{name}_us": opened * 1e6,
         f"open_error_{name}_mv": abs(float(np.interp(opened, t, offset)) - offset[-1]) * 1e3,
         f"offset_settled_{name}_mv": offset[-1] * 1e3,
+        f"vref_overshoot_{name}_pct": (float(np.max(vref)) / vref[-1] - 1) * 100,
+        f"idd_peak_{name}_ua": float(np.max(-wave[f"i(v{name})"])) * 1e6,
+        f"core_peak_{name}": float(np.max(core)) / final,
     }
 
 
@@ -76,6 +80,9 @@ def main():
     found["settle_us"] = max(found[f"settle_{name}_ramp_us"] for name in RAMPS)
     found["core_ok_ratio"] = min(found[f"core_ok_ratio_{name}"] for name in RAMPS)
     found["open_error_mv"] = max(found[f"open_error_{name}_mv"] for name in RAMPS)
+    found["vref_overshoot_pct"] = max(found[f"vref_overshoot_{name}_pct"] for name in RAMPS)
+    found["idd_peak_ua"] = max(found[f"idd_peak_{name}_ua"] for name in RAMPS)
+    found["core_peak"] = max(found[f"core_peak_{name}"] for name in RAMPS)
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0

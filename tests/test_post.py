@@ -112,6 +112,14 @@ def test_startup_takes_the_worse_ramp(startup, case, worse, tmp_path, monkeypatc
     assert figures["open_error_mv"] == pytest.approx(ANSWERS[case][f"open_error_{worse}_mv"], rel=PRINTED)
 
 
+@pytest.mark.parametrize("case, worse", [("startup_fast_worst", "slow"), ("startup_slow_worst", "fast")])
+def test_startup_takes_the_larger_overshoot(startup, case, worse, tmp_path, monkeypatch, capsys):
+    code, figures, _ = run(startup, tmp_path, "startup.txt", f"{case}.txt", monkeypatch, capsys)
+    assert code == 0
+    assert figures["vref_overshoot_pct"] == pytest.approx(ANSWERS[case][f"vref_overshoot_{worse}_pct"], rel=PRINTED)
+    assert figures["idd_peak_ua"] == pytest.approx(ANSWERS[case][f"idd_peak_{worse}_ua"], rel=PRINTED)
+
+
 def test_startup_fails_on_a_missing_column(startup, tmp_path, monkeypatch, capsys):
     code, figures, errors = run(startup, tmp_path, "startup.txt", "startup_no_inp.txt", monkeypatch, capsys)
     assert code != 0 and not figures and "no column v(xslow.inp)" in errors

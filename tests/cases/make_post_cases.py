@@ -56,15 +56,15 @@ def shifted(points, base):
 # 280 us. The input difference is -3 mV until 134 us, the offset before the open edge from 134.2 us,
 # a ramp during the search and the offset after calibration from 250 us on. In the first case VREF has
 # settled long before cal_done; in the second it steps at the close and leaves the 1 % band at
-# 296.5 us, after cal_done.
-def powerup(name, before, after, search, vref_last, supply, code, close_step, done=280.0, leave_out=()):
+# 296.5 us, after cal_done. VREF overshoots to a peak at 35 us, before it settles.
+def powerup(name, before, after, search, vref_last, supply, code, close_step, peak, done=280.0, leave_out=()):
     opened, closed = 140.0, 250.0
     clock = [(0.0, 0.0)]
     for pulse in range(29):
         start = 20.0 + CLOCK_PERIOD * pulse
         clock += [(start, 0.0), (start + 0.02, VDD), (start + 5.0, VDD), (start + 5.02, 0.0)]
     clock.append((380.0, 0.0))
-    vref = [(0.0, 0.0), (30.5, 0.290), (50.5, 0.300), (140.0, 0.300), (141.0, 0.2985), (250.0, 0.2985)]
+    vref = [(0.0, 0.0), (30.5, 0.290), (35.0, peak), (50.5, 0.300), (140.0, 0.300), (141.0, 0.2985), (250.0, 0.2985)]
     if vref_last:
         vref += [(251.0, 0.290), (289.5, 0.290), (299.5, 0.300), (380.0, 0.300)]
     else:
@@ -113,19 +113,20 @@ def powerup(name, before, after, search, vref_last, supply, code, close_step, do
         "open_g_droop_mv": (at(gate, closed - 0.5) - at(gate, opened + 2.0)) * 1e3,
         "search_input_mv": (search_start + search[1]) / 2 * 1e3,
         "search_input_peak_mv": max(search_start, search[1], key=abs) * 1e3,
+        "vref_overshoot_pct": (peak / 0.300 - 1) * 100,
     }
 
 
 answers["powerup_done_last"] = powerup("powerup_done_last.txt", before=-1.8e-3, after=0.25e-3, search=(5e-3, -1e-3),
-                                       vref_last=False, supply=2.5e-6, code=0b100110, close_step=2.3e-3)
+                                       vref_last=False, supply=2.5e-6, code=0b100110, close_step=2.3e-3, peak=0.318)
 answers["powerup_vref_last"] = powerup("powerup_vref_last.txt", before=1.3e-3, after=-0.4e-3, search=(-4e-3, 2e-3),
-                                       vref_last=True, supply=3.1e-6, code=0b011001, close_step=-4.0e-3)
+                                       vref_last=True, supply=3.1e-6, code=0b011001, close_step=-4.0e-3, peak=0.312)
 
 # cal_done at 310 us, after the clock stopped, and the first case without sel
 powerup("powerup_done_after_clock.txt", before=-1.8e-3, after=0.25e-3, search=(5e-3, -1e-3),
-        vref_last=False, supply=2.5e-6, code=0b100110, close_step=2.3e-3, done=310.0)
+        vref_last=False, supply=2.5e-6, code=0b100110, close_step=2.3e-3, peak=0.318, done=310.0)
 powerup("powerup_no_sel.txt", before=-1.8e-3, after=0.25e-3, search=(5e-3, -1e-3),
-        vref_last=False, supply=2.5e-6, code=0b100110, close_step=2.3e-3, leave_out=("v(xdut.sel)",))
+        vref_last=False, supply=2.5e-6, code=0b100110, close_step=2.3e-3, peak=0.318, leave_out=("v(xdut.sel)",))
 
 
 # STARTUP
@@ -133,11 +134,13 @@ powerup("powerup_no_sel.txt", before=-1.8e-3, after=0.25e-3, search=(5e-3, -1e-3
 # difference. The core dips lowest while core_ok is low, and before the end of the ramp, where neither
 # counts; the smallest counted sample is the one named. The open edge comes SETTLE_CYCLES + 1 clock
 # periods after the later of the last core_ok rise and the ramp end. In the first case the fast ramp is
-# the worse in all three figures, in the second the slow one.
+# the worse in settle, core_ok ratio and open error, in the second the slow one. The overshoot of VREF
+# and the peak supply current go the other way, the slow ramp worse in the first case and the fast
+# one in the second.
 RAMPS = {"fast": 10.0, "slow": 1000.0}
 
 
-def ramp(name, core_ok, core, ratio, vref, settle, difference):
+def ramp(name, core_ok, core, ratio, vref, settle, difference, supply):
     end = RAMPS[name]
     rises = [start + (VDD / 2 - low) / (high - low) * (stop - start)
              for (start, low), (stop, high) in zip(core_ok, core_ok[1:]) if low < VDD / 2 <= high]
@@ -154,6 +157,7 @@ def ramp(name, core_ok, core, ratio, vref, settle, difference):
         f"v(x{name}.inp)": shifted(difference, [(0.0, 0.0), (end, 0.36), (1400.0, 0.36)]),
         f"v(x{name}.a)": [(0.0, 0.0), (end, 0.36), (1400.0, 0.36)],
         f"v(x{name}.g)": [(0.0, 0.0), (end, 0.7), (1400.0, 0.7)],
+        f"i(v{name})": [(time, -value) for time, value in supply],
     }
     figures = {
         f"settle_{name}_ramp_us": settle,
@@ -163,21 +167,28 @@ def ramp(name, core_ok, core, ratio, vref, settle, difference):
         f"open_{name}_us": opened,
         f"open_error_{name}_mv": abs(at(difference, opened) - settled) * 1e3,
         f"offset_settled_{name}_mv": settled * 1e3,
+        f"vref_overshoot_{name}_pct": (max(value for _, value in vref) / vref[-1][1] - 1) * 100,
+        f"idd_peak_{name}_ua": max(value for _, value in supply) * 1e6,
+        f"core_peak_{name}": max(value for _, value in core) / core[-1][1],
     }
     return waves, figures
 
 
 def startup(name, fast, slow, leave_out=()):
     waves = {}
-    for column in ("vdd_{}", "vref_{}", "x{}.core_ok", "x{}.b", "x{}.xcore.x", "x{}.inp", "x{}.a", "x{}.g"):
+    for column in ("v(vdd_{})", "v(vref_{})", "v(x{}.core_ok)", "v(x{}.b)", "v(x{}.xcore.x)", "v(x{}.inp)", "v(x{}.a)",
+                   "v(x{}.g)", "i(v{})"):
         for ramp_name, (ramp_waves, _) in (("fast", fast), ("slow", slow)):
-            key = f"v({column.format(ramp_name)})"
+            key = column.format(ramp_name)
             waves[key] = ramp_waves[key]
     write(name, waves, 1400.0, 10.0, leave_out)
     figures = {**fast[1], **slow[1]}
     figures["settle_us"] = max(figures["settle_fast_ramp_us"], figures["settle_slow_ramp_us"])
     figures["core_ok_ratio"] = min(figures["core_ok_ratio_fast"], figures["core_ok_ratio_slow"])
     figures["open_error_mv"] = max(figures["open_error_fast_mv"], figures["open_error_slow_mv"])
+    figures["vref_overshoot_pct"] = max(figures["vref_overshoot_fast_pct"], figures["vref_overshoot_slow_pct"])
+    figures["idd_peak_ua"] = max(figures["idd_peak_fast_ua"], figures["idd_peak_slow_ua"])
+    figures["core_peak"] = max(figures["core_peak_fast"], figures["core_peak_slow"])
     return figures
 
 
@@ -187,13 +198,15 @@ def fast_worst():
     fast = ramp("fast", core_ok=[(0.0, 0.0), (6.0, 0.0), (6.1, VDD), (12.0, VDD), (12.1, 0.0), (30.0, 0.0), (30.1, VDD), (1400.0, VDD)],
                 core=[(0.0, 0.0), (10.0, 0.08), (20.0, 0.03), (30.0, 0.07), (35.0, 0.062), (50.0, 0.1), (1400.0, 0.1)], ratio=0.62,
                 vref=[(0.0, 0.0), (10.0, 0.1), (60.5, 0.29), (80.5, 0.30), (1400.0, 0.30)], settle=64.5,
-                difference=[(0.0, -2e-3), (100.0, 2e-3), (180.0, 0.2e-3), (1400.0, 0.2e-3)])
+                difference=[(0.0, -2e-3), (100.0, 2e-3), (180.0, 0.2e-3), (1400.0, 0.2e-3)],
+                supply=[(0.0, 0.0), (5.0, 1e-6), (10.0, 3e-6), (20.0, 2e-6), (1400.0, 2e-6)])
     # core_ok rises at 400.05 us, inside the ramp, so the open edge counts from the ramp end; VREF
     # overshoots and leaves the band at 1037.5 us from above
     slow = ramp("slow", core_ok=[(0.0, 0.0), (400.0, 0.0), (400.1, VDD), (1400.0, VDD)],
                 core=[(0.0, 0.0), (1000.0, 0.09), (1040.0, 0.085), (1100.0, 0.1), (1400.0, 0.1)], ratio=0.85,
                 vref=[(0.0, 0.0), (900.0, 0.25), (1000.0, 0.32), (1020.5, 0.32), (1040.5, 0.30), (1400.0, 0.30)], settle=37.5,
-                difference=[(0.0, 0.0), (1000.0, -1.5e-3), (1200.0, -0.1e-3), (1400.0, -0.1e-3)])
+                difference=[(0.0, 0.0), (1000.0, -1.5e-3), (1200.0, -0.1e-3), (1400.0, -0.1e-3)],
+                supply=[(0.0, 0.0), (500.0, 1e-6), (1000.0, 4e-6), (1100.0, 2e-6), (1400.0, 2e-6)])
     return fast, slow
 
 
@@ -201,14 +214,16 @@ def slow_worst():
     # core_ok rises at 5.05 us, inside the ramp
     fast = ramp("fast", core_ok=[(0.0, 0.0), (5.0, 0.0), (5.1, VDD), (1400.0, VDD)],
                 core=[(0.0, 0.0), (10.0, 0.095), (15.0, 0.09), (30.0, 0.1), (1400.0, 0.1)], ratio=0.9,
-                vref=[(0.0, 0.0), (10.0, 0.2), (25.5, 0.29), (35.5, 0.30), (1400.0, 0.30)], settle=22.5,
-                difference=[(0.0, 0.0), (10.0, -1e-3), (130.0, -0.2e-3), (1400.0, -0.2e-3)])
+                vref=[(0.0, 0.0), (10.0, 0.2), (18.0, 0.336), (25.5, 0.29), (35.5, 0.30), (1400.0, 0.30)], settle=22.5,
+                difference=[(0.0, 0.0), (10.0, -1e-3), (130.0, -0.2e-3), (1400.0, -0.2e-3)],
+                supply=[(0.0, 0.0), (5.0, 3e-6), (10.0, 8e-6), (20.0, 2e-6), (1400.0, 2e-6)])
     # core_ok drops at 1010.05 us and rises again at 1020.05 us, after the ramp
     slow = ramp("slow", core_ok=[(0.0, 0.0), (400.0, 0.0), (400.1, VDD), (1010.0, VDD), (1010.1, 0.0), (1020.0, 0.0), (1020.1, VDD), (1400.0, VDD)],
                 core=[(0.0, 0.0), (1000.0, 0.075), (1005.0, 0.055), (1010.1, 0.055), (1015.0, 0.03), (1020.0, 0.06), (1100.0, 0.1), (1400.0, 0.1)],
                 ratio=0.55,
                 vref=[(0.0, 0.0), (1000.0, 0.25), (1070.5, 0.29), (1090.5, 0.30), (1400.0, 0.30)], settle=84.5,
-                difference=[(0.0, 0.0), (1000.0, 3e-3), (1300.0, 0.5e-3), (1400.0, 0.5e-3)])
+                difference=[(0.0, 0.0), (1000.0, 3e-3), (1300.0, 0.5e-3), (1400.0, 0.5e-3)],
+                supply=[(0.0, 0.0), (500.0, 1e-6), (1000.0, 2.5e-6), (1100.0, 2e-6), (1400.0, 2e-6)])
     return fast, slow
 
 
