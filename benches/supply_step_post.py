@@ -32,8 +32,8 @@ def steps(t, vdd, start):
 
 def figures(wave, start=100e-6):
     t, vref = wave["time"], wave["v(vref)"]
-    (_, first), (leaves, second) = steps(t, wave["v(vdd)"], start)
-    settled = measure.mean(t, vref, first - SETTLED, first)
+    (starts, first), (leaves, second) = steps(t, wave["v(vdd)"], start)
+    settled = measure.mean(t, vref, starts - SETTLED, starts)
     other = measure.mean(t, vref, leaves - SETTLED, leaves)
     final = measure.mean(t, vref, t[-1] - SETTLED, t[-1])
     deviation = float(np.max(np.abs(vref[t >= first] - settled))) / settled
