@@ -9,7 +9,7 @@ Vdd vdd 0 {vdd}
 Vg g 0 0.7
 
 * CORE UNDER TEST
-Xcore vdd 0 g a b vref ibias core
+Xcore vdd 0 g a b vref ibias 0 core
 
 * LOADS
 * The amplifier inputs are a small capacitance on a and b; the output sees the 2 pF hold cap and one gate.

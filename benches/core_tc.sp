@@ -12,7 +12,7 @@ Bloop g 0 V=max(0, min({vdd}, 0.6 + 1000*(v(b) - v(a))))
 .nodeset v(g)={vdd - 0.4}
 
 * CORE UNDER TEST
-Xcore vdd 0 g a b vref ibias core
+Xcore vdd 0 g a b vref ibias 0 core
 Vbias ibias 0 0
 XCref vref 0 cap_cmim w=36.5u l=36.5u
 XMref 0 vref 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

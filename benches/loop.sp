@@ -6,12 +6,12 @@ mystic-null reference loop gain, broken at the amplifier output (Tian)
 Vsup vdd 0 {vdd}
 
 * REFERENCE WITH THE PROBE AT THE AMPLIFIER OUTPUT
-Xcore vdd 0 g a b vref ibias core
-Xstart vdd 0 g core_ok startup
-Xamp vdd 0 inp a outa ibias cc rst1 d5 d4 d3 d2 d1 d0 half amp
+Xcore vdd 0 g a b vref ibias h core
+Xstart vdd 0 g core_ok h startup
+Xamp vdd 0 a inn outa ibias cc rst1 d5 d4 d3 d2 d1 d0 half amp
 Vprobe outb outa dc 0 ac 0
 Iprobe 0 outb dc 0 ac 0
-Xswitch vdd 0 a b inp outb g loop sel cal_switches
+Xswitch vdd 0 a b inn outb h loop sel cal_switches
 Xmid vdd 0 mid_en vmid mid_tap
 Xlatch vdd 0 outb vmid lclk dec latch
 Xlogic vdd 0 0 vdd core_ok dec d5 d4 d3 d2 d1 d0 half loop sel cc rst1 lclk mid_en cal_done logic_if
@@ -22,18 +22,19 @@ XMgate 0 vref 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68
 XCWg g 0 cparasitic c=5f
 XCWa a 0 cparasitic c=5f
 XCWb b 0 cparasitic c=5f
-XCWinp inp 0 cparasitic c=5f
+XCWinn inn 0 cparasitic c=5f
+XCWh h 0 cparasitic c=5f
 XCWout outb 0 cparasitic c=5f
 
 * The reference has a zero-current state, so the operating point is started near the live one, the
 * levels of core_dc told apart by the corner's supply. With g alone the DC point failed, and with the
 * Rz fault at slow the transient fallback failed too.
 .nodeset v(g)={vdd < 1.0 ? vdd-0.42 : vdd > 1.25 ? vdd-0.34 : vdd-0.38}
-+ v(a)={vdd < 1.0 ? 0.41 : vdd > 1.25 ? 0.28 : 0.35} v(b)={vdd < 1.0 ? 0.41 : vdd > 1.25 ? 0.28 : 0.35}
++ v(h)=0.58 v(a)={vdd < 1.0 ? 0.41 : vdd > 1.25 ? 0.28 : 0.35} v(b)={vdd < 1.0 ? 0.41 : vdd > 1.25 ? 0.28 : 0.35}
 .control
 op
 let vref_op_mv = v(vref) * 1000
-let offset_op_mv = (v(inp) - v(a)) * 1000
+let offset_op_mv = (v(a) - v(inn)) * 1000
 echo "vref_op_mv = $&vref_op_mv"
 echo "offset_op_mv = $&offset_op_mv"
 alter vprobe ac = 1

@@ -10,11 +10,11 @@ Vsup vdd 0 PWL(0 0 10u {vdd})
 
 * REFERENCE LOOP
 * The step source sits between B and the input select, so the loop sees a 1 mV offset step at 200 us.
-Xcore vdd 0 g a b vref ibias core
-Xstart vdd 0 g core_ok startup
+Xcore vdd 0 g a b vref ibias h core
+Xstart vdd 0 g core_ok h startup
 Vstep bs b PWL(0 0 200u 0 200.01u 1m)
-Xamp vdd 0 inp a out ibias cc rst1 d5 d4 d3 d2 d1 d0 half amp
-Xswitch vdd 0 a bs inp out g loop sel cal_switches
+Xamp vdd 0 a inn out ibias cc rst1 d5 d4 d3 d2 d1 d0 half amp
+Xswitch vdd 0 a bs inn out h loop sel cal_switches
 Xok_load ok_load core_ok vdd 0 sg13g2_buf_1
 
 * CONTROLS THROUGH KIT BUFFERS
@@ -44,10 +44,11 @@ Xlatch vdd 0 out vmid 0 dec latch
 XCWg g 0 cparasitic c=5f
 XCWa a 0 cparasitic c=5f
 XCWb b 0 cparasitic c=5f
-XCWinp inp 0 cparasitic c=5f
+XCWinn inn 0 cparasitic c=5f
+XCWh h 0 cparasitic c=5f
 XCWout out 0 cparasitic c=5f
 
-.save v(inp) v(a) v(b) v(g) v(xamp.pb) v(xamp.pbd)
+.save v(inn) v(a) v(b) v(g) v(h) v(xamp.pb) v(xamp.pbd)
 .control
 tran 50n 400u
 let err = v(b) - v(a)

@@ -97,7 +97,7 @@ def core_sweep(folder, netlist):
         for node in CORE_NODES:
             names.append(f"{node}_{copy}")
         copies.append(f"""Bloop_{copy} g_{copy} 0 V=max(0, min({{vdd}}, {{vdd}} - 0.4 + 1e4*(v(b_{copy}) - v(a_{copy}) - {offset:g})))
-Xcore_{copy} vdd 0 g_{copy} a_{copy} b_{copy} vref_{copy} ibias_{copy} core
+Xcore_{copy} vdd 0 g_{copy} a_{copy} b_{copy} vref_{copy} ibias_{copy} 0 core
 Vbias_{copy} ibias_{copy} 0 0
 """)
     lets = []

@@ -3,7 +3,7 @@ mystic-null power-up calibration on transistors
 
 Vsup vdd 0 PWL(0 0 10u {vdd})
 
-.save v(vdd) v(vref) v(cal_done) v(clk) i(vsup) v(xdut.inp) v(xdut.a) v(xdut.b) v(xdut.sel) v(xdut.out)
+.save v(vdd) v(vref) v(cal_done) v(clk) i(vsup) v(xdut.inn) v(xdut.a) v(xdut.b) v(xdut.sel) v(xdut.out)
 + v(xdut.xcore.x) v(xdut.g) v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0) v(xdut.core_ok)
 .tran 50n 380u
 .control
@@ -12,7 +12,7 @@ set wr_vecnames
 * 15 digits, because the short steps at the clock edges lie closer than 10 digits resolve
 option numdgt=15
 run
-wrdata powerup.txt v(vdd) v(vref) v(cal_done) v(clk) i(vsup) v(xdut.inp) v(xdut.a) v(xdut.b) v(xdut.sel) v(xdut.out) v(xdut.xcore.x) v(xdut.g) v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0) v(xdut.core_ok)
+wrdata powerup.txt v(vdd) v(vref) v(cal_done) v(clk) i(vsup) v(xdut.inn) v(xdut.a) v(xdut.b) v(xdut.sel) v(xdut.out) v(xdut.xcore.x) v(xdut.g) v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0) v(xdut.core_ok)
 rusage everything
 .endc
 .end

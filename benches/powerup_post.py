@@ -22,7 +22,7 @@ def figures(wave, vdd):
         raise measure.MeasureError(f"cal_done rose at {done * 1e6:.1f} us, after the bench clock stopped")
     opened = measure.crossing(t, wave["v(xdut.sel)"], half)
     closed = measure.crossing(t, wave["v(xdut.sel)"], half, rising=False, after=opened)
-    plus, minus = wave["v(xdut.inp)"], wave["v(xdut.a)"]
+    plus, minus = wave["v(xdut.a)"], wave["v(xdut.inn)"]
     core = wave["v(xdut.b)"] - wave["v(xdut.xcore.x)"]
     core_ok = measure.crossing(t, wave["v(xdut.core_ok)"], half)
     gate = wave["v(xdut.g)"] - measure.mean(t, wave["v(xdut.g)"], *IDLE)

@@ -17,13 +17,13 @@ XMfast 0 vref_fast 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XMslow 0 vref_slow 0 0 sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one gate of the load
 
 .save i(vfast) i(vslow) v(vdd_fast) v(vdd_slow) v(vref_fast) v(vref_slow) v(xfast.core_ok) v(xslow.core_ok) v(xfast.b) v(xslow.b) v(xfast.xcore.x) v(xslow.xcore.x)
-+ v(xfast.inp) v(xslow.inp) v(xfast.a) v(xslow.a) v(xfast.g) v(xslow.g)
++ v(xfast.inn) v(xslow.inn) v(xfast.a) v(xslow.a) v(xfast.g) v(xslow.g) v(xfast.h) v(xslow.h)
 .tran 100n 1.4m
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 run
-wrdata startup.txt i(vfast) i(vslow) v(vdd_fast) v(vdd_slow) v(vref_fast) v(vref_slow) v(xfast.core_ok) v(xslow.core_ok) v(xfast.b) v(xslow.b) v(xfast.xcore.x) v(xslow.xcore.x) v(xfast.inp) v(xslow.inp) v(xfast.a) v(xslow.a) v(xfast.g) v(xslow.g)
+wrdata startup.txt i(vfast) i(vslow) v(vdd_fast) v(vdd_slow) v(vref_fast) v(vref_slow) v(xfast.core_ok) v(xslow.core_ok) v(xfast.b) v(xslow.b) v(xfast.xcore.x) v(xslow.xcore.x) v(xfast.inn) v(xslow.inn) v(xfast.a) v(xslow.a) v(xfast.g) v(xslow.g) v(xfast.h) v(xslow.h)
 .endc
 .end

@@ -1,4 +1,4 @@
-Core and start-up from a 10 us supply ramp, g held weakly by the bench
+Core and start-up from a 10 us supply ramp, h held weakly by the bench
 
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../circuits/pair_array.sp
@@ -11,16 +11,16 @@ Vdd vdd 0 pwl(0 0 10u {vdd})
 Vsupply_su vdd vdd_su 0
 
 * AMPLIFIER STAND-IN
-* 50 Mohm to vdd - 0.38 V (the balanced g of core_dc at tt) plus the 3 pF hold cap to vdd. It would start the core alone only
-* after several RC time constants (150 us), so a start within the ramp is the pump's work.
-Vg_bal g_bal 0 {vdd-0.38}
-Rhold g_bal g 50Meg
-XChold g vdd cap_cmim w=44.7u l=44.7u
+* 50 Mohm to 0.58 V (about the balanced h of the loop) plus the hold capacitor to vss. It would start the
+* core alone only after several RC time constants (225 us), so a start within the ramp is the pump's work.
+Vh_bal h_bal 0 0.58
+Rhold h_bal h 50Meg
+XChold h 0 cap_cmim w=55u l=55u
 
 * CORE AND START-UP
-Xcore vdd 0 g a b vref ibias core
-Vpump g g_su 0
-Xstart vdd_su 0 g_su core_ok startup
+Xcore vdd 0 g a b vref ibias h core
+Vpump h h_su 0
+Xstart vdd_su 0 g core_ok h_su startup
 Xok_load ok_load core_ok vdd 0 sg13g2_inv_1
 
 * LOADS
@@ -31,8 +31,9 @@ XMbias bias_sink bias_sink 0 0 sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps
 
 * START-UP WITH NO CORE CURRENT
 * G is held at vdd, so its copies carry no current and its core_ok must stay low with the pump on.
-Xdead vdd 0 g_dead core_ok_dead startup
+Xdead vdd 0 g_dead core_ok_dead h_dead startup
 Vg_dead g_dead vdd 0
+XCh_dead h_dead 0 cap_cmim w=55u l=55u
 
 .save v(vdd) v(g) v(a) v(b) v(vref) v(core_ok) v(core_ok_dead) i(Vsupply_su) i(Vpump) i(Vbias)
 

@@ -50,7 +50,7 @@ def figures(wave, name, ramp_end, cycles):
     # open edge comes SETTLE_CYCLES + 1 periods after the later of the two. rst_n is released at the
     # end of the ramp, once vdd is inside its range.
     opened = max(last_rise, ramp_end) + (cycles + 1) * CLOCK_PERIOD
-    offset = wave[f"v(x{name}.inp)"] - wave[f"v(x{name}.a)"]
+    offset = wave[f"v(x{name}.a)"] - wave[f"v(x{name}.inn)"]
     vref = wave[f"v(vref_{name})"]
     return {
         f"settle_{name}_ramp_us": measure.settle_time(t, wave[f"v(vref_{name})"], ramp_end) * 1e6,

@@ -81,12 +81,8 @@ XRZ ccn ccm vss rhigh w=1u l=180u b=0 $ about 240 k, the zero sits on the output
 XMCON out cc cco vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ output-side Cc switch, 1 um for a low VTH at mid-rail
 XMCOP out ccb cco vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ passes G levels up to vdd at fast
 * The bottom plates sit on ccm, so their parasitic loads neither G nor stage 1 during the search.
-XCC1 cco ccm cap_cmim w=55u l=55u $ six plates, about 27 pF, loop crossover below 100 kHz at fast
+XCC1 cco ccm cap_cmim w=55u l=55u $ two plates, about 9 pF, loop crossover 9 to 22 kHz through the G driver
 XCC2 cco ccm cap_cmim w=55u l=55u $ Cc plate
-XCC3 cco ccm cap_cmim w=55u l=55u $ Cc plate
-XCC4 cco ccm cap_cmim w=55u l=55u $ Cc plate
-XCC5 cco ccm cap_cmim w=55u l=55u $ Cc plate
-XCC6 cco ccm cap_cmim w=55u l=55u $ Cc plate
 
 * TRIM DAC
 Xdac vdd vss pbd dn o1 d5 d4 d3 d2 d1 d0 half dac

@@ -1,12 +1,13 @@
 .subckt mystic_null vdd vss vref clk rst_n cal_done
 
 * CORE AND START-UP
-Xcore vdd vss g a b vref ibias core
-Xstart vdd vss g core_ok startup
+Xcore vdd vss g a b vref ibias h core
+Xstart vdd vss g core_ok h startup
 
 * AMPLIFIER AND CALIBRATION SWITCHES
-Xamp vdd vss inp a out ibias cc rst1 d5 d4 d3 d2 d1 d0 half amp
-Xswitch vdd vss a b inp out g loop sel cal_switches
+* +in on A and -in switched, because a rise of h raises the core current.
+Xamp vdd vss a inn out ibias cc rst1 d5 d4 d3 d2 d1 d0 half amp
+Xswitch vdd vss a b inn out h loop sel cal_switches
 
 * DECISION
 Xmid vdd vss mid_en vmid mid_tap
@@ -17,12 +18,13 @@ Xlogic vdd vss clk rst_n core_ok dec d5 d4 d3 d2 d1 d0 half loop sel cc rst1 lcl
 
 * WIRE LOADS BETWEEN BLOCKS
 XCWg g vss cparasitic c=5f
+XCWh h vss cparasitic c=5f
 XCWa a vss cparasitic c=5f
 XCWb b vss cparasitic c=5f
 XCWvref vref vss cparasitic c=5f
 XCWibias ibias vss cparasitic c=5f
 XCWcore_ok core_ok vss cparasitic c=5f
-XCWinp inp vss cparasitic c=5f
+XCWinn inn vss cparasitic c=5f
 XCWout out vss cparasitic c=5f
 XCWvmid vmid vss cparasitic c=5f
 XCWdec dec vss cparasitic c=5f

@@ -1,4 +1,4 @@
-.subckt startup vdd vss g core_ok
+.subckt startup vdd vss g core_ok h
 
 * SENSE COPIES
 XMPR nr g vdd vdd sg13_lv_pmos w=2.6u l=10u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u $ reference leg, 0.2 of a core unit
@@ -21,6 +21,6 @@ Xinvoff core_off det vdd vss sg13g2_inv_1 $ pump control
 Xinvok core_ok core_off vdd vss sg13g2_inv_1 $ rail-to-rail core_ok
 
 * PUMP
-XMPUMPA g core_off pump_mid vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ short L for high VTH, low leakage
-XMPUMPB pump_mid core_off vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ series pair cuts off-state leakage
+XMPUMPA h core_ok pump_mid vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ charges h while core_ok is low, short L for low off-state leakage
+XMPUMPB pump_mid core_ok vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ series pair cuts off-state leakage
 .ends

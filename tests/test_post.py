@@ -121,8 +121,8 @@ def test_startup_takes_the_larger_overshoot(startup, case, worse, tmp_path, monk
 
 
 def test_startup_fails_on_a_missing_column(startup, tmp_path, monkeypatch, capsys):
-    code, figures, errors = run(startup, tmp_path, "startup.txt", "startup_no_inp.txt", monkeypatch, capsys)
-    assert code != 0 and not figures and "no column v(xslow.inp)" in errors
+    code, figures, errors = run(startup, tmp_path, "startup.txt", "startup_no_inn.txt", monkeypatch, capsys)
+    assert code != 0 and not figures and "no column v(xslow.inn)" in errors
 
 
 @pytest.mark.parametrize("case", GARBLED)

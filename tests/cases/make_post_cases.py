@@ -82,8 +82,8 @@ def powerup(name, before, after, search, vref_last, supply, code, close_step, pe
         "v(cal_done)": [(0.0, 0.0), *edge(done, 0.0, VDD), (380.0, VDD)],
         "v(clk)": clock,
         "i(vsup)": [(0.0, 0.0), (10.0, -5e-6), (320.0, -5e-6), (325.0, -supply), (380.0, -supply)],
-        "v(xdut.inp)": shifted(difference, minus),
-        "v(xdut.a)": minus,
+        "v(xdut.inn)": minus,
+        "v(xdut.a)": shifted(difference, minus),
         "v(xdut.b)": shifted(core, x),
         "v(xdut.sel)": [(0.0, 0.0), *edge(opened, 0.0, VDD), *edge(closed, VDD, 0.0), (380.0, 0.0)],
         "v(xdut.out)": [(0.0, 0.0), (10.0, 0.6), (380.0, 0.6)],
@@ -154,8 +154,8 @@ def ramp(name, core_ok, core, ratio, vref, settle, difference, supply):
         f"v(x{name}.core_ok)": core_ok,
         f"v(x{name}.b)": shifted(core, [(0.0, 0.0), (end, 0.25), (1400.0, 0.25)]),
         f"v(x{name}.xcore.x)": [(0.0, 0.0), (end, 0.25), (1400.0, 0.25)],
-        f"v(x{name}.inp)": shifted(difference, [(0.0, 0.0), (end, 0.36), (1400.0, 0.36)]),
-        f"v(x{name}.a)": [(0.0, 0.0), (end, 0.36), (1400.0, 0.36)],
+        f"v(x{name}.inn)": [(0.0, 0.0), (end, 0.36), (1400.0, 0.36)],
+        f"v(x{name}.a)": shifted(difference, [(0.0, 0.0), (end, 0.36), (1400.0, 0.36)]),
         f"v(x{name}.g)": [(0.0, 0.0), (end, 0.7), (1400.0, 0.7)],
         f"i(v{name})": [(time, -value) for time, value in supply],
     }
@@ -176,7 +176,7 @@ def ramp(name, core_ok, core, ratio, vref, settle, difference, supply):
 
 def startup(name, fast, slow, leave_out=()):
     waves = {}
-    for column in ("v(vdd_{})", "v(vref_{})", "v(x{}.core_ok)", "v(x{}.b)", "v(x{}.xcore.x)", "v(x{}.inp)", "v(x{}.a)",
+    for column in ("v(vdd_{})", "v(vref_{})", "v(x{}.core_ok)", "v(x{}.b)", "v(x{}.xcore.x)", "v(x{}.inn)", "v(x{}.a)",
                    "v(x{}.g)", "i(v{})"):
         for ramp_name, (ramp_waves, _) in (("fast", fast), ("slow", slow)):
             key = column.format(ramp_name)
@@ -229,7 +229,7 @@ def slow_worst():
 
 answers["startup_fast_worst"] = startup("startup_fast_worst.txt", *fast_worst())
 answers["startup_slow_worst"] = startup("startup_slow_worst.txt", *slow_worst())
-startup("startup_no_inp.txt", *fast_worst(), leave_out=("v(xslow.inp)",))
+startup("startup_no_inn.txt", *fast_worst(), leave_out=("v(xslow.inn)",))
 
 with open(HERE / "post_answers.json", "w") as handle:
     json.dump(answers, handle, indent=1)
