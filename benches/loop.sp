@@ -28,7 +28,9 @@ XCWout outb 0 cparasitic c=5f
 
 * The reference has a zero-current state, so the operating point is started near the live one, the
 * levels of core_dc told apart by the corner's supply. With g alone the DC point failed, and with the
-* Rz fault at slow the transient fallback failed too.
+* Rz fault at slow the transient fallback failed too. Every node gets 1 Tohm to ground as well, without
+* which the operating point at ss_bcs failed with the G driver; its pA pull is far below the core's nA.
+.options rshunt=1e12
 .nodeset v(g)={vdd < 1.0 ? vdd-0.42 : vdd > 1.25 ? vdd-0.34 : vdd-0.38}
 + v(h)=0.58 v(a)={vdd < 1.0 ? 0.41 : vdd > 1.25 ? 0.28 : 0.35} v(b)={vdd < 1.0 ? 0.41 : vdd > 1.25 ? 0.28 : 0.35}
 .control
