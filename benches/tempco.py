@@ -53,8 +53,10 @@ Vsteps steps 0 PWL(0 0 2n 0 4n 0 6n 0 8n 0 10n 0 12n 0 14n 0 16n 0 18n 0 20n 0 2
 Rsteps steps 0 1k
 Xdut vdd 0 vref clk rst_n cal_done mystic_null
 """ + LOAD + """Xdone_load done_out cal_done vdd 0 sg13g2_buf_1
+* The run ends 320 us after the ramp, because with the bounded start-up core_ok comes later than the
+* first 10 us and cal_done follows it by 27 clock cycles.
 .save v(cal_done) v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0)
-.tran 100n 280u
+.tran 100n 320u
 .control
 set wr_singlescale
 set wr_vecnames
