@@ -2,11 +2,21 @@ Supply rejection at 1 kHz
 =========================
 
 The specification's stretch goal asks for at least 40 dB of supply rejection at 1 kHz, extracted.
-The psrr bench (AC from vdd to vref) misses it at every corner of CI. This note gives the path by
-which the supply reaches VREF, the three attempts made to meet the goal and why none is adopted.
-The runs were made on the circuits of commit 0948b0a with the three drawn leaves extracted. After
-the resizing of the pair unit and the input pair, CI gives 24.8, 20.6, 28.7, 26.1 and 23.2 dB at tt,
-slow, fast, ss_bcs and ff_wcs (clean clone of commit 7280d38); the attempts were not run again.
+Since G is driven through a diode (see *Supply steps and the G driver*), the psrr bench (AC from
+vdd to vref, logic pinned in the calibrated state, the three drawn leaves extracted and every other
+block from its schematic) gives 59.1, 47.3, 57.1, 44.4 and 49.5 dB at tt, slow, fast, ss_bcs and
+ff_wcs (commit 7e8f495). The goal is met at every corner of CI without the feed-forward plates of
+attempt 3 below. G follows vdd through the diode MPD, so the mirror's VSG no longer has to be slewed
+by the loop. What is left is the output conductance of MP3, which the loop does not correct, and
+that of MX, MP1 and MP2, which it corrects by its gain. The lowest figure comes at ss_bcs, where MP3
+has the least headroom. These paths were not split into their shares by a run, as the first design's
+were below.
+
+The rest of this note records the first design, in which the amplifier drove G directly, its
+coupling path, and the three attempts made on it. The runs were made on the circuits of commit
+0948b0a with the three drawn leaves extracted. After the resizing of the pair unit and the input
+pair, CI gave 24.8, 20.6, 28.7, 26.1 and 23.2 dB at tt, slow, fast, ss_bcs and ff_wcs (clean clone of
+commit 7280d38); the attempts were not run again.
 
 Coupling path
 -------------
@@ -128,6 +138,11 @@ ss_bcs the figure sits on the low-frequency floor.
 Why attempt 3 is not adopted
 ----------------------------
 
+The G driver made attempt 3 unnecessary. The reasons it was not adopted before that are kept below,
+and a further one came with the supply-step rows: for a falling step the mirror can lower its sink
+current only from about 100 nA to zero, while Cc·dV/dt asks for 4 to 8 uA in 1 us, so the plates do
+not cancel the kick of a large step.
+
 The plates feed the supply forward during the supply ramp as well, and that breaks start-up.
 
 - Connected whenever cc is high (reset state), the plates charged ml1 to 0.7 V during the 10 us ramp
@@ -151,10 +166,5 @@ The plates feed the supply forward during the supply ramp as well, and that brea
 - With Cc of three plates and the plates to ml1, the planted Rz fault gave 38.9 to 45.0 deg at four
   corners and no operating point at slow, still below 50 deg.
 
-The change is kept as a patch against commit 0948b0a in doc/attempts/ (psrr_feedforward.patch), which no test applies. Before it can be adopted,
-the plates must be connected only after the supply has settled, for example from a delayed copy of
-core_ok or from the state machine once cal_done is high, and the psrr and loop benches would then
-have to pin that state. Connecting them after calibration would also need a park level close to
-ml1 (about 65 mV at slow and 90 mV at ff_wcs), or the kick lands just before cal_done. Everything
-would have to be rerun: powerup (settle, VREF, offset, idd), startup, loop, loop_step, amp_ol
-(reset decision), linereg, tempco, hold and the rz_length fault.
+The change is kept as a patch against commit 0948b0a in doc/attempts/ (psrr_feedforward.patch), which
+no test applies.
