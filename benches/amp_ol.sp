@@ -58,7 +58,7 @@ Xbc cc ccs vdd 0 sg13g2_buf_1
 Xbr rst1 rsts vdd 0 sg13g2_buf_1
 
 * AMPLIFIER AND LOAD
-Xdut vdda 0 inp inn out ibias cc rst1 d5 d4 d3 d2 d1 d0 half amp
+Xdut vdda 0 inp inn out ibias cc rst1 d5 d4 d3 d2 d1 d0 half 0 vdda amp
 Cg out 0 3p
 XMlatch 0 out 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 

@@ -8,7 +8,7 @@ Vsup vdd 0 {vdd}
 * REFERENCE WITH THE PROBE AT THE AMPLIFIER OUTPUT
 Xcore vdd 0 g a b vref ibias h core
 Xstart vdd 0 g core_ok h startup
-Xamp vdd 0 a inn outa ibias cc rst1 d5 d4 d3 d2 d1 d0 half amp
+Xamp vdd 0 a inn outa ibias cc rst1 d5 d4 d3 d2 d1 d0 half cal_done core_ok amp
 Vprobe outb outa dc 0 ac 0
 Iprobe 0 outb dc 0 ac 0
 Xswitch vdd 0 a b inn outb h loop sel cal_switches

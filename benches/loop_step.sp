@@ -13,7 +13,7 @@ Vsup vdd 0 PWL(0 0 10u {vdd})
 Xcore vdd 0 g a b vref ibias h core
 Xstart vdd 0 g core_ok h startup
 Vstep bs b PWL(0 0 200u 0 200.01u 1m)
-Xamp vdd 0 a inn out ibias cc rst1 d5 d4 d3 d2 d1 d0 half amp
+Xamp vdd 0 a inn out ibias cc rst1 d5 d4 d3 d2 d1 d0 half cal_done core_ok amp
 Xswitch vdd 0 a bs inn out h loop sel cal_switches
 Xok_load ok_load core_ok vdd 0 sg13g2_buf_1
 
@@ -35,6 +35,7 @@ Xloop loop vdd vdd 0 sg13g2_buf_1
 Xsel sel 0 vdd 0 sg13g2_buf_1
 Xcc cc vdd vdd 0 sg13g2_buf_1
 Xrst1 rst1 0 vdd 0 sg13g2_buf_1
+Xcal_done cal_done 0 vdd 0 sg13g2_buf_1
 
 * LOADS
 XCload vref 0 cap_cmim w=36.5u l=36.5u $ 2 pF load of the port table

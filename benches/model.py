@@ -193,7 +193,7 @@ Be_{name} e_{name} 0 V=v(gl) - v(out_{name})
 Bin_{name} inp_{name} 0 V=v(cm) + v(e_{name})
 """)
         parts.append(f"""XMPB_{name} ibias_{name} gl vdd vdd {bias}
-Xamp_{name} vdd 0 inp_{name} cm out_{name} ibias_{name} hi lo {code} lo amp
+Xamp_{name} vdd 0 inp_{name} cm out_{name} ibias_{name} hi lo {code} lo lo hi amp
 """)
     body = "\n".join([project_file("circuits/amp.sp"), *parts, """
 * Sparse and 1 Tohm on every node, as in the amplifier's own bench, for the off DAC switches.

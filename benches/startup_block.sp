@@ -1,21 +1,20 @@
 Core and start-up from a 10 us supply ramp, h held weakly by the bench
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../circuits/pair_array.sp
-.include ../circuits/res_string.sp
 .include ../circuits/core.sp
-.include ../circuits/startup.sp
 
 * SUPPLY RAMP
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vsupply_su vdd vdd_su 0
 
 * AMPLIFIER STAND-IN
-* 50 Mohm to 0.58 V (about the balanced h of the loop) plus the hold capacitor to vss. It would start the
-* core alone only after several RC time constants (225 us), so a start within the ramp is the pump's work.
+* While core_ok is low the amplifier holds o1 on its reset replica, so h sees the hold capacitor and Cc,
+* whose current the second stage mirrors three times over: about 40 pF in all. 50 Mohm to 0.58 V (about
+* the balanced h of the loop) would start the core alone only after milliseconds, so a start within
+* the ramp is the pump's work.
 Vh_bal h_bal 0 0.58
 Rhold h_bal h 50Meg
 XChold h 0 cap_cmim w=55u l=55u
+XCmiller h 0 cap_cmim w=155u l=155u $ 4 Cc, about 36 pF
 
 * CORE AND START-UP
 Xcore vdd 0 g a b vref ibias h core

@@ -1,4 +1,4 @@
-.subckt amp vdd vss inp inn out ibias cc rst1 d5 d4 d3 d2 d1 d0 half
+.subckt amp vdd vss inp inn out ibias cc rst1 d5 d4 d3 d2 d1 d0 half cal_done core_ok
 
 * BIAS
 XMB1 ibias ibias vss vss sg13_lv_nmos w=1u l=30u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ diode for the core's 100 nA, long against DIBL
@@ -62,8 +62,22 @@ XMRP2 vrst pb vdd vdd sg13_lv_pmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=
 XMRN1 vrst vrst mrn1 vss sg13_lv_nmos w=0.75u l=5u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ one second-stage stack as a diode
 XMRN2 mrn1 vrst mrn2 vss sg13_lv_nmos w=0.75u l=5u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ replica stack
 XMRN3 mrn2 vrst mrn3 vss sg13_lv_nmos w=0.75u l=5u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ replica stack
-XMRN4 mrn3 vrst vss vss sg13_lv_nmos w=0.75u l=5u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ replica stack
+XMRN4 mrn3 vrst mrn4 vss sg13_lv_nmos w=0.75u l=5u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ replica stack
+XMRE mrn4 legs_on vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ leg switch, under a millivolt at 100 nA
 XMRS o1 rst1 vrst vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small to keep the injection well below 0.1 mV at the input
+
+* START-UP HOLD
+* While core_ok is low, o1 sits on vrst, so the second stage sinks what its load sources at any
+* bias and the start-up pump alone moves h. Unheld, o1 followed h through Cc and the second stage
+* sank the pump current.
+Xinvok core_okb core_ok vdd vss sg13g2_inv_1 $ hold control
+XMRH o1 core_okb vrst vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ beside XMRS, same size
+
+* CALIBRATION LEGS
+* The reset replica and the park leg are cut at their foot while cal_done and core_ok are both
+* high. A fall of core_ok after calibration brings them back for the hold. Cut at the foot, vrst
+* and vpark rise to vdd, so XMRS, XMRH and XMCP see a negative gate drive and leak nothing into o1.
+Xlegs legs_on cal_done core_ok vdd vss sg13g2_nand2_1 $ high while a leg is needed
 
 * COMPENSATION
 Xinvc ccb cc vdd vss sg13g2_inv_1 $ park control
@@ -73,7 +87,8 @@ XMQP vpark pb vdd vdd sg13_lv_pmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=
 XMQN1 vpark vpark mqn1 vss sg13_lv_nmos w=0.375u l=5u ng=1 as=0.1275p ad=0.1275p ps=1.43u pd=1.43u $ half-width second-stage stack, its density at 50 nA
 XMQN2 mqn1 vpark mqn2 vss sg13_lv_nmos w=0.375u l=5u ng=1 as=0.1275p ad=0.1275p ps=1.43u pd=1.43u $ park stack
 XMQN3 mqn2 vpark mqn3 vss sg13_lv_nmos w=0.375u l=5u ng=1 as=0.1275p ad=0.1275p ps=1.43u pd=1.43u $ park stack
-XMQN4 mqn3 vpark vss vss sg13_lv_nmos w=0.375u l=5u ng=1 as=0.1275p ad=0.1275p ps=1.43u pd=1.43u $ park stack
+XMQN4 mqn3 vpark mqn4 vss sg13_lv_nmos w=0.375u l=5u ng=1 as=0.1275p ad=0.1275p ps=1.43u pd=1.43u $ park stack
+XMQE mqn4 legs_on vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ leg switch
 XMCP ccn ccb vpark vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ parks ccn while cc=0, so closing Cc barely kicks o1
 XRZ ccn ccm vss rhigh w=1u l=180u b=0 $ about 240 k, the zero sits on the output pole
 * The output side is switched too. Left on out during the search, Cc held out to a few tens of mV of

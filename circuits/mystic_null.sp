@@ -6,7 +6,7 @@ Xstart vdd vss g core_ok h startup
 
 * AMPLIFIER AND CALIBRATION SWITCHES
 * +in on A and -in switched, because a rise of h raises the core current.
-Xamp vdd vss a inn out ibias cc rst1 d5 d4 d3 d2 d1 d0 half amp
+Xamp vdd vss a inn out ibias cc rst1 d5 d4 d3 d2 d1 d0 half cal_done core_ok amp
 Xswitch vdd vss a b inn out h loop sel cal_switches
 
 * DECISION

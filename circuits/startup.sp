@@ -16,11 +16,10 @@ XRS ns vss vss rhigh w=1u l=960u b=0 $ about 1.3 Mohm
 * DETECTOR
 * det stays low through the ramp (the cap) and with no core current (the NMOS leakage of MS beats
 * that of the PMOS copy), so the pump runs until the core passes the replica point.
-XCdet det vss cap_cmim w=26u l=26u $ 1 pF, holds det low during the ramp
+XCdet det vss cap_cmim w=8.2u l=8.2u $ 0.1 pF, holds det low during the ramp
 Xinvoff core_off det vdd vss sg13g2_inv_1 $ pump control
 Xinvok core_ok core_off vdd vss sg13g2_inv_1 $ rail-to-rail core_ok
 
 * PUMP
-XMPUMPA h core_ok pump_mid vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ charges h while core_ok is low, short L for low off-state leakage
-XMPUMPB pump_mid core_ok vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ series pair cuts off-state leakage
+XMPUMP h core_ok vdd vdd sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 2.1 uA at tt
 .ends
