@@ -63,13 +63,14 @@ XMRN1 vrst vrst mrn1 vss sg13_lv_nmos w=0.75u l=5u ng=1 as=0.255p ad=0.255p ps=2
 XMRN2 mrn1 vrst mrn2 vss sg13_lv_nmos w=0.75u l=5u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ replica stack
 XMRN3 mrn2 vrst mrn3 vss sg13_lv_nmos w=0.75u l=5u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ replica stack
 XMRN4 mrn3 vrst mrn4 vss sg13_lv_nmos w=0.75u l=5u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ replica stack
-XMRE mrn4 legs_on vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ leg switch, under a millivolt at 100 nA
+XMRE mrn4 legs_on vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ leg switch, wide against a drop at the foot of the replica
 XMRS o1 rst1 vrst vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small to keep the injection well below 0.1 mV at the input
 
 * START-UP HOLD
 * While core_ok is low, o1 sits on vrst, so the second stage sinks what its load sources at any
-* bias and the start-up pump alone moves h. Unheld, o1 followed h through Cc and the second stage
-* sank the pump current.
+* bias and only the start-up pump moves h. Unheld, o1 followed h through Cc and the second stage
+* sank the pump current. The current that a rising h drives through Cc into vrst is still copied
+* by the second stage, so h sees about four times Cc beside the hold capacitor.
 Xinvok core_okb core_ok vdd vss sg13g2_inv_1 $ hold control
 XMRH o1 core_okb vrst vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ beside XMRS, same size
 

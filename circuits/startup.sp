@@ -15,11 +15,15 @@ XRS ns vss vss rhigh w=1u l=960u b=0 $ about 1.3 Mohm
 
 * DETECTOR
 * det stays low through the ramp (the cap) and with no core current (the NMOS leakage of MS beats
-* that of the PMOS copy), so the pump runs until the core passes the replica point.
-XCdet det vss cap_cmim w=8.2u l=8.2u $ 0.1 pF, holds det low during the ramp
+* that of the PMOS copy), so the pump runs until the core passes the replica point. With 1 pF, det
+* trailed the core by several microseconds and the pump drove h far past its settled level.
+XCdet det vss cap_cmim w=8.2u l=8.2u $ 0.1 pF, well above the junctions that couple det to vdd
 Xinvoff core_off det vdd vss sg13g2_inv_1 $ pump control
 Xinvok core_ok core_off vdd vss sg13g2_inv_1 $ rail-to-rail core_ok
 
 * PUMP
-XMPUMP h core_ok vdd vdd sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 2.1 uA at tt
+* A long device limits the current to 0.8, 2.1 and 2.7 uA at slow, tt and fast (h at 0.5 V). The held
+* amplifier loads h with the hold capacitor and about four times Cc, and core_ok rises 10.9 to 19.5 us
+* after the start of a 10 us ramp at the corners of CI.
+XMPUMP h core_ok vdd vdd sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ current-limited pump
 .ends
