@@ -7,11 +7,18 @@ Xbcok core_b core_ok vdd vss sg13g2_buf_1 $ one kit input on the start-up output
 Xbdec dec_b dec vdd vss sg13g2_buf_1 $ one kit input on the latch output
 
 * BRIDGES AND STATE MACHINE
-Ain [clk_b rst_b core_b dec_b] [clk_d rst_d core_d dec_d] logic_if_in
+* The kit's gates switch near half their own supply, so each input is read against half the present
+* vdd rather than a fixed level. With a fixed level a dip of vdd read rst_n low and reset the model,
+* which a flop on the same dipped supply would not see.
+Bclk clk_s vss V=v(clk_b, vss) / max(v(vdd, vss), 0.05)
+Brst rst_s vss V=v(rst_b, vss) / max(v(vdd, vss), 0.05)
+Bcore core_s vss V=v(core_b, vss) / max(v(vdd, vss), 0.05)
+Bdec dec_s vss V=v(dec_b, vss) / max(v(vdd, vss), 0.05)
+Ain [clk_s rst_s core_s dec_s] [clk_d rst_d core_d dec_d] logic_if_in
 Actl [clk_d rst_d core_d dec_d] [d5_d d4_d d3_d d2_d d1_d d0_d half_d loop_d sel_d cc_d rst1_d len_d mid_d done_d] logic_if_sar
 Aout [d5_d d4_d d3_d d2_d d1_d d0_d half_d loop_d sel_d cc_d rst1_d len_d mid_d done_d] [d5_r d4_r d3_r d2_r d1_r d0_r half_r loop_r sel_r cc_r rst1_r len_r mid_r done_r] logic_if_out
 
-.model logic_if_in adc_bridge in_low={vdd/2} in_high={vdd/2}
+.model logic_if_in adc_bridge in_low=0.5 in_high=0.5
 .model logic_if_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
 .model logic_if_sar d_cosim simulation="$ROOT/build/sar_control.so"
 
