@@ -1,5 +1,4 @@
 dac_codes: trim DAC alone, all 64 codes
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../circuits/dac.sp
 
 * SUPPLY AND BIAS
