@@ -1,51 +1,85 @@
 hold: loop switch resistance and droop of the held G over the open phase
 .include ../circuits/core.sp
 .include ../circuits/amp.sp
-.include logic_pinned.sp
-.include ../circuits/mystic_null.sp
 * Every node gets 1 Tohm to ground: at ss, 0 C, 1.32 V the transient operating point of the held
-* instances failed without it ("Timestep too small"). Its pA pull on G runs against the droop, which
-* goes toward vdd: at ff, 70 C, 0.9 V the droop read 1.718 mV with it and 1.750 mV without.
+* instances failed without it ("Timestep too small"). Its pA pull is two orders below the leakage
+* onto h.
 .options rshunt=1e12
 
 * SUPPLY AND CONTROLS
+* The loop opens at 2 us with the controls of the open edge: loop and cc fall, sel and mid_en rise.
 Vdd vdd 0 {vdd}
-Vsel sels 0 0
-Xbs sel sels vdd 0 sg13g2_buf_1
-* The loop opens at 2 us, and out leaves the h level for a rail 0.2 us later.
 Vloop loops 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
+Vsel sels 0 pwl(0 0 2u 0 2.01u {vdd})
 Xbl loop loops vdd 0 sg13g2_buf_1
-
-* REFERENCE LOOP
-* Closed through its own amplifier with the code pinned. Its h sets the level that the two held
-* instances start from.
-Xref vdd 0 vref_ref 0 0 done_ref mystic_null
+Xbc cc loops vdd 0 sg13g2_buf_1
+Xbs sel sels vdd 0 sg13g2_buf_1
+Xbm mid_en sels vdd 0 sg13g2_buf_1
+Xrst rst1 vdd 0 sg13g2_tielo
+Xlclk lclk vdd 0 sg13g2_tielo
+Xhalf half vdd 0 sg13g2_tielo
+Xone one vdd 0 sg13g2_tiehi
+Xzero zero vdd 0 sg13g2_tielo
+Xbr rise sels vdd 0 sg13g2_buf_1
+Xbf fall loops vdd 0 sg13g2_buf_1
 
 * HELD H WITH OUT AT EACH RAIL
-* Each h carries the G driver and the start-up pump, whose leakage is part of the droop. The row judges
-* G, which the held h sets through the driver.
-Vhigh outh 0 pwl(0 {vdd-0.4} 2.2u {vdd-0.4} 2.3u {vdd})
-Vlow outl 0 pwl(0 {vdd-0.4} 2.2u {vdd-0.4} 2.3u 0)
+* Each copy is the whole loop, calibrated from its own closed state, so h starts at its live level.
+* Both hold code 100000 until the open edge, which puts both inputs on A and applies a full-scale
+* code, 111111 or 000000, so the second stage takes out to vdd or vss through its own output
+* impedance. A full-scale code held from the start moved h by 50 mV.
 Xcoreh vdd 0 gh ah bh vrefh ibiash hh core
-Xcorel vdd 0 gl al bl vrefl ibiasl hl core
 Xstarth vdd 0 gh okh hh startup
+Xamph vdd 0 ah innh outh ibiash cc rst1 one rise rise rise rise rise half amp
+Xswh vdd 0 ah bh innh outh hh loop sel cal_switches
+Xmidh vdd 0 mid_en vmidh mid_tap
+Xlatchh vdd 0 outh vmidh lclk dech latch
+
+Xcorel vdd 0 gl al bl vrefl ibiasl hl core
 Xstartl vdd 0 gl okl hl startup
-Xhigh vdd 0 ah bh innh outh hh loop sel cal_switches
-Xlow vdd 0 al bl innl outl hl loop sel cal_switches
-XMbh ibiash ibiash 0 0 sg13_lv_nmos w=1u l=15u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ the amplifier's bias diode
-XMbl ibiasl ibiasl 0 0 sg13_lv_nmos w=1u l=15u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ the amplifier's bias diode
+Xampl vdd 0 al innl outl ibiasl cc rst1 fall zero zero zero zero zero half amp
+Xswl vdd 0 al bl innl outl hl loop sel cal_switches
+Xmidl vdd 0 mid_en vmidl mid_tap
+Xlatchl vdd 0 outl vmidl lclk decl latch
+
+* WIRE LOADS
 XCWgh gh 0 cparasitic c=5f
-XCWgl gl 0 cparasitic c=5f
 XCWhh hh 0 cparasitic c=5f
+XCWah ah 0 cparasitic c=5f
+XCWbh bh 0 cparasitic c=5f
+XCWinnh innh 0 cparasitic c=5f
+XCWouth outh 0 cparasitic c=5f
+XCWibiash ibiash 0 cparasitic c=5f
+XCWvmidh vmidh 0 cparasitic c=5f
+XCWgl gl 0 cparasitic c=5f
 XCWhl hl 0 cparasitic c=5f
+XCWal al 0 cparasitic c=5f
+XCWbl bl 0 cparasitic c=5f
+XCWinnl innl 0 cparasitic c=5f
+XCWoutl outl 0 cparasitic c=5f
+XCWibiasl ibiasl 0 cparasitic c=5f
+XCWvmidl vmidl 0 cparasitic c=5f
+XCWloop loop 0 cparasitic c=5f
+XCWsel sel 0 cparasitic c=5f
+XCWcc cc 0 cparasitic c=5f
+XCWmid_en mid_en 0 cparasitic c=5f
+XCWrise rise 0 cparasitic c=5f
+XCWfall fall 0 cparasitic c=5f
 
 * ON RESISTANCE
+* A probe of the switch alone, with out and h held by sources 5 mV apart.
 Vron outr 0 {vdd-0.45}
 Vprobe gr gs 0
 Vgs gs 0 {vdd-0.45}
-Xron vdd 0 0 0 innr outr gr vdd sel cal_switches
+Xron vdd 0 0 0 innr outr gr vdd 0 cal_switches
 
-.save v(gh) v(gl) v(hh) v(hl) v(xref.h) v(loop) i(vprobe)
+* The reference has a zero-current state, so each loop starts near the live one (levels of core_dc).
+.nodeset v(gh)={vdd < 1.0 ? vdd-0.42 : vdd > 1.25 ? vdd-0.34 : vdd-0.38} v(hh)=0.58
++ v(ah)={vdd < 1.0 ? 0.41 : vdd > 1.25 ? 0.28 : 0.35} v(bh)={vdd < 1.0 ? 0.41 : vdd > 1.25 ? 0.28 : 0.35}
++ v(gl)={vdd < 1.0 ? vdd-0.42 : vdd > 1.25 ? vdd-0.34 : vdd-0.38} v(hl)=0.58
++ v(al)={vdd < 1.0 ? 0.41 : vdd > 1.25 ? 0.28 : 0.35} v(bl)={vdd < 1.0 ? 0.41 : vdd > 1.25 ? 0.28 : 0.35}
+
+.save v(gh) v(gl) v(hh) v(hl) v(outh) v(outl) v(loop) i(vprobe)
 .control
 let vdd = @vdd[dc]
 
@@ -75,14 +109,6 @@ while $vt <= $vtop
 end
 echo "ron_max_kohm = $worst"
 
-* h level of the reference loop
-let hlevel = v(xref.h)
-let h_level_mv = 1000 * hlevel
-echo "h_level_mv = $&h_level_mv"
-let top = vdd
-alter @vhigh[pwl] = [ 0 $&hlevel 2.2e-6 $&hlevel 2.3e-6 $&top ]
-alter @vlow[pwl] = [ 0 $&hlevel 2.2e-6 $&hlevel 2.3e-6 0 ]
-
 * droop over the open phase, 13 clock periods from the open edge to the close edge
 tran 20n 132.1u
 meas tran gh0 find v(gh) at=1.99u
@@ -94,6 +120,10 @@ meas tran hh0 find v(hh) at=1.99u
 meas tran hh1 find v(hh) at=132u
 meas tran hl0 find v(hl) at=1.99u
 meas tran hl1 find v(hl) at=132u
+meas tran oh1 find v(outh) at=132u
+meas tran ol1 find v(outl) at=132u
+let h_level_mv = 1000 * hh0
+echo "h_level_mv = $&h_level_mv"
 let droop_mv_out_high = 1000 * (gh1 - gh0)
 let droop_mv_out_low = 1000 * (gl1 - gl0)
 let pedestal_mv = 1000 * (ghp - gh0)
@@ -109,5 +139,11 @@ let h_droop_mv_out_high = 1000 * (hh1 - hh0)
 let h_droop_mv_out_low = 1000 * (hl1 - hl0)
 echo "h_droop_mv_out_high = $&h_droop_mv_out_high"
 echo "h_droop_mv_out_low = $&h_droop_mv_out_low"
+
+* out must sit at its rail, or the copy does not test what its name says
+let out_high_mv = 1000 * (vdd - oh1)
+let out_low_mv = 1000 * ol1
+echo "out_high_from_vdd_mv = $&out_high_mv"
+echo "out_low_from_vss_mv = $&out_low_mv"
 .endc
 .end

@@ -18,7 +18,11 @@ XMNU mid loopb b vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u 
 XMPD h loopt h vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half of XMP2, on as XMP2 turns off
 
 * HOLD CAPACITOR
-XCH h vss cap_cmim w=55u l=55u $ about 4.5 pF, vss-referenced like the amplifier's output; h moves G by about an eighth of its droop
+* Two plates, because the off-state leakage of the start-up pump (about 0.37 nA at ff, 1.32 V, 70 C)
+* moved h by 10 mV and G by 1.25 mV over the open phase on one. Referenced to vss like the
+* amplifier's output.
+XCH1 h vss cap_cmim w=55u l=55u $ about 4.5 pF
+XCH2 h vss cap_cmim w=55u l=55u $ about 4.5 pF
 
 * INPUT SELECT
 * No current flows in these switches, so they are small single NMOS devices.
