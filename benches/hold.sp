@@ -30,14 +30,14 @@ Xbf fall loops vdd 0 sg13g2_buf_1
 * impedance. A full-scale code held from the start moved h by 50 mV.
 Xcoreh vdd 0 gh ah bh vrefh ibiash hh core
 Xstarth vdd 0 gh okh hh startup
-Xamph vdd 0 ah innh outh ibiash cc rst1 one rise rise rise rise rise half amp
+Xamph vdd 0 ah innh outh ibiash cc rst1 one rise rise rise rise rise half zero okh amp
 Xswh vdd 0 ah bh innh outh hh loop sel cal_switches
 Xmidh vdd 0 mid_en vmidh mid_tap
 Xlatchh vdd 0 outh vmidh lclk dech latch
 
 Xcorel vdd 0 gl al bl vrefl ibiasl hl core
 Xstartl vdd 0 gl okl hl startup
-Xampl vdd 0 al innl outl ibiasl cc rst1 fall zero zero zero zero zero half amp
+Xampl vdd 0 al innl outl ibiasl cc rst1 fall zero zero zero zero zero half zero okl amp
 Xswl vdd 0 al bl innl outl hl loop sel cal_switches
 Xmidl vdd 0 mid_en vmidl mid_tap
 Xlatchl vdd 0 outl vmidl lclk decl latch
@@ -109,19 +109,19 @@ while $vt <= $vtop
 end
 echo "ron_max_kohm = $worst"
 
-* droop over the open phase, 13 clock periods from the open edge to the close edge
-tran 20n 132.1u
+* droop over the open phase, 14 clock periods from the open edge to the close edge
+tran 20n 142.1u
 meas tran gh0 find v(gh) at=1.99u
-meas tran gh1 find v(gh) at=132u
+meas tran gh1 find v(gh) at=142u
 meas tran gl0 find v(gl) at=1.99u
-meas tran gl1 find v(gl) at=132u
+meas tran gl1 find v(gl) at=142u
 meas tran ghp find v(gh) at=2.15u
 meas tran hh0 find v(hh) at=1.99u
-meas tran hh1 find v(hh) at=132u
+meas tran hh1 find v(hh) at=142u
 meas tran hl0 find v(hl) at=1.99u
-meas tran hl1 find v(hl) at=132u
-meas tran oh1 find v(outh) at=132u
-meas tran ol1 find v(outl) at=132u
+meas tran hl1 find v(hl) at=142u
+meas tran oh1 find v(outh) at=142u
+meas tran ol1 find v(outl) at=142u
 let h_level_mv = 1000 * hh0
 echo "h_level_mv = $&h_level_mv"
 let droop_mv_out_high = 1000 * (gh1 - gh0)

@@ -113,13 +113,14 @@ class Reference {
         } else {
           phase_ = Phase::close1;
           out_.half = false;
-          out_.loop = out_.cc = true;
-          out_.sel = false;
+          out_.cc = true;
         }
         break;
 
       case Phase::close1:
         phase_ = Phase::close2;
+        out_.loop = true;
+        out_.sel = false;
         out_.rst1 = false;
         out_.mid_en = false;
         break;

@@ -18,11 +18,9 @@ XMNU mid loopb b vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u 
 XMPD h loopt h vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half of XMP2, on as XMP2 turns off
 
 * HOLD CAPACITOR
-* Two plates, because the off-state leakage of the start-up pump (about 0.37 nA at ff, 1.32 V, 70 C)
-* moved h by 10 mV and G by 1.25 mV over the open phase on one. Referenced to vss like the
-* amplifier's output.
-XCH1 h vss cap_cmim w=55u l=55u $ about 4.5 pF
-XCH2 h vss cap_cmim w=55u l=55u $ about 4.5 pF
+* Referenced to vss like the amplifier's output. The start-up pump's off-state leakage sets most of
+* the droop, so a short pump once needed two plates here (0.37 nA at ff, 1.32 V, 70 C).
+XCH h vss cap_cmim w=55u l=55u $ about 4.5 pF, G moves by an eighth of its droop
 
 * INPUT SELECT
 * No current flows in these switches, so they are small single NMOS devices.

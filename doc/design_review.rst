@@ -475,3 +475,176 @@ Found in the runs of this work
        1 Tohm to ground, and the deck runs Sparse.
      - reset_decision over 10 samples at every corner in CI.
      - Judged in CI. About a minute a run, every sample converges.
+
+Review of the signed-off design
+-------------------------------
+
+The design as signed off (commit 84e4b6b) was read again, as netlists, benches, tests and docs, and
+run at other supplies, temperatures and seeds. The findings V1 to V21 are listed here with their
+status. Those marked open are not taken up in this work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 25 20 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - V1
+     - The model's tests missed a factor of 2 in the bench's conversion from block figures to the
+       model's parameters. With the pair sigma halved, the mirror sigma halved or the diode slopes
+       doubled, every test passed and the slow spread moved only from 1.59 to 1.51%.
+     - serious
+     - A synthetic block log with known sigmas and correlations (MP1 to MP3 sharing a common
+       spread), and a core sweep whose terms have exact answers, both written by a generator in
+       tests/cases/.
+     - tests/test_model.py, test_known_block_run_gives_each_sigma, test_known_block_run_gives_the_offset_and_dac_sigmas
+       and test_known_core_sweep_gives_each_term.
+     - Done. Each of the three mutations, applied to a copy, fails at least one of them (pair:
+       the pair sigma test; mirror: the mirror sigma test; slopes: the three slope tests).
+   * - V2
+     - The latch offset is typed from the kit's mismatch parameter over a 0.5/0.5 um pair
+       (11.03 mV at every corner), not taken from a block run at the corner.
+     - moderate
+     - Take it from the latch bench with mismatch samples at the corner.
+     - The model's block run.
+     - Open.
+   * - V3
+     - MP3 against MP1 and MP2 against MP1 are drawn independently, which counts MP1's mismatch
+       twice (correlation 0.65).
+     - moderate
+     - Draw the three mirror devices with their covariance.
+     - The model's spread row.
+     - Open.
+   * - V4
+     - The untrimmed offset sigma covers the input pair only (0.32 mV against about 0.5 mV for
+       the whole amplifier).
+     - moderate
+     - Include the load mirror and the DAC at its reset code.
+     - The model's block run.
+     - Open.
+   * - V5
+     - The model's planted fault (loop_pulldown_gate) is gross (74 to 173 mV) and also fails the
+       VREF rows.
+     - minor
+     - Add a subtler circuit slip that only the spread or agreement row catches, and keep the old one.
+     - A [[fault]] on model_agreement or spread.
+     - Open.
+   * - V6
+     - "Passes the stretch goal" is written where the model's sample TC (102 to 108 ppm/C)
+       exceeds 100 ppm/C.
+     - minor
+     - Say what was measured.
+     - None.
+     - Open.
+   * - V7
+     - The RTL's ``default: ;`` leaves an illegal state stuck until rst_n.
+     - moderate
+     - Recover to WAIT, and force an illegal state in the logic bench.
+     - The logic bench.
+     - Open.
+   * - V8
+     - The flow times the logic at the 1.08 and 1.32 V Liberty corners only, while the part runs
+       from 0.9 V.
+     - minor
+     - State plainly that 0.9 V timing is not checked and why.
+     - None.
+     - Open.
+   * - V9
+     - The rule check misses a wide-metal violation where the wide line tapers, and its test
+       plants 5 of its 12 rule entries.
+     - moderate
+     - Fix the taper and plant one violation of every entry.
+     - tests/test_layout_rules.py.
+     - Open.
+   * - V10
+     - The hold bench drove the loop switch from ideal sources with no source impedance, and the
+       amplifier bench loaded the output with an ideal 3 pF.
+     - moderate
+     - Drive and load through the circuit's own parts.
+     - ``hold`` and ``amp_ol``.
+     - See below.
+   * - V11
+     - About 150 nA of replica and park legs stayed on after calibration.
+     - minor
+     - NMOS switches at the foot of the stage-1 reset replica and of the park leg of Cc, on while
+       cal_done is low or core_ok is low (a kit nand2). With the legs cut at the foot, vrst and vpark
+       rise to vdd, so the reset, hold and park switches see a negative gate drive and leak nothing
+       into stage 1. They must be on while core_ok is low, because stage 1 is then held at vrst.
+     - idd at tt in CI; powerup_events.
+     - Done. idd at tt 1.98 uA against 2.15 uA with the legs on (powerup, nominal, commit
+       047d1cb). A new calibration after rst_n falls turns the legs on with cal_done at once, more
+       than 100 us before the first open edge (reasoning, not run).
+   * - V12
+     - The input pair's tail is 8.1 mV from the edge of saturation at ss with bcs rhigh.
+     - moderate
+     - See G2 below.
+     - ``window_top``.
+     - See below.
+   * - V13
+     - The layout note quotes stale figures, and the plots were made on commit bad6b70 before the
+       plot script changed.
+     - minor
+     - Redraw the plots from new runs and name the commit.
+     - ``make plots``.
+     - Open.
+   * - V14
+     - The power-up and start-up post scripts compute binding figures and had no tests. Taking the
+       better of the two ramps, one clock cycle fewer before the open edge, or the offset-before
+       window after the open edge all left every test passing.
+     - serious
+     - Synthetic waveforms with known figures, each ramp the worst in turn in both orders, and a
+       known offset before the open edge that differs from the one after it.
+     - tests/test_post.py, on the cases of tests/cases/make_post_cases.py.
+     - Done. Each mutation, applied to a copy, fails at least two tests; a missing column, a garbled
+       file and cal_done after the clock stop fail as they must.
+   * - V15
+     - The block sigmas and the agreement figure of the model bench had no known-answer test.
+     - moderate
+     - Known standard deviations, and an outlier of 3 mV at 0 C and again at 70 C for agreement.
+     - tests/test_model.py.
+     - The block sigmas are covered by the V1 tests. The agreement figure's test is open.
+   * - V16
+     - The flow's figure script takes the worst slack over path groups untested.
+     - minor
+     - A report with two groups in both orders.
+     - A test of the flow's figures.
+     - Open.
+   * - V17
+     - The temperature-sweep reader accepts a sweep that stops short at the hot end or holds
+       points below 0 C.
+     - minor
+     - Add those cases.
+     - tests/test_measure.py.
+     - Open.
+   * - V18
+     - Three decks included the kit's standard-cell netlist by an absolute path.
+     - minor
+     - Leave the kit's cells to signoff.
+     - The decks run through signoff.
+     - Done for startup_block, dac_codes and amp_ol.
+   * - V19
+     - The README's results table says which source gave a figure only for the spread row, and
+       cites commits older than the last change to the readers. Two ngspice outputs in tests/cases/
+       do not say which run wrote them.
+     - minor
+     - A source column, the commit of the clean clone, and a line in each case file.
+     - None.
+     - Open for the case files; the README's table is written again from this work's clean clone.
+   * - V20
+     - The hold row judged the droop of G only at fast with 1.32 V, while the power-up's own figure of
+       the same droop was larger at low supply (1.81 mV at fast with 0.9 V, 1.70 mV at sf).
+     - moderate
+     - Find what moves G at low supply and judge the row where it is largest.
+     - ``hold``.
+     - See below.
+   * - V21
+     - offset_after draws samples at tt, slow and fast only; ten samples of another seed gave
+       0.43 mV at ff_wcs, one code from the nearest.
+     - moderate
+     - Run the 100-sample record at ss_bcs and ff_wcs, and cut the one-code decisions.
+     - ``make review-powerup-100``.
+     - Open.

@@ -73,8 +73,10 @@ At slow the input error at 100 us is still 0.098 mV, so nine cycles would leave 
        dec=1), the next trial bit is set, half=1, rst1=1. Second edge: rst1=0, latch_en=1
    * - close
      - 2
-     - half=0, rst1=1, loop=1, cc=1, sel=0 (the LSB decision is registered on this edge), then
-       rst1=0, mid_en=0
+     - half=0, rst1=1, cc=1 with the loop still open (the LSB decision is registered on this edge),
+       then loop=1, sel=0, rst1=0, mid_en=0. Cc goes in one cycle before the loop closes, while
+       stage 1 is held at its reset level, so that the output settles near h before the switch
+       connects them
    * - done
      - until the next reset
      - cal_done=1, the clock may stop

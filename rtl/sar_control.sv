@@ -89,18 +89,20 @@ module sar_control (
             fire     <= 1'b0;
             trial    <= trial >> 1;
             code     <= (dec ? (code & ~trial) : code) | (trial >> 1);
+            // Cc goes in one cycle before the loop closes, while stage 1 is still held in reset,
+            // so that it brings the output near h first and the close does not kick h.
             if (trial[0]) begin
               state <= CLOSE1;
               half  <= 1'b0;
-              loop  <= 1'b1;
               cc    <= 1'b1;
-              sel   <= 1'b0;
             end
           end
         end
 
         CLOSE1: begin
           state  <= CLOSE2;
+          loop   <= 1'b1;
+          sel    <= 1'b0;
           rst1   <= 1'b0;
           mid_en <= 1'b0;
         end
