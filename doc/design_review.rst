@@ -648,3 +648,117 @@ status. Those marked open are not taken up in this work.
      - Run the 100-sample record at ss_bcs and ff_wcs, and cut the one-code decisions.
      - ``make review-powerup-100``.
      - Open.
+
+Review of the G driver
+----------------------
+
+Supply steps after calibration collapsed the first design (see *Supply steps and the G driver*),
+and the mend changed the architecture: G is driven through a diode from the held node ``h``. The
+changed plan was reviewed by a reviewer who had no part in it and read only the specification and
+the plan. The reviewer built decks of its own on the kit's models (the core on transistors, the
+amplifier as a linear model of its own sizing, ideal sources where the plan gives a current), which
+reproduced the plan's VA at ss with bcs rhigh within 0.1 mV and ``h``, the core current and VREF at
+tt within a few millivolts. E1 is the finding that started the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 25 20 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - E1
+     - A 1 us supply step after calibration collapsed the reference: at tt from 1.2 to 0.9 V VREF fell
+       to 23.6 mV and was back within 1% only 180 us later, at slow from 0.9 to 1.32 V it rose to
+       505 mV, and back to 0.9 V it fell to 2 mV for the rest of the run. Cc carried the step of the
+       vdd-referenced G and output into stage 1 and cut off the second stage.
+     - serious
+     - The G driver (diode MPD on G, MX with RX from ``h``, hold capacitor on ``h`` to vss).
+     - The rows step_deviation and step_recovery (``supply_step``, every corner), and the power-up
+       with the steps and a dip after calibration (``powerup_events``).
+     - Judged in CI. At most 2.3% and 17.6 us at the five corners (commit 7e8f495).
+   * - G1
+     - With a plain loop switch of two 2/0.13 um gates, channel leakage of 1.0 nA at ff, 70 C,
+       1.32 V moves ``h`` by 29 mV over the open phase on 4.5 pF, and G by 3.6 mV against the 2 mV row.
+     - serious
+     - None needed in the switch: it pulls its middle node to B while open, and its devices next to
+       ``h`` leak 2.8 and 11.5 pA there. The start-up pump's off-state leakage dominated instead
+       (368 pA with two 0.5/0.13 um PMOS). The pump is now one 0.3/5 um PMOS, and one plate of 55 um
+       stays on ``h``.
+     - The row hold_droop at fast, where the droop is largest. The hold bench now drives the
+       amplifier's output to either rail through its own second stage.
+     - Judged in CI. Droop of G 0.138 mV at fast, 1.32 V, 70 C, 0.063 mV at 0.9 V, 70 C and
+       0.116 mV at ff_wcs (hold, commit 3cfb045).
+   * - G2
+     - The input pair's tail margin of 50 mV at ss with bcs rhigh cannot come from the core:
+       lowering VA by the missing 42 mV breaks the 4·VT window of M2 at ff with wcs rhigh, 70 C.
+     - moderate
+     - A wider, shorter input pair with a lower VSG.
+     - ``window_top`` at ss_bcs; the input pair's own configuration.
+     - See the status of V12.
+   * - G3
+     - In reset the loop switch is closed with Cc in, so stage 1 follows ``h`` through Cc and the
+       second stage sinks the pump's current: a 100 nA pump brought the core to 0.6 of its current
+       only 97 us into the start-up at slow, and cal_done would come near 350 us.
+     - moderate
+     - Stage 1 is held at the reset replica's level while core_ok is low, so the second stage sinks
+       what its load sources and the pump alone moves ``h``. The pump is one 0.3/5 um PMOS (0.8 uA
+       at slow, 2.7 uA at fast with ``h`` at 0.5 V), and the detector's capacitor is 0.1 pF instead of
+       1 pF, so core_ok follows the core within microseconds.
+     - The rows startup, core_ok_level, open_settled, vref_overshoot and vref_overshoot_cal at every
+       corner; settle in powerup.
+     - Judged in CI. Start-up settle 19 to 59 us, core_ok ratio at least 0.621 (ss_bcs), overshoot
+       at most 5.24% with the 1 ms ramp (ff_wcs) and 0.54% with the 10 us ramp, cal_done at 280 us
+       at every corner (startup and powerup, commit 047d1cb).
+   * - G4
+     - A planted fault that changes Rz no longer fails the 50 degree row: the loop crosses over at
+       9 to 22 kHz, far below the Miller zero.
+     - moderate
+     - The fault rz_length stays and is listed as a miss. A new fault, rx_length, draws RX 96 um
+       long instead of 960 um, which strengthens the feedback through the amplifier's bias.
+     - The faults of the pm row.
+     - rx_length gives −3.6 degrees at tt and −33.9 at fast (loop, commit 7e8f495); rz_length gives
+       52.0 to 62.5 degrees and stays on the pending list.
+   * - G5
+     - The plan said a dip leaves ``h`` held. After calibration the loop switch is closed, so ``h``
+       follows the amplifier toward the low supply (0.58 to 0.40 V at tt).
+     - minor
+     - Plan corrected. The logic's input bridges now read against half the present supply, because
+       with a fixed level the dip read rst_n low and reset the RTL model.
+     - The rows dip_recovery, events_code and events_done (``powerup_events``).
+     - Judged in CI. At slow VREF is back within 1% 21.6 us after the supply returns, with the code
+       and cal_done kept (commit 9aa898e).
+   * - G6
+     - G moves by 0.109 to 0.125 of a change of ``h``, not 0.1.
+     - minor
+     - Budgets use 0.125.
+     - hold_droop.
+     - Plan corrected.
+   * - G7
+     - At ss with bcs rhigh, 0.9 V, 70 C MX has 74 mV across it (about 2.5·VT), and the driver's
+       gain falls by 15%.
+     - minor
+     - Accepted and written in the plan, because a shorter RX strengthens the feedback through the
+       amplifier's bias.
+     - The loop bench at ss_bcs.
+     - Plan corrected. 63.7 to 68.8 degrees at ss_bcs in the runs of this work.
+   * - G8
+     - RX bounds the core current at 2.75 times its final value, but VREF is 10% high already at 1.2
+       to 1.3 times, so RX does not protect VREF.
+     - minor
+     - The pump and core_ok must hand ``h`` to the loop close to its settled level.
+     - vref_overshoot and vref_overshoot_cal.
+     - Plan corrected. Judged in CI (G3).
+   * - G9
+     - The plan moved −in while the switches' ports named the switched input inp.
+     - minor
+     - The switched node is inn. The swap is made at the top level, so the DAC's sign against the
+       latch decision is unchanged.
+     - powerup over the samples of CI, and a calibration with 3 mV of either sign in series with
+       +in.
+     - Done. With 3 mV in series with +in, of either sign, the search ends on codes 41 and 22 and
+       leaves 0.145 and −0.128 mV between A and −in (powerup at tt on a copy of commit 3cfb045 with
+       the source typed in, not kept). The samples of CI cover offsets of both signs too.
