@@ -12,11 +12,12 @@ Itail vdd cs 200n
 Rtail vdd cs 1g
 
 * INPUTS
-* Each input is driven through the resistance of the core node that feeds it.
+* Each input is driven through the resistance of the core node that feeds it, +in from A (the diode
+* M1, about 130k) and -in from B behind R1 (about 450k).
 Vcm cm 0 {vcm}
 Vdiff inp_s cm 0
-Rinp inp_s inp 450k
-Rinn cm inn 130k
+Rinp inp_s inp 130k
+Rinn cm inn 450k
 
 * LOAD LEVEL
 * Both drains are held at the NMOS load's level, and the sources read the drain currents.

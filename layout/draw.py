@@ -302,8 +302,8 @@ def pins_side(pins, net):
 # INPUT PAIR
 def input_pair():
     drawing = Drawing("input_pair")
-    finger_w, finger_l = 4.6, 4.6
-    rows = ["ABBA", "BAAB"]
+    finger_w, finger_l = 9.2, 2.3
+    rows = ["ABBAAB", "BAABBA"]
     active_w = finger_l + 0.68
     pitch = active_w + 1.0
     columns = len(rows[0])
