@@ -3,9 +3,6 @@ amp_ol: amplifier alone, open loop, gain, trim step and stage-1 reset
 .include ../circuits/input_pair.sp
 .include ../circuits/dac.sp
 .include ../circuits/amp.sp
-.include ../circuits/cal_switches.sp
-.include ../circuits/mid_tap.sp
-.include ../circuits/latch.sp
 
 .param vcm=0.3
 
@@ -62,27 +59,8 @@ Xbr rst1 rsts vdd 0 sg13g2_buf_1
 
 * AMPLIFIER AND LOAD
 Xdut vdda 0 inp inn out ibias cc rst1 d5 d4 d3 d2 d1 d0 half amp
-
-* LOAD OF OUT
-* The loop switch with the hold capacitor and the core's MX behind it on h, and the latch input.
-* The switch is closed for the code sweep, the gain and the current, and open for the reset search.
-Vloop loops 0 {vdd}
-Vsel sels 0 0
-Vmid mid_ens 0 {vdd}
-Vlclk lclks 0 0
-Xbl loop loops vdd 0 sg13g2_buf_1
-Xbs sel sels vdd 0 sg13g2_buf_1
-Xbm mid_en mid_ens vdd 0 sg13g2_buf_1
-Xbk lclk lclks vdd 0 sg13g2_buf_1
-Xswitch vdd 0 inns inns inn_sel out h loop sel cal_switches
-XMX gbias h mxs 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ the core's MX, drain at the G level
-XRX mxs 0 0 rhigh w=1u l=960u b=0 $ the core's RX
-Xmid vdd 0 mid_en vmid mid_tap
-Xlatch vdd 0 out vmid lclk dec latch
-XCWout out 0 cparasitic c=5f
-XCWh h 0 cparasitic c=5f
-XCWmxs mxs 0 cparasitic c=5f
-XCWvmid vmid 0 cparasitic c=5f
+Cg out 0 3p
+XMlatch 0 out 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .control
 let vdd = @vdd[dc]
@@ -220,7 +198,6 @@ echo "idd_ua = $&idd_ua"
 * sweep drove the uncompensated amplifier to its rails, where an operating point failed in a slow
 * mismatch sample.
 alter vcc dc = 0
-alter vloop dc = 0
 alter vhalf dc = $&vdd
 setplot const
 let lo = vcm + vos[2] - 0.003
