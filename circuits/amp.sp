@@ -20,33 +20,33 @@ XMT4 cs pb vdd vdd sg13_lv_pmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.
 Xpair inp inn o1 dn cs input_pair
 
 * LOAD MIRROR
-* Stacks of 4 devices keep the load in strong inversion at 60 um2, so its mismatch stays below 0.25 mV at the input.
-XML1 dn dn ml1 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ diode side, 1.5/40 um in all
-XML2 ml1 dn ml2 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ diode side
-XML3 ml2 dn ml3 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ diode side
-XML4 ml3 dn vss vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ diode side
-XMR1 o1 dn mr1 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ output side, 1.5/40 um in all
-XMR2 mr1 dn mr2 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ output side
-XMR3 mr2 dn mr3 vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ output side
-XMR4 mr3 dn vss vss sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ output side
+* Stacks of 4 devices keep the load near strong inversion at 120 um2, so its mismatch stays below 0.25 mV at the input.
+XML1 dn dn ml1 vss sg13_lv_nmos w=3u l=10u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ diode side, 3/40 um in all, wide so dn leaves the input pair its headroom at fast
+XML2 ml1 dn ml2 vss sg13_lv_nmos w=3u l=10u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ diode side
+XML3 ml2 dn ml3 vss sg13_lv_nmos w=3u l=10u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ diode side
+XML4 ml3 dn vss vss sg13_lv_nmos w=3u l=10u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ diode side
+XMR1 o1 dn mr1 vss sg13_lv_nmos w=3u l=10u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ output side, 3/40 um in all
+XMR2 mr1 dn mr2 vss sg13_lv_nmos w=3u l=10u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ output side
+XMR3 mr2 dn mr3 vss sg13_lv_nmos w=3u l=10u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ output side
+XMR4 mr3 dn vss vss sg13_lv_nmos w=3u l=10u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ output side
 
 * SECOND STAGE
 * Three stacks with the load's W/L at three times its current, so o1 balances near the level of dn
 * at every corner and the load's output side stays in saturation. Their length is half the load's,
 * which quarters the gate area on o1 and so raises the gain that stage 1 reaches in the 5 us
 * before a decision.
-XMS1_1 out o1 ms1_1 vss sg13_lv_nmos w=0.75u l=5u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ load W/L at half its length, 100 nA
-XMS1_2 ms1_1 o1 ms1_2 vss sg13_lv_nmos w=0.75u l=5u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ second-stage stack
-XMS1_3 ms1_2 o1 ms1_3 vss sg13_lv_nmos w=0.75u l=5u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ second-stage stack
-XMS1_4 ms1_3 o1 vss vss sg13_lv_nmos w=0.75u l=5u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ second-stage stack
-XMS2_1 out o1 ms2_1 vss sg13_lv_nmos w=0.75u l=5u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ second-stage stack
-XMS2_2 ms2_1 o1 ms2_2 vss sg13_lv_nmos w=0.75u l=5u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ second-stage stack
-XMS2_3 ms2_2 o1 ms2_3 vss sg13_lv_nmos w=0.75u l=5u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ second-stage stack
-XMS2_4 ms2_3 o1 vss vss sg13_lv_nmos w=0.75u l=5u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ second-stage stack
-XMS3_1 out o1 ms3_1 vss sg13_lv_nmos w=0.75u l=5u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ second-stage stack
-XMS3_2 ms3_1 o1 ms3_2 vss sg13_lv_nmos w=0.75u l=5u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ second-stage stack
-XMS3_3 ms3_2 o1 ms3_3 vss sg13_lv_nmos w=0.75u l=5u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ second-stage stack
-XMS3_4 ms3_3 o1 vss vss sg13_lv_nmos w=0.75u l=5u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ second-stage stack
+XMS1_1 out o1 ms1_1 vss sg13_lv_nmos w=1.5u l=5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ load W/L at half its length, 100 nA
+XMS1_2 ms1_1 o1 ms1_2 vss sg13_lv_nmos w=1.5u l=5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ second-stage stack
+XMS1_3 ms1_2 o1 ms1_3 vss sg13_lv_nmos w=1.5u l=5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ second-stage stack
+XMS1_4 ms1_3 o1 vss vss sg13_lv_nmos w=1.5u l=5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ second-stage stack
+XMS2_1 out o1 ms2_1 vss sg13_lv_nmos w=1.5u l=5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ second-stage stack
+XMS2_2 ms2_1 o1 ms2_2 vss sg13_lv_nmos w=1.5u l=5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ second-stage stack
+XMS2_3 ms2_2 o1 ms2_3 vss sg13_lv_nmos w=1.5u l=5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ second-stage stack
+XMS2_4 ms2_3 o1 vss vss sg13_lv_nmos w=1.5u l=5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ second-stage stack
+XMS3_1 out o1 ms3_1 vss sg13_lv_nmos w=1.5u l=5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ second-stage stack
+XMS3_2 ms3_1 o1 ms3_2 vss sg13_lv_nmos w=1.5u l=5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ second-stage stack
+XMS3_3 ms3_2 o1 ms3_3 vss sg13_lv_nmos w=1.5u l=5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ second-stage stack
+XMS3_4 ms3_3 o1 vss vss sg13_lv_nmos w=1.5u l=5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ second-stage stack
 XMSL1 out pb vdd vdd sg13_lv_pmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ six PMOS units, 300 nA
 XMSL2 out pb vdd vdd sg13_lv_pmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ load unit
 XMSL3 out pb vdd vdd sg13_lv_pmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ load unit
@@ -59,10 +59,10 @@ XMSL6 out pb vdd vdd sg13_lv_pmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=2
 * stage 1 is reset to, so stage 1 starts within millivolts of its balance.
 XMRP1 vrst pb vdd vdd sg13_lv_pmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ two load units, one third of the second stage
 XMRP2 vrst pb vdd vdd sg13_lv_pmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ replica load unit
-XMRN1 vrst vrst mrn1 vss sg13_lv_nmos w=0.75u l=5u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ one second-stage stack as a diode
-XMRN2 mrn1 vrst mrn2 vss sg13_lv_nmos w=0.75u l=5u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ replica stack
-XMRN3 mrn2 vrst mrn3 vss sg13_lv_nmos w=0.75u l=5u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ replica stack
-XMRN4 mrn3 vrst mrn4 vss sg13_lv_nmos w=0.75u l=5u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ replica stack
+XMRN1 vrst vrst mrn1 vss sg13_lv_nmos w=1.5u l=5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ one second-stage stack as a diode
+XMRN2 mrn1 vrst mrn2 vss sg13_lv_nmos w=1.5u l=5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ replica stack
+XMRN3 mrn2 vrst mrn3 vss sg13_lv_nmos w=1.5u l=5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ replica stack
+XMRN4 mrn3 vrst mrn4 vss sg13_lv_nmos w=1.5u l=5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ replica stack
 XMRE mrn4 legs_on vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ leg switch, wide against a drop at the foot of the replica
 XMRS o1 rst1 vrst vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small to keep the injection well below 0.1 mV at the input
 
@@ -85,10 +85,10 @@ Xinvc ccb cc vdd vss sg13g2_inv_1 $ park control
 XMCS o1 cc ccn vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ Cc switch, a few kohm beside Rz
 * The open network is parked on its own replica, because Cc currents would disturb vrst while out slews.
 XMQP vpark pb vdd vdd sg13_lv_pmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ one PMOS unit, 50 nA
-XMQN1 vpark vpark mqn1 vss sg13_lv_nmos w=0.375u l=5u ng=1 as=0.1275p ad=0.1275p ps=1.43u pd=1.43u $ half-width second-stage stack, its density at 50 nA
-XMQN2 mqn1 vpark mqn2 vss sg13_lv_nmos w=0.375u l=5u ng=1 as=0.1275p ad=0.1275p ps=1.43u pd=1.43u $ park stack
-XMQN3 mqn2 vpark mqn3 vss sg13_lv_nmos w=0.375u l=5u ng=1 as=0.1275p ad=0.1275p ps=1.43u pd=1.43u $ park stack
-XMQN4 mqn3 vpark mqn4 vss sg13_lv_nmos w=0.375u l=5u ng=1 as=0.1275p ad=0.1275p ps=1.43u pd=1.43u $ park stack
+XMQN1 vpark vpark mqn1 vss sg13_lv_nmos w=0.75u l=5u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ half-width second-stage stack, its density at 50 nA
+XMQN2 mqn1 vpark mqn2 vss sg13_lv_nmos w=0.75u l=5u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ park stack
+XMQN3 mqn2 vpark mqn3 vss sg13_lv_nmos w=0.75u l=5u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ park stack
+XMQN4 mqn3 vpark mqn4 vss sg13_lv_nmos w=0.75u l=5u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ park stack
 XMQE mqn4 legs_on vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ leg switch
 XMCP ccn ccb vpark vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ parks ccn while cc=0, so closing Cc barely kicks o1
 XRZ ccn ccm vss rhigh w=1u l=180u b=0 $ about 240 k, the zero sits on the output pole

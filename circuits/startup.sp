@@ -25,5 +25,5 @@ Xinvok core_ok core_off vdd vss sg13g2_inv_1 $ rail-to-rail core_ok
 * A long device limits the current to 0.8, 2.1 and 2.7 uA at slow, tt and fast (h at 0.5 V). The held
 * amplifier loads h with the hold capacitor and about four times Cc, and core_ok rises 10.9 to 19.5 us
 * after the start of a 10 us ramp at the corners of CI.
-XMPUMP h core_ok vdd vdd sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ current-limited pump
+XMPUMP h core_ok vdd vdd sg13_lv_pmos w=0.4u l=5u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ current-limited pump
 .ends
