@@ -1,5 +1,4 @@
 amp_ol: amplifier alone, open loop, gain, trim step and stage-1 reset
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../circuits/input_pair.sp
 .include ../circuits/dac.sp
 .include ../circuits/amp.sp
