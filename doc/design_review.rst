@@ -564,9 +564,15 @@ status. Those marked open are not taken up in this work.
      - The hold bench drove the loop switch from ideal sources with no source impedance, and the
        amplifier bench loaded the output with an ideal 3 pF.
      - moderate
-     - Drive and load through the circuit's own parts.
-     - ``hold`` and ``amp_ol``.
-     - See below.
+     - The hold bench now holds ``h`` in two whole loops (core, start-up, amplifier, switches, mid
+       tap, latch) and drives the output to either rail by a full-scale code at the open edge, through
+       the amplifier's own second stage. amp_ol was loaded with the open loop switch, the hold
+       capacitor, MX and the latch, but with ``h`` held only by leakage 8 of 10 reset-search operating
+       points failed at slow, and that load was taken back out.
+     - ``hold``; ``amp_ol``.
+     - Done for the hold bench (hold_droop in CI). Open for amp_ol, which keeps its 3 pF on the output.
+       That is more than the about 50 fF the output carries during the search (switch junctions,
+       the latch gate, wiring, estimated), so the decision it judges is slower than the circuit's.
    * - V11
      - About 150 nA of replica and park legs stayed on after calibration.
      - minor
@@ -581,9 +587,15 @@ status. Those marked open are not taken up in this work.
    * - V12
      - The input pair's tail is 8.1 mV from the edge of saturation at ss with bcs rhigh.
      - moderate
-     - See G2 below.
-     - ``window_top``.
-     - See below.
+     - The input pair is six fingers of 9.2/2.3 um a side (127 um2 a side, two rows ABBAAB and
+       BAABBA), and the NMOS load, second-stage, replica and park stacks are twice as wide, so that
+       the pair's drains stay clear of its sources at fast.
+     - ``window_top`` at ss_bcs, fast and ff_wcs (schematic, ``make review-window``); the input pair's
+       configuration.
+     - Done. Tail margin 58.0 mV at ss_bcs, the pair's own margin 66.5 mV at fast and 63.3 mV at ff_wcs
+       (commit 0466eb2). With the wider pair alone the pair's margin at fast was −6.9 mV and A0 fell to
+       75.4 dB, 83.2 dB with the wider stacks. The pair's offset sigma is 0.271 mV at tt, slow and fast
+       (30 samples, extracted, limit 0.43 mV).
    * - V13
      - The layout note quotes stale figures, and the plots were made on commit bad6b70 before the
        plot script changed.
@@ -625,7 +637,7 @@ status. Those marked open are not taken up in this work.
      - minor
      - Leave the kit's cells to signoff.
      - The decks run through signoff.
-     - Done for startup_block, dac_codes and amp_ol.
+     - Done in startup_block, dac_codes and amp_ol.
    * - V19
      - The README's results table says which source gave a figure only for the spread row, and
        cites commits older than the last change to the readers. Two ngspice outputs in tests/cases/
@@ -639,8 +651,10 @@ status. Those marked open are not taken up in this work.
        the same droop was larger at low supply (1.81 mV at fast with 0.9 V, 1.70 mV at sf).
      - moderate
      - Find what moves G at low supply and judge the row where it is largest.
-     - ``hold``.
-     - See below.
+     - ``hold`` at fast and ff_wcs, 0.9 and 1.32 V, 0 and 70 C.
+     - Done. The larger droop at low supply came from the amplifier driving G directly. With the G
+       driver the droop is largest at fast, 1.32 V, 70 C (0.138 mV on G, against 0.063 mV at 0.9 V,
+       commit 3cfb045), set by the start-up pump's off-state leakage, and the row judges it there.
    * - V21
      - offset_after draws samples at tt, slow and fast only; ten samples of another seed gave
        0.43 mV at ff_wcs, one code from the nearest.
@@ -696,9 +710,10 @@ tt within a few millivolts. E1 is the finding that started the change.
      - The input pair's tail margin of 50 mV at ss with bcs rhigh cannot come from the core:
        lowering VA by the missing 42 mV breaks the 4·VT window of M2 at ff with wcs rhigh, 70 C.
      - moderate
-     - A wider, shorter input pair with a lower VSG.
+     - A wider, shorter input pair with a lower VSG, and wider load stacks for the pair's own margin at
+       fast.
      - ``window_top`` at ss_bcs; the input pair's own configuration.
-     - See the status of V12.
+     - Done (V12).
    * - G3
      - In reset the loop switch is closed with Cc in, so stage 1 follows ``h`` through Cc and the
        second stage sinks the pump's current: a 100 nA pump brought the core to 0.6 of its current
