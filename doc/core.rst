@@ -6,7 +6,9 @@ Design
 
 The core is a MOS-only sub-bandgap cell. Three matched PMOS (MP1 to MP3, gate ``g``) each source the
 core current. MP1 feeds the single-unit NMOS diode M1 at ``a``. MP2 feeds ``b``, and the current passes
-R1 into the 24-unit diode M2 at ``x``. The amplifier sets ``g`` so that V(a) = V(b), which forces
+R1 into the 24-unit diode M2 at ``x``. ``g`` is the gate of MPD, a fourth unit connected as a diode,
+whose current comes from the G driver, MX with its source resistor RX, and the amplifier sets that
+current through ``h``, the gate of MX (see *Supply steps and the G driver*). The loop sets V(a) = V(b), which forces
 I·R1 = VGS1 − VGS2 = n·VT·ln(24), a PTAT current. MP3 feeds ``z``, from which R2 leads to the CTAT diode
 M3 at ``d``, and the divider RA, RB gives VREF = 0.44·VZ. M3 is a thick-oxide NMOS (sg13_hv_nmos), so
 VZ sits flat near 0.68 V and the corner shift of its threshold is a smaller share of VREF than with a
@@ -15,8 +17,9 @@ block has two small copies of its own on ``g``.
 
 The start-up compares a 0.2-unit copy of the core current with a PTAT replica of the core (see
 *Calibration logic, latch and mid tap*). While the core current is below about 0.6 of its final
-value, ``core_off`` is high and a two-device NMOS pump pulls ``g`` to ground. Once the core runs, the
-pump is cut off and ``core_ok`` (a kit inverter output) goes high. The detector has no hysteresis,
+value, ``core_ok`` is low, a PMOS pump charges ``h`` and the amplifier's stage 1 is held at its reset
+level, so that the pump alone moves ``h``. Once the core runs, the pump is cut off and ``core_ok`` (a
+kit inverter output) goes high. The detector has no hysteresis,
 so a core that stops later pulls ``core_ok`` low again and restarts the pump. The first cut's sense
 copy MPS is gone with its sink, which took 130 um2 of leaking gate off ``g``.
 
@@ -29,8 +32,8 @@ Block           Ports                                        Notes
 ``pair_array``  ``a x vss``                                  M1 at the centre of a 5 x 5 array, 24 M2 units
                                                              around it, a ring of 24 dummy units
 ``res_string``  ``b x z d vref vss``                         R1, R2, RA, RB and four dummies, one segment
-``core``        ``vdd vss g a b vref ibias``                internal nets ``x``, ``z``, ``d``
-``startup``     ``vdd vss g core_ok``                        ``core_ok`` drives one kit cell input
+``core``        ``vdd vss g a b vref ibias h``              internal nets ``x``, ``z``, ``d``, ``mxs``
+``startup``     ``vdd vss g core_ok h``                      ``core_ok`` drives kit cell inputs
 =============== ============================================ =============================================
 
 Sizing
@@ -49,8 +52,11 @@ R1              10 segments (about 450 k)                                   I = 
 R2              25 segments (R2/R1 = 2.5)                                   flat VREF at tt with the 28-level unit
 RA, RB          73 and 57 segments (about 5.9 M in all)                     VREF = 0.299 V at tt, divider 116 nA
 Start-up sink   10 sg13_hv_nmos in series, each 0.3/10 um, gate vdd         about 50 nA at tt
-Start-up pump   2 devices in series, each W/L = 0.5/0.13 um                 short L for a low off-state leakage
-Sense node cap  cmim 26 x 26 um (1 pF)                                      holds the sense node low during the ramp
+MPD             13/10 um, diode on ``g``                                    one unit, the legs mirror the driver's current
+MX              4/2 um NMOS, gate ``h``                                     low VTH, so ``h`` sits near mid-rail at 0.9 V
+RX              rhigh, w = 1 um, l = 960 um (about 1.3 M)                   driver gm about 1/RX, bounds the core current
+Start-up pump   one PMOS, W/L = 0.4/5 um, gate core_ok                      current-limited, low off-state leakage onto ``h``
+Sense node cap  cmim 8.2 x 8.2 um (0.1 pF)                                  holds the sense node low during the ramp, fast enough to follow the core
 =============== =========================================================== ==============================================================
 
 The pair mismatch is σ(VTH) = 3.9 mV·um/sqrt(45.6 um2) = 0.58 mV for M1 and 0.12 mV for M2, so
@@ -360,3 +366,16 @@ Design failures met
   extracted) gives 1.66 MΩ at tt, 1.13 MΩ at fast and 2.22 MΩ at slow, because RA ∥ RB of the
   73/57 divider alone is 1.44 MΩ at typical rhigh and the rhigh corner scales it. Fix: the port
   tables and the datasheet give the simulated figures.
+* With the G driver the old NMOS pump on ``g`` would sink its current straight through MPD, so the pump
+  moved to ``h``. Two 0.5/0.13 um PMOS there took ``h`` far past its level before the 1 pF sense node
+  followed the core: VREF overshot by 33% at tt and 44% at fast, and their off-state leakage (0.37 nA
+  at ff, 1.32 V, 70 C) set the droop of ``h`` during calibration. A weak pump stalled instead, because
+  stage 1 followed ``h`` through Cc and the second stage sank the pump's current (core_ok at 76 us at
+  slow). Fix: stage 1 held at the reset replica's level while core_ok is low, a 0.4/5 um pump and a
+  0.1 pF sense node. Overshoot at most 0.54% with the 10 us ramp, cal_done at 280 us at every corner.
+* With stage 1 held at its reset level, the current that a rising ``h`` drives through Cc into the
+  replica is copied three times by the second stage, so ``h`` sees about four times Cc. A 0.15/10 um
+  pump brought core_ok only at 45.7 us at slow (hand runs). Fix: the stronger pump above.
+* With the wider second-stage stacks of the resized input pair, core_ok came at 20.7 us at slow with
+  a 0.3/5 um pump, after the first clock edge, and cal_done moved to 290 us. Fix: the 0.4/5 um pump,
+  core_ok at 18.6 us (commit 0466eb2).
