@@ -10,13 +10,22 @@ amplifier and pbd for the DAC. Every PMOS current source in the amplifier is a r
 that 50 nA unit, so the tail (200 nA), the second-stage load (300 nA), the reset replica (100 nA),
 the park replica (50 nA) and the DAC units all follow the core current.
 
-Stage 1 is a PMOS pair (input_pair) with an NMOS mirror load. The load is a stack of four 1.5/10 um
-devices a side (60 um2). The second stage is three stacks with the load's W/L at half its length, at
+Stage 1 is a PMOS pair (input_pair) with an NMOS mirror load. The load is a stack of four 3/10 um
+devices a side (120 um2). The second stage is three stacks with the load's W/L at half its length, at
 three times the load current, so o1 balances near the level of dn at every corner and temperature,
-and the load's output side stays in saturation. The pair's W/L (4 fingers of 4.6/4.6 um a side, 85 um2, since
-commit 3a3f06f) sets its source high enough above dn at fast and 70 C, and low enough below vdd for
-the tail at 0.9 V and 0 C (see *Core and start-up*, section Operating window at the crossings). Out
-rises when inp is above inn.
+and the load's output side stays in saturation. The pair's W/L (6 fingers of 9.2/2.3 um a side,
+127 um2, since commit 3d9365e) puts its VSG low enough that the tail keeps 58 mV of saturation
+margin at ss with bcs rhigh, 0.9 V and 0 C. The load stacks are twice as wide as before (commit
+0466eb2), so that dn sits low enough below the pair's sources at fast and 70 C (the pair's margin
+66.5 mV there, −6.9 mV with the narrow load). Out rises when inp is above inn. In the top level inp
+is wired to A and inn is the switched input, because the amplifier now sets the core current
+through the G driver (see *Supply steps and the G driver*).
+
+While core_ok is low, a second switch beside the stage-1 reset switch holds o1 at vrst, so that the
+start-up pump alone moves ``h``. The reset replica and the park leg are switched off at their foot
+while cal_done and core_ok are both high, which saves about 150 nA after calibration. vrst and
+vpark then rise to vdd, so the reset, hold and park switches see a negative gate drive and leak
+nothing into o1.
 
 Sizes
 ~~~~~
@@ -28,17 +37,17 @@ Sizes
      - Devices
      - Size
    * - Input pair
-     - 4 fingers a side, ABBA BAAB
-     - 4.6/4.6 um a finger, 85 um2 a side (3/5 um and 3.5/6 um before)
+     - 6 fingers a side, ABBAAB BAABBA
+     - 9.2/2.3 um a finger, 127 um2 a side (4.6/4.6 um, 3/5 um and 3.5/6 um before)
    * - Tail
      - 4 PMOS units
      - 10/3 um each, 200 nA
    * - Stage-1 load
      - 4 in series a side
-     - 1.5/10 um each (1.5/40 um), 60 um2
+     - 3/10 um each (3/40 um), 120 um2
    * - Second stage
      - 3 stacks of 4 in series, the load's W/L at half its length
-     - 0.75/5 um each (0.75/20 um a stack), 300 nA
+     - 1.5/5 um each (1.5/20 um a stack), 300 nA
    * - Second-stage load
      - 6 PMOS units
      - 10/3 um each
@@ -46,14 +55,14 @@ Sizes
      - 2 PMOS units, 1 second-stage stack as a diode
      - 100 nA
    * - Park replica
-     - 1 PMOS unit, a 0.375/20 um stack as a diode
+     - 1 PMOS unit, a 0.75/20 um stack as a diode
      - 50 nA
    * - Cc switches
      - NMOS on the o1 side; transmission gate on the out side
      - 2/0.3 um; NMOS 4/1 um, PMOS 8/1 um
    * - Cc
-     - 6 cmim plates
-     - 55 x 55 um each, about 27 pF
+     - 2 cmim plates
+     - 55 x 55 um each, about 9 pF
    * - Rz
      - rhigh
      - 1 x 180 um, about 240 kohm
@@ -73,17 +82,21 @@ Sizes
      - two transmission gates in series
      - NMOS 2.5/0.5 um, PMOS 4/0.5 um
    * - Loop switch clamp and dummy
-     - NMOS mid to b, PMOS dummy on G
+     - NMOS mid to b, PMOS dummy on h
      - 0.5/0.5 um, 2/0.5 um
    * - Hold capacitor
-     - cmim, g to vdd
-     - 104 x 104 um, about 16 pF
+     - cmim, h to vss
+     - 55 x 55 um, about 4.5 pF
    * - Input select
      - NMOS
      - 1/0.5 um
 
 Compensation
 ~~~~~~~~~~~~
+
+With the G driver the loop gain carries gm_X/gm_PD, about an eighth, and the loop crosses over at
+9 to 22 kHz with two plates of Cc (``loop``, commit 7e8f495, see *Architecture*, section G driver).
+The rest of this section describes the first design, in which the amplifier drove G directly.
 
 The crossover of the reference loop must stay at or below 100 kHz at the fast corner. The
 second stage now has about 1.5 pF of gate on o1 and a lower gm2 than a weak-inversion device, so
@@ -154,19 +167,21 @@ its balance, and what is left is the replica mismatch divided by the gain gm1*t/
 Calibration switches
 ~~~~~~~~~~~~~~~~~~~~
 
-The loop switch is two transmission gates in series between out and g, with 0.5 um channels for a
-lower threshold at 0.9 V. While the loop is open, a small NMOS pulls the middle node down to b, so
-both devices next to G are cut off by about 0.4 V whatever out does. A half-size PMOS dummy on G,
-driven in antiphase, takes back the PMOS channel charge, which dominates at the G level. The hold capacitor is a 1 pF cmim from g to vdd. The input select uses
-one NMOS for b (sel=0) and one for a (sel=1). No current flows through these, so they are small.
-Every complement is made inside by kit inverters.
+The loop switch is two transmission gates in series between out and ``h``, with 0.5 um channels
+for a lower threshold at 0.9 V. While the loop is open, a small NMOS pulls the middle node down to
+b, so both devices next to ``h`` are cut off whatever out does. A half-size PMOS dummy on ``h``,
+driven in antiphase, takes back the PMOS channel charge. The hold capacitor is one cmim plate of
+55 um (about 4.5 pF) from ``h`` to vss. The input select connects inn to b (sel=0) or to a (sel=1)
+with one NMOS each. No current flows through these, so they are small. Every complement is made
+inside by kit inverters.
 
-The hold capacitor is sized for gate leakage. The thin-oxide PMOS gates on G (MP1 to MP3, MPB and
-the two start-up copies, about 490 um2 since the first cut's sense copy MPS was removed) pass about 0.2 pA/um2 into G at VSG = 0.38 V and 27 C,
-and more at 70 C, so G rises toward vdd while it is held. The switch itself leaks far less. With
-1 pF the held G rose 5.4 mV over the 130 us from the open to the close edge at ff, 1.32 V, 70 C
-(hold bench, schematic). It is now a 104 x 104 um cmim of about 16 pF, and G carries about 22 pF
-in all.
+Until the G driver, the loop switch held G itself, and the hold capacitor was sized for the gate
+leakage of the PMOS gates on G (about 490 um2, about 0.2 pA/um2 at VSG = 0.38 V and 27 C): with 1 pF
+the held G rose 5.4 mV over the open phase at ff, 1.32 V, 70 C, so it became 16 pF. Now ``h`` is held,
+and G follows it through the driver at about an eighth. The leakage onto ``h`` is that of MX's gate
+(0.3 pA), the switch (2.8 and 11.5 pA) and, above all, the start-up pump, and one plate of 4.5 pF
+leaves a change of G of 0.138 mV over the 140 us open phase at fast, 1.32 V, 70 C (``hold``, commit
+3cfb045).
 
 Ports
 -----
