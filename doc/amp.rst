@@ -203,6 +203,12 @@ Ports
 Results
 -------
 
+The figures of this section are those of the first design, before the G driver, the wider input
+pair and load, and the smaller Cc and hold capacitor. The amplifier's figures of this design are in
+the *Datasheet* and in the README's results, from the clean clone named there; amp_ol with the new
+pair and load gives A0 of 89.5, 89.3 and 83.2 dB and a reset decision of 456, 340 and 417 mV at tt,
+slow and fast (nominal, commit 0466eb2).
+
 All figures come from schematic simulations through ``signoff sim``. Corners are tt (1.2 V, 27 C),
 slow (ss, 0.9 V, 0 C, wcs) and fast (ff, 1.32 V, 70 C, bcs). amp_ol takes its bias from a closed
 reference loop at the same corner. Its figures are the range over fixed-seed mismatch samples
@@ -372,3 +378,18 @@ Design failures
   diode fed by an ideal current source and at Cc's plate, which floats between two off switches
   while Cc is out. The copy of MPB, 1 Tohm from every node to ground (.options rshunt) and the
   Sparse solver in this deck let all 30 samples converge, at about a minute a run.
+- The input pair of four 4.6/4.6 um fingers a side left the tail 7.6 mV of saturation margin at ss
+  with bcs rhigh, 0.9 V, 0 C. Six 9.2/2.3 um fingers a side lower VSG to 319.5 mV and give 58 mV, but
+  the VSG drop of a wider pair grows with absolute temperature, and at fast the pair's drains at dn
+  left it −6.9 mV of margin and A0 fell from 81.7 to 75.4 dB. No pair size gives both ends. Fix: load,
+  second-stage, replica and park stacks twice as wide, which lowers dn at fast (margin 66.5 mV, A0
+  83.2 dB).
+- amp_ol was loaded with what the output drives during the search (the open loop switch, the hold
+  capacitor and MX on ``h``, the latch and its mid tap). With ``h`` held only by leakage, 8 of 10 reset
+  searches at slow failed their operating points, and 1 Gohm from ``h`` to mid-supply broke the
+  nominal slow run. The 3 pF stand-in is kept, and the change is recorded as open.
+- Closing Cc and the loop on the same edge dumped the output's charge from a rail onto ``h``, which
+  stepped G by −1.6 mV at fast and −1.25 mV at ff_wcs with two hold plates, scaling with the distance
+  of the rail from ``h``. Fix: Cc goes in one cycle before the loop, while stage 1 is held at vrst, so
+  the output settles near ``h`` first. Parking Cc's output-side plate on a replica of ``h`` was tried
+  once at fast and dropped, because vpark sits 13 mV from o1's level and stepped ``h`` at both edges.
