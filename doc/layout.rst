@@ -68,8 +68,9 @@ Input pair
 
 .. image:: input_pair.png
 
-The eight fingers (4.6/4.6 um) sit in two rows, ABBA above BAAB, so both sides have their centroid in
-the middle. The gates are contacted on poly beyond the active towards the channel between the
+The twelve fingers (9.2/2.3 um, since commit 3d9365e) sit in two rows, ABBAAB above BAABBA, so both
+sides have their centroid in the middle. The eight fingers of 4.6/4.6 um before sat as ABBA above
+BAAB. The gates are contacted on poly beyond the active towards the channel between the
 rows, where the tracks ``inp`` and ``inn`` run. Over each row, three Metal2 tracks take the drains
 (``dp``, ``dn``) and the sources (``cs``). Two Metal3 lines at the right join the drain tracks of the
 two rows. The devices share one n-well, which an ntap row above and below (1 um wide, because the
@@ -83,7 +84,8 @@ Figures from the extracted layouts. Areas are ``CELL.area_um2`` from the report 
 ``signoff run signoff/CELL.toml``, and the tt column is the row as that run judged it (30 samples).
 The present leaves (pair unit 28 × 9.05/0.18 um, input pair 4.6/4.6 um, R2 of 25 segments) were run
 on commit 3a3f06f; the figures of the earlier leaves (commits a368ea9, 620aae6 and 03d5112) are in
-brackets. ``signoff run`` draws the samples at the typical corner only, because the rows name no
+brackets. The input pair of six 9.2/2.3 um fingers a side was run on commit 3d9365e, its slow and
+fast figures with ``signoff sim``. ``signoff run`` draws the samples at the typical corner only, because the rows name no
 corners. The earlier slow and fast figures came from ``signoff sim signoff/CELL.toml BENCH --corner
 C``, printed, not judged; they were not run again after the resizing.
 
@@ -92,7 +94,7 @@ Block          Area (um2)      Row                   Limit     Bench        tt  
 ============== =============== ===================== ========= ============ =============== =================
 pair_array     13482 (9237)    pair_mismatch         0.85 mV   pair         0.567 (0.800)   not run (0.814 / 0.784)
 res_string     12790 (12865)   string_mismatch       0.71 mV   string       0.447 (0.384)   not run
-input_pair     509 (530)       pair_offset           0.43 mV   input_pair   0.357 (0.326)   not run (0.326 / 0.326)
+input_pair     744 (509, 530)  pair_offset           0.43 mV   input_pair   0.271 (0.357)   0.271 / 0.271
 ============== =============== ===================== ========= ============ =============== =================
 
 Sample draws move these figures: over three further seeds of 30 samples at tt the pair array gave
