@@ -363,6 +363,12 @@ def whole_sweep(folder, netlist, temp):
     """VREF from 70 to 0 C, then a second sweep down to the corner's temperature for the noise deck's start."""
     steps = max(1, int(np.ceil((72 - temp) / 2)))
     body = whole_body(netlist, f"""* The first point, 72 C, is outside the range and is dropped, as in the tempco bench.
+* The operating point starts near the live one, as in the supply-rejection bench, and every node has
+* 1 Tohm to ground, as in the loop bench: with the loop pull-down fault the point at 72 C and slow was
+* not found without both.
+.options rshunt=1e12
+.nodeset v(xdut.g)={{vdd < 1.0 ? vdd-0.42 : vdd > 1.25 ? vdd-0.34 : vdd-0.38}} v(xdut.h)=0.58 v(xdut.out)=0.58
++ v(xdut.xamp.o1)=0.36 v(xdut.a)={{vdd < 1.0 ? 0.41 : vdd > 1.25 ? 0.28 : 0.35}} v(xdut.b)={{vdd < 1.0 ? 0.41 : vdd > 1.25 ? 0.28 : 0.35}}
 .options itl2=400 gminsteps=20
 .dc temp 72 0 -2
 .control
