@@ -22,7 +22,8 @@ Vibm ibm ibias 0
 XMPBb ibm gbias vdd vdd sg13_lv_pmos w=5.2u l=10u ng=1 as=1.768p ad=1.768p ps=11.08u pd=11.08u $ the core's MPB
 
 * CORE LEVELS
-* V(a) and vdd - V(g) of the closed reference at tt, slow and fast (core_dc, schematic), chosen
+* V(a) and vdd - V(g) of the closed reference at tt, slow and fast (core_dc, schematic), and the level
+* of h (loop bench's operating point), chosen
 * by the temperature that names the corner. A crossing run takes the levels of the corner at its
 * temperature. The reference itself stays out of this deck, because its extracted leaves made each
 * of the 100 operating points of the search below take seconds.
@@ -71,13 +72,16 @@ let temp_now = v(tsense)
 if temp_now < 13
   let vcm_now = 0.40887
   let vsg_now = 0.42250
+  let h_now = 0.584
 else
   if temp_now < 48
     let vcm_now = 0.34840
     let vsg_now = 0.38040
+    let h_now = 0.580
   else
     let vcm_now = 0.28470
     let vsg_now = 0.33640
+    let h_now = 0.588
   end
 end
 let g_now = vdd - vsg_now
@@ -85,6 +89,7 @@ let vcm_mv = 1000 * vcm_now
 let g_level_mv = 1000 * g_now
 set vcm_s = "$&vcm_now"
 set g_s = "$&g_now"
+set h_s = "$&h_now"
 echo "vcm_mv = $&vcm_mv"
 echo "g_level_mv = $&g_level_mv"
 alter vgb dc = $g_s
@@ -97,11 +102,12 @@ echo "ibias_na = $&ibias_na"
 setplot const
 let vdd = $vdd_s
 let vcm = $vcm_s
-let vg = $g_s
+let vh = $h_s
 let vmid = vdd / 2
 
 * CODE SWEEP FOR STEP AND FULL SCALE
-* Each code is set by altering the bit sources, then the input that puts out at the G level is found.
+* Each code is set by altering the bit sources, then the input that puts out at the level of h in the
+* closed reference (loop bench's operating point) is found.
 let codes = vector(4)
 let codes[0] = 0
 let codes[1] = 31
@@ -135,7 +141,7 @@ while i < 4
     let vx = (lo + hi) / 2
     alter vp dc = $&vx
     op
-    if v(out) > vg
+    if v(out) > vh
       let hi = vx
     else
       let lo = vx
@@ -152,7 +158,7 @@ echo "vos_code32_mv = $&vos32_mv"
 echo "step_mv = $&step_mv"
 echo "fullscale_mv = $&fullscale_mv"
 
-* OPEN-LOOP GAIN AT THE G LEVEL, CODE 32
+* OPEN-LOOP GAIN AT THE LEVEL OF H, CODE 32
 alter vd5 dc = $&vdd
 alter vd4 dc = 0
 alter vd3 dc = 0
@@ -184,7 +190,7 @@ meas ac a1 find vm(xdut.o1) at=0.1
 let a1_db = 20 * log10(a1)
 echo "a1_db = $&a1_db"
 
-* SUPPLY CURRENT AT THE G LEVEL
+* SUPPLY CURRENT AT THE LEVEL OF H
 tran 10n 0.9u
 meas tran iamp avg i(vamp) from=0.2u to=0.9u
 let idd_ua = -1e6 * iamp
@@ -201,24 +207,21 @@ alter vhalf dc = $&vdd
 setplot const
 let lo = vcm + vos[2] - 0.003
 let hi = vcm + vos[2] + 0.003
-let lo_start = lo
-let hi_start = hi
-let n = 0
-while n < 20
-  let vx = (lo + hi) / 2
-  alter vp dc = $&vx
-  op
-  if v(out) > @vdd[dc] / 2
-    let hi = vx
-  else
-    let lo = vx
-  end
-  let n = n + 1
-end
-if (vx - lo_start < 1e-5) | (hi_start - vx < 1e-5)
+set lo_s = "$&lo"
+set hi_s = "$&hi"
+* A DC sweep carries each point from its neighbour, from the high end down. A bisection of operating
+* points from scratch failed next to the balance in a tt mismatch sample, and so did a sweep that
+* started from the low end, with out at vss.
+dc vp $hi_s $lo_s -10u
+let vx = -1
+meas dc vx when v(out)=vmid fall=1
+if vx < 0
   echo "amp_ol: the balance with the half step lies outside the search window"
   quit 1
 end
+set vx_s = "$&vx"
+setplot const
+let vx = $vx_s
 let vsearch_mv = 1000 * (vx - vcm)
 echo "vos_search_mv = $&vsearch_mv"
 let vres = vx + 0.2m
