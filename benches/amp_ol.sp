@@ -46,6 +46,8 @@ Vd1 d1s 0 0
 Vd0 d0s 0 0
 Vhalf halfs 0 0
 Vcc ccs 0 {vdd}
+Vloop loops 0 {vdd}
+Vsel sels 0 {vdd}
 Vrst rsts 0 pwl(0 0 1u 0 1.01u {vdd} 10u {vdd} 10.01u 0)
 Xb5 d5 d5s vdd 0 sg13g2_buf_1
 Xb4 d4 d4s vdd 0 sg13g2_buf_1
@@ -55,12 +57,25 @@ Xb1 d1 d1s vdd 0 sg13g2_buf_1
 Xb0 d0 d0s vdd 0 sg13g2_buf_1
 Xbh half halfs vdd 0 sg13g2_buf_1
 Xbc cc ccs vdd 0 sg13g2_buf_1
+Xbl loop loops vdd 0 sg13g2_buf_1
+Xbs sel sels vdd 0 sg13g2_buf_1
 Xbr rst1 rsts vdd 0 sg13g2_buf_1
 
 * AMPLIFIER AND LOAD
 Xdut vdda 0 inp inn out ibias cc rst1 d5 d4 d3 d2 d1 d0 half 0 vdda amp
-Cg out 0 3p
-XMlatch 0 out 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* out carries what it carries in the reference: the calibration switches with the hold capacitor on
+* h, the latch's input and the top level's wire estimate. The switches' inputs are tied to -in, where
+* a and b sit in the reference. h is kept at its level in the closed reference through 1 Gohm, which
+* stands in for the charge that the hold capacitor keeps while the loop is open (about 4.5 ms on its
+* 4.5 pF); with h held by leakage alone, 8 of 10 operating points of the reset search failed at slow.
+* The load runs from the bench's vdd, so that Vamp carries the amplifier's current alone: in half the
+* samples the latch's operating point drew 24 uA while its clock was low.
+Xsw vdd 0 inn inn inn out h loop sel cal_switches
+Rh h hset 1g
+Vh hset 0 0.58
+Xlatch vdd 0 out vmid 0 dec latch
+Vmid vmid 0 {vdd/2}
+XCWout out 0 cparasitic c=5f
 
 .control
 let vdd = @vdd[dc]
@@ -93,6 +108,7 @@ set h_s = "$&h_now"
 echo "vcm_mv = $&vcm_mv"
 echo "g_level_mv = $&g_level_mv"
 alter vgb dc = $g_s
+alter vh dc = $h_s
 alter vn dc = $vcm_s
 alter vp dc = $vcm_s
 op
@@ -107,12 +123,25 @@ let vmid = vdd / 2
 
 * CODE SWEEP FOR STEP AND FULL SCALE
 * Each code is set by altering the bit sources, then the input that puts out at the level of h in the
-* closed reference (loop bench's operating point) is found.
+* closed reference (loop bench's operating point) is found. Code 32 comes first, and the other codes
+* are searched in windows placed from its balance by the step and full scale of every corner. Each
+* search is a DC sweep from the high end, coarse in 50 uV and fine in 5 uV over 40 uV either side,
+* because operating points solved from scratch failed now and then next to the balance.
 let codes = vector(4)
-let codes[0] = 0
+let codes[0] = 32
 let codes[1] = 31
-let codes[2] = 32
+let codes[2] = 0
 let codes[3] = 63
+let wlo = vector(4)
+let whi = vector(4)
+let wlo[0] = -0.005
+let whi[0] = 0.005
+let wlo[1] = -0.0005
+let whi[1] = 0.0015
+let wlo[2] = 0.004
+let whi[2] = 0.016
+let wlo[3] = -0.016
+let whi[3] = -0.004
 let vos = vector(4)
 let i = 0
 while i < 4
@@ -134,26 +163,41 @@ while i < 4
   let rem = rem - 2 * (rem >= 2)
   let lvl = vdd * (rem >= 1)
   alter vd0 dc = $&lvl
-  let lo = vcm - 0.03
-  let hi = vcm + 0.03
-  let n = 0
-  while n < 24
-    let vx = (lo + hi) / 2
-    alter vp dc = $&vx
-    op
-    if v(out) > vh
-      let hi = vx
-    else
-      let lo = vx
-    end
-    let n = n + 1
+  let base = vcm
+  if i > 0
+    let base = vcm + vos[0]
   end
-  let vos[i] = vx - vcm
+  let lo = base + wlo[i]
+  let hi = base + whi[i]
+  set lo_s = "$&lo"
+  set hi_s = "$&hi"
+  dc vp $hi_s $lo_s -50u
+  let vx = -1
+  meas dc vx when v(out)=vh fall=1
+  if vx < 0
+    echo "amp_ol: the balance of a code lies outside its window in the code sweep"
+    quit 1
+  end
+  let lo = vx - 40u
+  let hi = vx + 40u
+  set lo_s = "$&lo"
+  set hi_s = "$&hi"
+  setplot const
+  dc vp $hi_s $lo_s -5u
+  let vx = -1
+  meas dc vx when v(out)=vh fall=1
+  if vx < 0
+    echo "amp_ol: the fine sweep of a code lost the balance that the coarse sweep found"
+    quit 1
+  end
+  set vx_s = "$&vx"
+  setplot const
+  let vos[i] = $vx_s - vcm
   let i = i + 1
 end
-let step_mv = 1000 * (vos[1] - vos[2])
-let fullscale_mv = 1000 * (vos[0] - vos[3]) / 2
-let vos32_mv = 1000 * vos[2]
+let step_mv = 1000 * (vos[1] - vos[0])
+let fullscale_mv = 1000 * (vos[2] - vos[3]) / 2
+let vos32_mv = 1000 * vos[0]
 echo "vos_code32_mv = $&vos32_mv"
 echo "step_mv = $&step_mv"
 echo "fullscale_mv = $&fullscale_mv"
@@ -165,7 +209,7 @@ alter vd3 dc = 0
 alter vd2 dc = 0
 alter vd1 dc = 0
 alter vd0 dc = 0
-let vbal = vcm + vos[2]
+let vbal = vcm + vos[0]
 alter vp dc = $&vbal
 ac dec 20 0.1 100meg
 let mag = abs(v(out))
@@ -197,26 +241,41 @@ let idd_ua = -1e6 * iamp
 echo "idd_ua = $&idd_ua"
 
 * STAGE-1 RESET, SEARCH CONDITIONS
-* Cc out, trial code 32 with the half step, out balanced at mid supply. The reset is held from
+* Cc out, loop open, trial code 32 with the half step, out balanced at mid supply. The reset is held from
 * 1 to 10 us, then out must reach the correct side of mid supply by 15 us.
-* The balance lies within half a step of code 32's. A search over the whole 60 mV window of the code
+* The balance lies within half a step of code 32's. A search over the whole window of the code
 * sweep drove the uncompensated amplifier to its rails, where an operating point failed in a slow
 * mismatch sample.
 alter vcc dc = 0
+alter vloop dc = 0
 alter vhalf dc = $&vdd
 setplot const
-let lo = vcm + vos[2] - 0.003
-let hi = vcm + vos[2] + 0.003
+let lo = vcm + vos[0] - 0.003
+let hi = vcm + vos[0] + 0.003
 set lo_s = "$&lo"
 set hi_s = "$&hi"
 * A DC sweep carries each point from its neighbour, from the high end down. A bisection of operating
 * points from scratch failed next to the balance in a tt mismatch sample, and so did a sweep that
-* started from the low end, with out at vss.
-dc vp $hi_s $lo_s -10u
+* started from the low end, with out at vss. A coarse sweep in 50 uV brackets the balance, and a fine
+* one in 5 uV over 40 uV either side of it finds it: out is linear over about 50 uV of input, and each
+* point next to the balance takes most of a second, so a finer sweep costs more than it resolves.
+dc vp $hi_s $lo_s -50u
 let vx = -1
 meas dc vx when v(out)=vmid fall=1
 if vx < 0
   echo "amp_ol: the balance with the half step lies outside the search window"
+  quit 1
+end
+let hi = vx + 40u
+let lo = vx - 40u
+set lo_s = "$&lo"
+set hi_s = "$&hi"
+setplot const
+dc vp $hi_s $lo_s -5u
+let vx = -1
+meas dc vx when v(out)=vmid fall=1
+if vx < 0
+  echo "amp_ol: the fine sweep lost the balance that the coarse sweep found"
   quit 1
 end
 set vx_s = "$&vx"

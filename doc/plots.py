@@ -154,6 +154,27 @@ def powerup(runs, out):
     save(figure, out / "powerup.png")
 
 
+def supply_steps(runs, out):
+    """VREF against its level before the first step, while the supply steps to the other end of its
+    range and back, at tt, slow and fast."""
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(4.8, 3.6), sharex=True, layout="constrained",
+                                         height_ratios=(1, 1.4))
+    for corner in CORNERS:
+        wave = table(runs, "supply_step", corner, "supply_step.txt")
+        time = wave["time"] * 1e6
+        settled = np.interp(199.0, time, wave["v(vref)"])
+        shown = time >= 150.0
+        top.plot(time[shown], wave["v(vdd)"][shown], color=COLOURS[corner], label=corner)
+        bottom.plot(time[shown], (wave["v(vref)"][shown] / settled - 1) * 100, color=COLOURS[corner])
+    top.set_ylabel("vdd (V)")
+    top.legend(frameon=False, ncol=3, loc="center")
+    bottom.set_ylabel("VREF error (%)")
+    bottom.set_xlabel("Time (us)")
+    bottom.set_xlim(150, time[-1])
+    source(figure, f"supply_step, commit {run_commit(runs, 'supply_step')}, {LEAVES}")
+    save(figure, out / "supply_steps.png")
+
+
 def loop_gain(runs, out):
     figure, (gain, phase) = plt.subplots(2, 1, figsize=(4.8, 3.8), sharex=True, layout="constrained")
     for corner in CORNERS:
@@ -194,6 +215,7 @@ PLOTS = {
     "tempco": (vref_temperature, CORNERS),
     "linereg": (vref_supply, CORNERS),
     "powerup": (powerup, ("tt",)),
+    "supply_step": (supply_steps, CORNERS),
     "loop": (loop_gain, CORNERS),
     "model": (spread, ("slow", "fast")),
 }
