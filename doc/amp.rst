@@ -387,7 +387,19 @@ Design failures
 - amp_ol was loaded with what the output drives during the search (the open loop switch, the hold
   capacitor and MX on ``h``, the latch and its mid tap). With ``h`` held only by leakage, 8 of 10 reset
   searches at slow failed their operating points, and 1 Gohm from ``h`` to mid-supply broke the
-  nominal slow run. The 3 pF stand-in is kept, and the change is recorded as open.
+  nominal slow run. The load now is the calibration-switch block itself with its inputs on −in, ``h``
+  kept at its level in the closed reference through 1 Gohm, the latch and the wire estimate, in place
+  of an ideal 3 pF. The lighter output follows stage 1 during the reset, so out starts the decision
+  below mid supply, and the smallest reset margin fell from 326 to 240 mV (slow sample 7 and fast
+  sample 3, 10 samples a corner, commit 6f4956d). The latch's operating point drew 24 uA with its
+  clock low in half the samples, so the load runs from the bench's supply and not from the
+  amplifier's.
+- The code sweep and the reset search found their balances by bisection, with every operating point
+  solved from scratch. One of those failed next to the balance now and then (tt sample 7, slow
+  sample 10 once the load changed), which left the row without a figure in CI. Each search is now a
+  DC sweep from the high end, which carries every point from the one before, coarse in 50 uV and
+  fine in 5 uV over 40 uV either side. A sweep from the low end failed at tt sample 7 as well. The
+  run takes about half the time of the bisection's (20 to 70 s a sample with nine runs at once).
 - Closing Cc and the loop on the same edge dumped the output's charge from a rail onto ``h``, which
   stepped G by −1.6 mV at fast and −1.25 mV at ff_wcs with two hold plates, scaling with the distance
   of the rail from ``h``. Fix: Cc goes in one cycle before the loop, while stage 1 is held at vrst, so

@@ -566,13 +566,15 @@ status. Those marked open are not taken up in this work.
      - moderate
      - The hold bench now holds ``h`` in two whole loops (core, start-up, amplifier, switches, mid
        tap, latch) and drives the output to either rail by a full-scale code at the open edge, through
-       the amplifier's own second stage. amp_ol was loaded with the open loop switch, the hold
-       capacitor, MX and the latch, but with ``h`` held only by leakage 8 of 10 reset-search operating
-       points failed at slow, and that load was taken back out.
+       the amplifier's own second stage. amp_ol loads the output with the calibration-switch block
+       and its hold capacitor, ``h`` kept at its level through 1 Gohm, the latch and the wire
+       estimate. With ``h`` held by leakage alone, 8 of 10 reset-search operating points had failed
+       at slow.
      - ``hold``; ``amp_ol``.
-     - Done for the hold bench (hold_droop in CI). Open for amp_ol, which keeps its 3 pF on the output.
-       That is more than the about 50 fF the output carries during the search (switch junctions,
-       the latch gate, wiring, estimated), so the decision it judges is slower than the circuit's.
+     - Done. hold_droop is judged in CI on the new hold bench. The reset decision is at least 341,
+       240 and 240 mV at tt, slow and fast over 10 samples each (amp_ol, schematic with the input
+       pair extracted, commit 6f4956d), against 407, 326 and 366 mV with the ideal 3 pF (commit
+       3733132).
    * - V11
      - About 150 nA of replica and park legs stayed on after calibration.
      - minor

@@ -31,10 +31,10 @@ class MissingData(RuntimeError):
 # RUNS
 
 def commit():
-    """The commit of the sources, marked dirty when a tracked file other than the plots has changed."""
+    """The commit of the sources, marked dirty when a tracked file outside doc/ has changed."""
     head = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    # The plots themselves are left out, because this script rewrites them between its runs.
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc/*.png"],
+    # doc/ is left out, because this script rewrites the plots between its runs and no bench reads it.
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"],
                              cwd=ROOT, capture_output=True, text=True)
     if head.returncode != 0 or changed.returncode != 0:
         return "unknown"
