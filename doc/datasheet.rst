@@ -421,7 +421,7 @@ falling edge 5 us after the stage-1 reset is released.
    * - open
      - 1
      - 10 us
-     - G held on 16 pF, Cc out, +in moved to A, mid tap on, stage-1 reset asserted
+     - ``h`` held on about 4.5 pF, Cc out, −in moved to A, mid tap on, stage-1 reset asserted
    * - search
      - 12, two a bit
      - 120 us
@@ -429,11 +429,12 @@ falling edge 5 us after the stage-1 reset is released.
    * - close
      - 2
      - 20 us
-     - half unit parked, loop closed, Cc in, +in back on B, reset released, mid tap off
+     - half unit parked and Cc in with the loop still open, then the loop closed, −in back on B,
+       reset released, mid tap off
    * - done
      - until the next reset
      -
-     - cal_done high, clk may stop
+     - cal_done high, calibration replicas off, clk may stop
 
 If core_ok is already high when rst_n is released, cal_done rises on the 27th rising clk edge after
 the release. In the powerup bench at tt (run of the plots below, commit bad6b70, S), core_ok rises
