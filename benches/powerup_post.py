@@ -50,14 +50,7 @@ def figures(wave, vdd):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    try:
-        found = figures(measure.read_table(folder / "powerup.txt"), vdd)
-    except measure.MeasureError as error:
-        print(f"powerup_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.report("powerup_post", folder / "powerup.txt", lambda wave: figures(wave, vdd))
 
 
 if __name__ == "__main__":

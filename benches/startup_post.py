@@ -66,26 +66,24 @@ def figures(wave, name, ramp_end, cycles):
     }
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        wave = measure.read_table(folder / "startup.txt")
-        cycles = settle_cycles()
-        found = {}
-        for name, end in RAMPS.items():
-            found.update(figures(wave, name, end, cycles))
-    except measure.MeasureError as error:
-        print(f"startup_post: {error}", file=sys.stderr)
-        return 1
+def both_ramps(wave):
+    """The figures of each ramp, and each bound figure taken at the worse ramp."""
+    cycles = settle_cycles()
+    found = {}
+    for name, end in RAMPS.items():
+        found.update(figures(wave, name, end, cycles))
     found["settle_us"] = max(found[f"settle_{name}_ramp_us"] for name in RAMPS)
     found["core_ok_ratio"] = min(found[f"core_ok_ratio_{name}"] for name in RAMPS)
     found["open_error_mv"] = max(found[f"open_error_{name}_mv"] for name in RAMPS)
     found["vref_overshoot_pct"] = max(found[f"vref_overshoot_{name}_pct"] for name in RAMPS)
     found["idd_peak_ua"] = max(found[f"idd_peak_{name}_ua"] for name in RAMPS)
     found["core_peak"] = max(found[f"core_peak_{name}"] for name in RAMPS)
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return found
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    return measure.report("startup_post", folder / "startup.txt", both_ramps)
 
 
 if __name__ == "__main__":

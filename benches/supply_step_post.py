@@ -54,14 +54,7 @@ def figures(wave, start=100e-6):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        found = figures(measure.read_table(folder / "supply_step.txt"))
-    except measure.MeasureError as error:
-        print(f"supply_step_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.report("supply_step_post", folder / "supply_step.txt", figures)
 
 
 if __name__ == "__main__":

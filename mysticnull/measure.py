@@ -1,6 +1,7 @@
 """Settle time, amplifier offset and box-method temperature coefficient of mystic-null waveforms."""
 
 import math
+import sys
 
 import numpy as np
 
@@ -153,6 +154,19 @@ def read_table(path):
             raise MeasureError(f"read_table: {path} line {number} holds a word that is not a number") from None
     data = np.array(rows)
     return Table(path, {name.lower(): data[:, i] for i, name in enumerate(names)})
+
+
+def report(name, path, figures):
+    """Print figures(table of path) as the name = value lines that signoff reads, or the reason on
+    stderr. Returns the exit code of a post script called name."""
+    try:
+        found = figures(read_table(path))
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for key, value in found.items():
+        print(f"{key} = {value:.6g}")
+    return 0
 
 
 def temperature_sweep(path, low=0.0, high=70.0):
