@@ -10,7 +10,8 @@ Vsup vdd 0 PWL(0 0 10u {vdd} 330u {vdd} 331u {vother} 531u {vother} 532u {vdd} 6
 
 .save v(vdd) v(vref) v(cal_done) i(vsup) v(xdut.g) v(xdut.h) v(xdut.core_ok)
 + v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0)
-.tran 50n 800u
+* The print step also caps the time step, as in the powerup bench.
+.tran 100n 800u
 .control
 set wr_singlescale
 set wr_vecnames
