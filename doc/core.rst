@@ -379,3 +379,9 @@ Design failures met
 * With the wider second-stage stacks of the resized input pair, core_ok came at 20.7 us at slow with
   a 0.3/5 um pump, after the first clock edge, and cal_done moved to 290 us. Fix: the 0.4/5 um pump,
   core_ok at 18.6 us (commit 0466eb2).
+* The start-up bench prints the peak supply current of each ramp, which no row bounds. It is 66 uA
+  at tt and 210 uA at fast with the 10 us ramp (clean clone of commit 7dd626f). The sense node of the
+  start-up detector rises through the threshold of its kit inverter over about a microsecond at the
+  end of the ramp, so that inverter, and then the one after it, conduct from supply to ground: 30 to
+  90 uA for about half a microsecond at fast and 210 uA for about 10 ns. Not fixed in this work. A
+  current-limited first inverter should remove the plateau, which has not been simulated.

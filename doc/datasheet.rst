@@ -15,7 +15,9 @@ Features:
 
 - 0.3 V output, 294 to 306 mV at the typical corner and 270 to 330 mV at every corner
 - 0.9 to 1.32 V supply, 0 to 70 C
-- 1.90 uA supply current at 1.2 V and 27 C with the clock stopped
+- 1.98 uA supply current at 1.2 V and 27 C with the clock stopped
+- VREF within 2.1 % through 1 us supply steps across the range after calibration, and supply
+  rejection of at least 44 dB at 1 kHz
 - offset trimmed at every reset, cal_done 280 us after the start of the supply ramp
 
 Ports
@@ -128,7 +130,7 @@ Electrical characteristics
 --------------------------
 
 Unless a row says otherwise, the figures come from ``signoff run`` in a clean clone of commit
-46728e7. Every whole-circuit run simulates the three drawn leaves (pair array, resistor string and
+7dd626f. Every whole-circuit run simulates the three drawn leaves (pair array, resistor string and
 input pair) from their extracted layouts and every other block from its schematic with estimated
 wire loads, marked "S" below. The corners are tt (1.2 V, 27 C), slow (ss, wcs rhigh, 0.9 V, 0 C),
 fast (ff, bcs rhigh, 1.32 V, 70 C), ss_bcs (ss, bcs rhigh, 0.9 V, 0 C) and ff_wcs (ff, wcs rhigh,
@@ -161,57 +163,90 @@ the sign-off.
      - powerup, tt, S
    * - VREF after calibration
      - every corner
-     - 279.25 (ff_wcs)
+     - 278.96 (ff_wcs)
      - 299.74
-     - 312.96 (ss_bcs)
+     - 312.84 (ss_bcs)
      - mV
      - 270 to 330, checked
      - powerup, five corners, S
    * - Temperature coefficient, box method
      - 0 to 70 C at 1.2 V, calibrated at the corner's temperature
-     - 8.5 (tt)
-     - 8.5
-     - 84.4 (ff_wcs)
+     - 10.6 (tt)
+     - 10.6
+     - 91.9 (ff_wcs)
      - ppm/C
      - at most 150, checked. Stretch goal 100, met
      - tempco, five corners, S
    * - Line regulation, change of VREF
      - vdd 0.9 to 1.32 V at 27 C, code pinned at 100000
-     - 0.418 (ff_wcs)
-     - 0.682
-     - 0.880 (ss_bcs)
+     - 0.251 (ff_wcs)
+     - 0.613
+     - 0.856 (ss_bcs)
      - mV
      - at most 4, checked
      - linereg, five corners, S
    * - Supply rejection
-     - 1 kHz
-     - 20.6 (slow)
-     - 24.8
-     - 28.7 (fast)
+     - 1 kHz, after calibration
+     - 44.2 (ss_bcs)
+     - 59.9
+     - 59.9 (tt)
      - dB
-     - stretch goal 40, missed
+     - stretch goal 40, met
      - psrr, five corners, S
+   * - Change of VREF through a supply step
+     - after calibration, 1 us step to the other end of the range (0.9 V, or 1.32 V at slow and
+       ss_bcs), 200 us there and a 1 us step back
+     - 1.31 (tt)
+     - 1.31
+     - 2.02 (fast)
+     - %
+     - at most 10, checked
+     - supply_step, five corners, S
+   * - Recovery within 1 % after a supply step
+     - as above, the longer of the two steps
+     - 7.8 (tt)
+     - 7.8
+     - 15.1 (slow)
+     - us
+     - at most 50, checked
+     - supply_step, five corners, S
+   * - Recovery within 1 % after a supply dip
+     - after calibration, vdd at 0.4 V for 20 us, rst_n high, from the supply's return
+     - 10.3 (tt)
+     - 10.3
+     - 20.3 (slow)
+     - us
+     - at most 100, checked. Code and cal_done kept
+     - powerup_events, tt, slow and fast, S with the logic's RTL
    * - Supply current
      - tt, after calibration, clk stopped
      -
-     - 1.90
+     - 1.98
      -
      - uA
      - at most 4, checked
      - powerup, tt, S
+   * - Peak supply current during start-up
+     - 10 us ramp, for about 10 ns
+     - 5.4 (ss_bcs)
+     - 66
+     - 210 (fast)
+     - uA
+     - printed
+     - startup, five corners, S
    * - Amplifier offset after calibration, input-referred magnitude
      - tt, slow and fast, with mismatch. Typ without mismatch.
      -
      - 0.17
-     - 0.288 (fast)
+     - 0.251 (slow)
      - mV
      - at most 0.5, checked
      - powerup, three corners, 30 samples, S
    * - Amplifier offset before trim, input-referred
      - tt, slow and fast, with mismatch. Typ without mismatch.
-     - −1.33
-     - −0.13
-     - 0.62
+     - −1.36
+     - −0.17
+     - 0.74
      - mV
      - printed
      - powerup, three corners, 30 samples, S
@@ -223,33 +258,51 @@ the sign-off.
      - us
      - at most 300, checked
      - powerup, five corners, S
+   * - VREF above its settled value before cal_done
+     - from the start of a 10 us supply ramp
+     - 0.00
+     - 0.00
+     - 0.16 (ss_bcs)
+     - %
+     - at most 10, checked
+     - powerup, five corners, S
    * - Start-up of core and loop, VREF within 1 %
      - loop closed, after the end of a 10 us or a 1 ms ramp, the worse
-     - 21.0 (ss_bcs)
-     - 43.6
-     - 61.0 (ff_wcs)
+     - 18.0 (fast)
+     - 27.7
+     - 60.9 (slow)
      - us
      - at most 100, checked
      - startup, five corners, S
+   * - VREF above its settled value during start-up
+     - loop closed, 10 us or 1 ms ramp, the worse
+     - 0.07 (slow)
+     - 4.21
+     - 4.42 (ff_wcs)
+     - %
+     - at most 10, checked
+     - startup, five corners, S
    * - Loop phase margin
      - loop broken at the amplifier output
-     - 71.6 (fast)
-     - 75.2
-     - 80.0 (slow)
+     - 69.2 (fast)
+     - 74.9
+     - 78.0 (slow)
      - deg
      - at least 50, checked
      - loop, five corners, S
 
-The stretch goal of at least 40 dB of supply rejection at 1 kHz is missed at every corner. The best
-figure is 28.7 dB at fast and the worst 20.6 dB at slow. The supply reaches VREF through the VSG of
-the PMOS mirror, which the loop corrects only by its gain, so the rejection is the loop gain at
-1 kHz less about 8 dB. The attempts made are in *Supply rejection at 1 kHz*, section Attempts.
+The peak supply current of the start-up comes from the start-up detector. Its sense node rises
+through the threshold of a kit inverter over about a microsecond at the end of the ramp, and that
+inverter, then the one after it, conducts from supply to ground: 30 to 90 uA for about half a
+microsecond and a spike of 210 uA for about 10 ns at fast (the startup deck of commit 7dd626f at
+fast, run for its first 14 us with every node saved). No row bounds the figure. A current-limited
+first inverter should remove the plateau, which has not been simulated.
 
 The following figures come from the error model (bench ``model``, *Error model of VREF*), which
 takes its parameters from block runs at each corner and draws 1000 fixed-seed samples. Its noise
 figures are estimates from ``.noise`` on the closed loop with the code pinned, because ngspice has no
 periodic noise analysis and its devices are silent in transient. The output impedance comes from
-the zout bench (S, commit 62ecc73).
+the zout bench (S, on the circuits of commit 7dd626f).
 
 .. list-table::
    :header-rows: 1
@@ -265,17 +318,17 @@ the zout bench (S, commit 62ecc73).
      - Run
    * - VREF spread after calibration, three sigma over the mean
      - 1000 model samples
-     - 1.47 (ss_bcs)
-     - 1.55
-     - 1.66 (ff_wcs)
+     - 1.53 (ss_bcs)
+     - 1.63
+     - 1.74 (ff_wcs)
      - %
-     - at most 2 at slow (1.59) and fast (1.51), checked
+     - at most 2 at slow (1.67) and fast (1.57), checked
      - model, five corners, model
    * - Agreement of the model with the whole circuit
      - 0 to 70 C, code 100000, largest difference
-     - 0.12 (ss_bcs)
-     - 0.18
-     - 0.70 (ff_wcs)
+     - 0.07 (tt)
+     - 0.07
+     - 0.96 (ff_wcs)
      - mV
      - at most 2, checked
      - model, five corners, model against S
@@ -289,25 +342,25 @@ the zout bench (S, commit 62ecc73).
      - model, five corners, model
    * - Temperature coefficient of the model's samples, largest
      - trim held from the corner's temperature, 0 to 70 C
-     - 41.7 (tt)
-     - 41.7
-     - 108.0 (fast)
+     - 43.5 (tt)
+     - 43.5
+     - 109.2 (fast)
      - ppm/C
      - printed
      - model, five corners, model
    * - Output noise, estimate
      - 0.1 to 10 Hz
-     - 20.7 (ss_bcs)
-     - 21.8
-     - 22.7 (ff_wcs)
+     - 19.9 (ss_bcs)
+     - 21.2
+     - 22.1 (ff_wcs)
      - uV rms
      - printed
      - model, five corners, S
    * - Output noise, estimate
      - 10 Hz to 100 kHz, 2 pF load
-     - 88.5 (slow)
-     - 94.2
-     - 101.6 (fast)
+     - 76.8 (slow)
+     - 81.0
+     - 85.0 (fast)
      - uV rms
      - printed
      - model, five corners, S
@@ -320,14 +373,14 @@ the zout bench (S, commit 62ecc73).
      - printed
      - zout, tt, slow and fast, S
 
-The largest TC of the model's samples passes the stretch goal of 100 ppm/C at slow (102.2), fast
-(108.0) and ff_wcs (106.2 ppm/C) for the samples with the largest trims, because the DAC's step is
+The largest TC of the model's samples exceeds the stretch goal of 100 ppm/C at slow (101.8), fast
+(109.2) and ff_wcs (107.7 ppm/C) for the samples with the largest trims, because the DAC's step is
 proportional to absolute temperature while the offset it cancels is flat. It stays within the
 binding 150 ppm/C. The transistor runs of the largest trims (*Design-review runs*) reached
 72.4 ppm/C.
 
 The loop bench also prints the following figures, which no row bounds. They come from the runs
-behind the plots below, on commit bad6b70, whose circuits are those of 46728e7.
+behind the plots below, on commit dafa3e0.
 
 .. list-table::
    :header-rows: 1
@@ -340,21 +393,21 @@ behind the plots below, on commit bad6b70, whose circuits are those of 46728e7.
      - Unit
      - Run
    * - Loop crossover
-     - 59.4
-     - 40.6
-     - 73.1
+     - 15.7
+     - 9.5
+     - 24.8
      - kHz
      - loop, S, printed
    * - Loop gain margin
-     - 17.7
-     - 20.2
-     - 15.8
+     - 19.5
+     - 22.4
+     - 15.1
      - dB
      - loop, S, printed
    * - Loop gain at 10 Hz
-     - 72.4
-     - 68.7
-     - 75.1
+     - 63.7
+     - 59.6
+     - 65.7
      - dB
      - loop, S, printed
 
@@ -362,7 +415,7 @@ Drawn leaves
 ~~~~~~~~~~~~
 
 Each drawn leaf is judged alone on its extracted layout over 30 mismatch samples at tt, in the same
-clean clone of commit 46728e7. All three are DRC clean in the kit's KLayout deck and match their
+clean clone of commit 7dd626f. All three are DRC clean in the kit's KLayout deck and match their
 schematics in LVS.
 
 .. list-table::
@@ -388,10 +441,10 @@ schematics in LVS.
      - 0.456 mV
      - string, tt, extracted leaf
    * - input_pair
-     - 509 um²
+     - 744 um²
      - σ of the input offset
      - at most 0.43 mV
-     - 0.357 mV
+     - 0.271 mV
      - input_pair, tt, extracted leaf
 
 Calibration sequence
@@ -437,11 +490,10 @@ falling edge 5 us after the stage-1 reset is released.
      - cal_done high, calibration replicas off, clk may stop
 
 If core_ok is already high when rst_n is released, cal_done rises on the 27th rising clk edge after
-the release. In the powerup bench at tt (run of the plots below, commit bad6b70, S), core_ok rises
-at 6.6 us, the loop opens at 130.0 us, the search ends on code 31 and cal_done rises at 280.0 us.
-The start-up overshoots, and VREF peaks at 464 mV at 18 us before it settles near 0.3 V. While the
-loop is open G is held, so VREF stays near its value. It steps by about 6 mV when the loop closes
-at 263 us and is back within 1 % before cal_done rises.
+the release. In the powerup bench at tt (run of the plots below, commit dafa3e0, S), core_ok rises
+at 12.4 us, the loop opens at 130.0 us, the search ends on code 32 and cal_done rises at 280.0 us.
+VREF rises to its level without overshoot. While the loop is open ``h`` is held, so VREF stays near
+its value, and G steps by 0.18 mV when the loop closes.
 
 Typical performance
 -------------------
@@ -452,27 +504,33 @@ commit named in its caption and above the plot itself.
 .. figure:: vref_temperature.png
 
    VREF against temperature at 1.2 V after a calibration at the corner's temperature, at tt, slow
-   and fast. Bench tempco, commit bad6b70, schematic with the drawn leaves extracted.
+   and fast. Bench tempco, commit dafa3e0, schematic with the drawn leaves extracted.
 
 .. figure:: vref_supply.png
 
    VREF against vdd at 27 C with the code pinned at 100000, at tt, slow and fast. Bench linereg,
-   commit bad6b70, schematic with the drawn leaves extracted.
+   commit dafa3e0, schematic with the drawn leaves extracted.
 
 .. figure:: powerup.png
 
    Power-up at tt: vdd ramps in 10 us, rst_n is released at 15 us and clk runs at 100 kHz from
-   20 us. Bench powerup, commit bad6b70, schematic with the drawn leaves extracted.
+   20 us. Bench powerup, commit dafa3e0, schematic with the drawn leaves extracted.
+
+.. figure:: supply_steps.png
+
+   Supply steps after calibration with the logic pinned in the calibrated state: vdd steps in 1 us
+   to the other end of its range at 200 us and back at 401 us. VREF is shown against its level at
+   199 us. Bench supply_step, commit dafa3e0, schematic with the drawn leaves extracted.
 
 .. figure:: loop_gain.png
 
    Loop gain and phase with the loop broken at the amplifier output, at tt, slow and fast. Bench
-   loop, commit bad6b70, schematic with the drawn leaves extracted.
+   loop, commit dafa3e0, schematic with the drawn leaves extracted.
 
 .. figure:: spread.png
 
    VREF after calibration over 1000 samples of the error model at slow and fast. Bench model,
-   commit bad6b70, model with its parameters from block runs at each corner.
+   commit dafa3e0, model with its parameters from block runs at each corner.
 
 Layout
 ------
@@ -491,4 +549,4 @@ simulates their extracted netlists.
 
 .. figure:: input_pair.png
 
-   input_pair, common centroid in its own well, 509 um².
+   input_pair, six fingers a side in two rows (ABBAAB and BAABBA) in its own well, 744 um².

@@ -539,7 +539,8 @@ status. Those marked open are not taken up in this work.
      - minor
      - Say what was measured.
      - None.
-     - Open.
+     - Done. The datasheet says that the largest sample TC exceeds 100 ppm/C at slow, fast and ff_wcs
+       (101.8 to 109.2 ppm/C, model, clean clone of commit 7dd626f).
    * - V7
      - The RTL's ``default: ;`` leaves an illegal state stuck until rst_n.
      - moderate
@@ -647,7 +648,8 @@ status. Those marked open are not taken up in this work.
      - minor
      - A source column, the commit of the clean clone, and a line in each case file.
      - None.
-     - Open for the case files; the README's table is written again from this work's clean clone.
+     - Open for the case files. The README's table has a source column and its figures come from a
+       clean clone of commit 7dd626f.
    * - V20
      - The hold row judged the droop of G only at fast with 1.32 V, while the power-up's own figure of
        the same droop was larger at low supply (1.81 mV at fast with 0.9 V, 1.70 mV at sf).

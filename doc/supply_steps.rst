@@ -3,7 +3,7 @@ Supply steps and the G driver
 
 The reference must hold its output while the supply moves inside its range. After calibration a
 1 us step of the supply to the other end of the range (0.9 V, or 1.32 V at slow), 200 us there and a
-1 us step back, moves VREF by at most 2.3% and VREF is back within 1% of its new level within 18 us
+1 us step back, moves VREF by at most 2.1% and VREF is back within 1% of its new level within 16 us
 of each step. This note gives the cause of the collapse that the first design showed under the same
 steps, the change that removed it, and the figures.
 
@@ -85,8 +85,9 @@ We looked at three other mends before this one and kept none of them.
 Results
 -------
 
-Bench ``supply_step`` on commit 7e8f495, schematic with the drawn leaves extracted. The rows
-step_deviation (at most 10%) and step_recovery (at most 50 us) judge every corner of CI.
+Bench ``supply_step``, from ``signoff run`` in a clean clone of commit 7dd626f, schematic with the
+drawn leaves extracted. The rows step_deviation (at most 10%) and step_recovery (at most 50 us)
+judge every corner of CI. A recovery of 0 means that VREF did not leave the 1% band.
 
 .. list-table::
    :header-rows: 1
@@ -98,29 +99,64 @@ step_deviation (at most 10%) and step_recovery (at most 50 us) judge every corne
      - Recovery after the first / the second step
    * - tt
      - 1.2 to 0.9 V and back
-     - 299.71 / 299.15 mV
-     - 1.45%
-     - 9.8 / 8.4 us
+     - 299.74 / 299.18 mV
+     - 1.31%
+     - 7.8 / 0 us
    * - slow
      - 0.9 to 1.32 V and back
-     - 304.24 / 304.82 mV
-     - 1.66%
-     - 13.2 / 17.6 us
+     - 304.26 / 304.84 mV
+     - 1.49%
+     - 9.9 / 15.1 us
    * - fast
      - 1.32 to 0.9 V and back
-     - 291.01 / 290.59 mV
-     - 2.28%
-     - 9.4 / 8.3 us
+     - 291.06 / 290.66 mV
+     - 2.02%
+     - 8.2 / 6.9 us
    * - ss_bcs
      - 0.9 to 1.32 V and back
-     - 313.11 / 313.89 mV
-     - 1.98%
-     - 8.3 / 10.3 us
+     - 313.12 / 313.90 mV
+     - 1.66%
+     - 6.5 / 8.8 us
    * - ff_wcs
      - 1.32 to 0.9 V and back
-     - 278.93 / 279.01 mV
-     - 1.99%
-     - 16.9 / 14.4 us
+     - 278.96 / 279.08 mV
+     - 1.79%
+     - 15.1 / 12.5 us
+
+Supply dip
+----------
+
+Bench ``powerup_events`` runs the whole power-up with the logic's RTL in the loop, then the same
+two steps after cal_done, then a dip of the supply to 0.4 V for 20 us with rst_n held high. During
+the dip core_ok falls, stage 1 is held at its reset level and ``h`` follows the amplifier toward the
+low supply. The logic stays in its done state, so the code and cal_done are kept, and the loop
+restores the core when the supply returns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VREF at its lowest in the dip
+     - Back within 1% after the supply's return
+     - Code and cal_done
+   * - tt
+     - 143.4 mV
+     - 10.3 us
+     - kept (code 32)
+   * - slow
+     - 111.4 mV
+     - 20.3 us
+     - kept (code 31)
+   * - fast
+     - 153.0 mV
+     - 11.8 us
+     - kept (code 32)
+
+The rows dip_recovery (at most 100 us), events_code and events_done judge tt, slow and fast in CI
+(clean clone of commit 7dd626f). At ss_bcs and ff_wcs VREF was back 11.9 and 26.5 us after the
+supply's return with the code and cal_done kept, in a ``signoff run`` on the circuits of commit
+0466eb2. The kit's flops are not simulated at 0.4 V: the logic is its RTL model, whose input
+bridges read against half the present supply.
 
 Design failures met
 -------------------

@@ -7,20 +7,23 @@ rhigh resistor, a third NMOS diode adds its CTAT gate-source voltage, and a tap 
 gives 0.3 V. At every release of its reset the reference opens its loop, shorts its error
 amplifier's inputs and trims the amplifier's offset with a 6-bit successive-approximation
 search, so that the offset, which the PTAT gain carries into VREF, is nulled to within 0.5 mV.
+The amplifier drives the mirror's gate G through a diode-connected copy of the mirror unit fed by
+an NMOS transconductor, so G follows the supply while the amplifier's output stays referenced to
+ground. VREF then rides through supply steps across the whole range after calibration.
 
 ## Block diagram
 
 ```
- vdd ─┬────────────┬──────────────┬──────────────┬──────────┐
-      MP1          MP2            MP3            startup    MPB
-      │A           │B             │Z             (copies    │ibias
-      M1 (1 unit)  R1             R2 ─ RA ─┐     of G) ──── core_ok ──┐
-      │            │X             │D       VREF                       │
-      │            M2 (24 units)  M3       RB                         │
- vss ─┴────────────┴──────────────┴────────┴──────                    │
-                                                                      │
- B ──┬─ input select ── +in ┐                                         │
- A ──┴───────────────── -in ┴─ amp (Miller, Rz, Cc switch, ── out ─┬─ loop switch ── G (MP1..MPB)
+ vdd ─┬────────────┬──────────────┬──────────────┬──────────┬───────────┬─────────┐
+      MP1          MP2            MP3            MPD        startup     MPB
+      │A           │B             │Z             │G (diode) (copies     │ibias
+      M1 (1 unit)  R1             R2 ─ RA ─┐     MX ── h    of G) ───── core_ok ──┐
+      │            │X             │D       VREF  │RX   │                │         │
+      │            M2 (24 units)  M3       RB    │     hold capacitor   │         │
+ vss ─┴────────────┴──────────────┴────────┴─────┴─────┴────────────────┘         │
+                                                                                  │
+ B ──┬─ input select ── -in ┐                                                     │
+ A ──┴───────────────── +in ┴─ amp (Miller, Rz, Cc switch, ── out ─┬─ loop switch ── h
                                 stage-1 reset, 6-bit DAC)          │
                                                      mid tap ── latch ── dec
                                                                    │
@@ -33,93 +36,93 @@ The ratings, operating conditions, characteristics and plots are in the [Datashe
 
 ## Results
 
-Figures from `signoff run` in a clean clone of commit 46728e7 (`.ci/run`, 21 min 1 s on 8 cores;
-a clean clone of e60e553 gave the same figures in 22 min 26 s),
-with the pair unit of 28 × 9.05/0.18 um and the input pair of 4.6/4.6 um fingers. Every
-configuration ends `SIGNOFF PASS`; the one row missed, the stretch goal of supply rejection, gates
-nothing and stays on `signoff/pending` with its figures. The whole circuit is
-simulated with the three drawn leaves (pair array, resistor string, input pair) from their
-extracted layouts and every other block from its schematic with estimated wire loads; signoff's
-own table calls such a run "on the schematic", because most blocks are not drawn. The leaves' rows
-come from their extracted layouts alone. Corners are tt (1.2 V, 27 C), slow (ss, wcs rhigh, 0.9 V,
-0 C), fast (ff, bcs rhigh, 1.32 V, 70 C) and the two crossings ss_bcs (ss with bcs rhigh, 0.9 V,
-0 C) and ff_wcs (ff with wcs rhigh, 1.32 V, 70 C). Rows with mismatch run 10 fixed-seed samples at
-tt, slow and fast.
+Figures from `signoff run` in a clean clone of commit 7dd626f (`.ci/run`, 30 min 7 s on 8 cores).
+Every configuration ends `SIGNOFF PASS` except mystic_null, which ends `SIGNOFF OPEN` because the
+planted fault rz_length is no longer caught (see below). The whole circuit is simulated with the
+three drawn leaves (pair array, resistor string, input pair) from their extracted layouts and every
+other block from its schematic with estimated wire loads. Signoff's own table calls such a run "on
+the schematic", because most blocks are not drawn, and the Source column marks it S. Corners are tt
+(1.2 V, 27 C), slow (ss, wcs rhigh, 0.9 V, 0 C), fast (ff, bcs rhigh, 1.32 V, 70 C) and the two
+crossings ss_bcs (ss with bcs rhigh, 0.9 V, 0 C) and ff_wcs (ff with wcs rhigh, 1.32 V, 70 C). Rows
+with mismatch run 10 fixed-seed samples at tt, slow and fast.
 
-| Row | Limit | Worst figure | tt / slow / fast / ss_bcs / ff_wcs | Bench |
-|---|---|---|---|---|
-| Settle time after the supply ramp | at most 300 us | 280.02 us (slow) | 280.01 / 280.02 / 280.01 / 280.02 / 280.01 us | powerup |
-| VREF at the typical corner | 294 to 306 mV | 299.74 mV | 299.74 mV | powerup |
-| VREF at every corner | 270 to 330 mV | 279.25 mV (ff_wcs) | 299.74 / 304.08 / 291.13 / 312.96 / 279.25 mV | powerup |
-| Offset after calibration, with mismatch | at most 0.5 mV | 0.288 mV (fast sample 5) | at most 0.152 / 0.167 / 0.288 mV over the samples | powerup |
-| Offset before trim, settled, with mismatch (printed) | none | −1.33 to 0.62 mV | −0.13 / −0.18 / 0.07 / −0.20 / 0.17 mV nominal | powerup |
-| Supply current, clock stopped | at most 4 uA | 1.90 uA (tt) | 1.90 uA | powerup |
-| Start-up of core and loop | at most 100 us | 61.0 us (ff_wcs) | 43.6 / 49.4 / 28.7 / 21.0 / 61.0 us | startup |
-| Loop phase margin | at least 50 deg | 71.6 deg (fast) | 75.2 / 80.0 / 71.6 / 76.0 / 76.1 deg | loop |
-| Temperature coefficient, 0 to 70 C at 1.2 V | at most 150 ppm/C | 84.4 ppm/C (ff_wcs) | 8.5 / 55.0 / 66.6 / 67.6 / 84.4 ppm/C | tempco |
-| Temperature coefficient, stretch goal | at most 100 ppm/C | 84.4 ppm/C (ff_wcs), met | as above | tempco |
-| Line regulation, 0.9 to 1.32 V at 27 C | at most 4 mV | 0.880 mV (ss_bcs) | 0.682 / 0.634 / 0.625 / 0.880 / 0.418 mV | linereg |
-| Supply rejection at 1 kHz (stretch) | at least 40 dB | 20.6 dB (slow), missed; attempts in [Supply rejection](doc/psrr.rst) | 24.8 / 20.6 / 28.7 / 26.1 / 23.2 dB | psrr |
-| Decision 5 us after the stage-1 reset, ±0.2 mV, with mismatch (own row) | at least 100 mV | 318 mV (slow sample 3) | at least 432 / 318 / 431 mV | amp_ol |
-| DAC differential nonlinearity, with mismatch (own row) | at most 0.5 LSB | 0.217 LSB (slow sample 1) | at most 0.195 / 0.217 / 0.178 LSB | dac_codes |
-| Input error at the open edge, 10 us and 1 ms ramps (own row) | at most 0.1 mV | 0.019 mV (slow) | 0.001 / 0.019 / 0.000 / 0.000 / 0.015 mV | startup |
-| Core current while core_ok is high, over its final value (own row) | at least 0.5 | 1.00 | 1.00 at every corner | startup |
-| Droop of the held G over the open phase (own row) | at most 2 mV | 0.52 mV (fast) | 0.52 mV at fast | hold |
-| VREF spread after calibration, three sigma over 1000 samples (model) | at most 2 % at slow and fast | 1.59 % (slow) | 1.55 / 1.59 / 1.51 / 1.47 / 1.66 % (printed at tt and the crossings) | model |
-| Model against the whole circuit, 0 to 70 C | at most 2 mV | 0.70 mV (ff_wcs) | 0.18 / 0.20 / 0.38 / 0.12 / 0.70 mV | model |
-| Failed checks of the logic bench (RTL, no corner) | at most 0 | 0 | 0 of 493 cases | logic |
-| Calibration cases checked (RTL) | at least 64 | 493 | 493 | logic |
-| Output bits X or Z after reset (RTL, Icarus) | at most 0 | 0 | 0 of 2072 bits checked | reset |
-| Violations after detailed routing | at most 0 | 0 | 0 | flow |
-| Derate on cells and nets | at least 5 % | 5 % | 5 % | flow |
-| Setup slack, slow / fast Liberty, derated | at least 0 ns | 2998.9 ns (slow) | 2998.9 / 2999.3 ns | flow |
-| Hold slack, slow / fast Liberty, derated | at least 0 ns | 0.096 ns (fast) | 0.367 / 0.096 ns | flow |
+| Row | Limit | Worst figure | tt / slow / fast / ss_bcs / ff_wcs | Bench | Source |
+|---|---|---|---|---|---|
+| Settle time after the supply ramp | at most 300 us | 280.02 us (slow) | 280.01 / 280.02 / 280.01 / 280.02 / 280.01 us | powerup | S |
+| VREF at the typical corner | 294 to 306 mV | 299.74 mV | 299.74 mV | powerup | S |
+| VREF at every corner | 270 to 330 mV | 278.96 mV (ff_wcs) | 299.74 / 303.98 / 291.06 / 312.84 / 278.96 mV | powerup | S |
+| Offset after calibration, with mismatch | at most 0.5 mV | 0.251 mV (slow sample 7) | at most 0.211 / 0.251 / 0.226 mV over the samples | powerup | S |
+| Offset before trim, settled, with mismatch (printed) | none | −1.36 to 0.74 mV | −0.17 / −0.18 / −0.01 / −0.20 / 0.10 mV nominal | powerup | S |
+| Supply current, clock stopped | at most 4 uA | 1.98 uA (tt) | 1.98 uA | powerup | S |
+| Start-up of core and loop | at most 100 us | 60.9 us (slow) | 27.7 / 60.9 / 18.0 / 33.8 / 36.1 us | startup | S |
+| Loop phase margin | at least 50 deg | 69.2 deg (fast) | 74.9 / 78.0 / 69.2 / 72.6 / 76.2 deg | loop | S |
+| Temperature coefficient, 0 to 70 C at 1.2 V | at most 150 ppm/C | 91.9 ppm/C (ff_wcs) | 10.6 / 58.8 / 60.7 / 63.2 / 91.9 ppm/C | tempco | S |
+| Temperature coefficient, stretch goal | at most 100 ppm/C | 91.9 ppm/C (ff_wcs), met | as above | tempco | S |
+| Line regulation, 0.9 to 1.32 V at 27 C | at most 4 mV | 0.856 mV (ss_bcs) | 0.613 / 0.603 / 0.463 / 0.856 / 0.251 mV | linereg | S |
+| Supply rejection at 1 kHz, stretch goal | at least 40 dB | 44.2 dB (ss_bcs), met | 59.9 / 47.4 / 56.7 / 44.2 / 49.2 dB | psrr | S |
+| Decision 5 us after the stage-1 reset, ±0.2 mV, with mismatch (own row) | at least 100 mV | 240 mV (fast sample 3) | at least 341 / 240 / 240 mV | amp_ol | S |
+| DAC differential nonlinearity, with mismatch (own row) | at most 0.5 LSB | 0.217 LSB (slow sample 1) | at most 0.195 / 0.217 / 0.178 LSB | dac_codes | S |
+| Input error at the open edge, 10 us and 1 ms ramps (own row) | at most 0.1 mV | 0.026 mV (slow) | 0.000 / 0.026 / 0.000 / 0.000 / 0.000 mV | startup | S |
+| Core current while core_ok is high, over its final value (own row) | at least 0.5 | 0.626 (ss_bcs) | 0.857 / 0.665 / 0.838 / 0.626 / 0.844 | startup | S |
+| Droop of the held G over the open phase (own row) | at most 2 mV | 0.127 mV (fast) | 0.127 mV at fast | hold | S |
+| VREF change through 1 us supply steps across the range after calibration (own row) | at most 10 % | 2.02 % (fast) | 1.31 / 1.49 / 2.02 / 1.66 / 1.79 % | supply_step | S |
+| Recovery within 1 % after each supply step (own row) | at most 50 us | 15.1 us (slow) | 7.8 / 15.1 / 8.2 / 8.8 / 15.1 us | supply_step | S |
+| VREF over its settled value during start-up, 10 us and 1 ms ramps (own row) | at most 10 % | 4.42 % (ff_wcs) | 4.21 / 0.07 / 2.93 / 0.55 / 4.42 % | startup | S |
+| VREF over its settled value from the ramp to cal_done (own row) | at most 10 % | 0.16 % (ss_bcs) | 0.00 / 0.13 / 0.00 / 0.16 / 0.00 % | powerup | S |
+| VREF back within 1 % after a 20 us dip to 0.4 V (own row) | at most 100 us | 20.3 us (slow) | 10.3 / 20.3 / 11.8 us at tt, slow and fast | powerup_events | S, logic RTL |
+| Trim code bits changed by the steps and the dip (own row) | at most 0 | 0 | 0 at tt, slow and fast | powerup_events | S, logic RTL |
+| Falls of cal_done through the steps and the dip (own row) | at most 0 | 0 | 0 at tt, slow and fast | powerup_events | S, logic RTL |
+| VREF spread after calibration, three sigma over 1000 samples | at most 2 % at slow and fast | 1.67 % (slow) | 1.63 / 1.67 / 1.57 / 1.53 / 1.74 % (printed at tt and the crossings) | model | model |
+| Model against the whole circuit, 0 to 70 C | at most 2 mV | 0.96 mV (ff_wcs) | 0.07 / 0.29 / 0.49 / 0.30 / 0.96 mV | model | model against S |
+| Failed checks of the logic bench | at most 0 | 0 | 0 of 493 cases | logic | RTL |
+| Calibration cases checked | at least 64 | 493 | 493 | logic | RTL |
+| Output bits X or Z after reset | at most 0 | 0 | 0 of 2072 bits checked | reset | RTL, Icarus |
+| Violations after detailed routing | at most 0 | 0 | 0 | flow | flow |
+| Derate on cells and nets | at least 5 % | 5 % | 5 % | flow | flow |
+| Setup slack, slow / fast Liberty, derated | at least 0 ns | 2998.9 ns (slow) | 2998.9 / 2999.3 ns | flow | flow |
+| Hold slack, slow / fast Liberty, derated | at least 0 ns | 0.097 ns (fast) | 0.369 / 0.097 ns | flow | flow |
+
+The planted faults rx_length (RX drawn 96 um long, on the phase-margin row), loop_pulldown_gate (on
+the model's agreement row) and wait_count (on the logic bench) are caught. The fault rz_length (Rz
+drawn 1.8 um long) no longer fails the phase-margin row: since the amplifier drives G through the G
+driver, the loop crosses over at 9 to 25 kHz, well below the Miller zero. It stays open in
+`signoff/pending`, and the design is not made weaker to catch it.
 
 The drawn leaves, each judged alone on its extracted layout over 30 samples at tt (DRC clean in the
 kit's KLayout deck, LVS matched):
 
 | Block | Area | Row | Limit | Figure | Run |
 |---|---|---|---|---|---|
-| pair_array | 13482 um² | σ(VGS1 − VGS2) | at most 0.85 mV | 0.567 mV | clean clone of 46728e7 |
-| res_string | 12790 um² | σ of the tap | at most 0.71 mV | 0.456 mV | clean clone of 46728e7 |
-| input_pair | 509 um² | σ of the input offset | at most 0.43 mV | 0.357 mV | clean clone of 46728e7 |
+| pair_array | 13482 um² | σ(VGS1 − VGS2) | at most 0.85 mV | 0.567 mV | clean clone of 7dd626f |
+| res_string | 12790 um² | σ of the tap | at most 0.71 mV | 0.456 mV | clean clone of 7dd626f |
+| input_pair | 744 um² | σ of the input offset | at most 0.43 mV | 0.271 mV | clean clone of 7dd626f |
 
-At tt nominal the search ends on code 31, which leaves 0.17 mV where code 32 would leave about 0.13 mV.
-The decision error behind this, about 0.16 mV against the 0.10 mV of its budget, is printed only.
 Over 100 fixed-seed mismatch samples at slow and at fast (`make review-powerup-100`, extracted
-leaves, outside CI) the worst offset after calibration is 0.317 mV (fast sample 90) on the resized
-circuits of commit 3a3f06f, and 0.355 mV on those of commit 0948b0a before the resizing; no sample
-of either run exceeds 0.5 mV. See [Design-review runs](doc/review_runs.rst).
+leaves, outside CI) the worst offset after calibration was 0.317 mV (fast sample 90) on the circuits
+of commit 3a3f06f, before the G driver; that record has not been run again since.
+See [Design-review runs](doc/review_runs.rst).
 The nine pairings of MOS and rhigh corners and each block's shortest bench at the crossings of
 supply and temperature are in [Core and start-up](doc/core.rst) and
-[Crossings of the block benches](doc/crossings.rst); every pairing meets 270 to 330 mV and
-the stretch goal of 100 ppm/C (extracted leaves, commit 83bca3a), and the core's operating window
-holds at every pairing after the resizing of the pair unit and the input pair. The logic bench, the
+[Crossings of the block benches](doc/crossings.rst), run before the G driver. The supply steps and
+their cause are in [Supply steps and the G driver](doc/supply_steps.rst). The logic bench, the
 reset test and the flow of the state machine meet their rows (see
-[Calibration logic, latch and mid tap](doc/logic.rst)). The spread and agreement rows come from the error model ([Error model of VREF](doc/model.rst)). Rows that are not met, and parts not built yet, are listed in `signoff/pending`
-with their figures and reasons.
+[Calibration logic, latch and mid tap](doc/logic.rst)). The spread and agreement rows come from the
+error model ([Error model of VREF](doc/model.rst)). Rows that are not met, and parts not built yet,
+are listed in `signoff/pending` with their figures and reasons.
 
 ## Release
 
-`signoff run --release` was run once on each configuration in a clean clone of commit e60e553.
-Its last lines:
-
-| Configuration | Last line |
-|---|---|
-| mystic_null | `SIGNOFF PASS mystic_null: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` |
-| pair_array | `SIGNOFF PASS pair_array: 6 passed; not applicable: lef, rebuilt, goals` |
-| res_string | `SIGNOFF PASS res_string: 5 passed; not applicable: lef, rebuilt, goals, faults` |
-| input_pair | `SIGNOFF PASS input_pair: 5 passed; not applicable: lef, rebuilt, goals, faults` |
-
-The stretch goal of supply rejection stays missed and listed in `signoff/pending`; a stretch row
-gates neither CI nor the release.
+`signoff run --release` was last run on each configuration in a clean clone of commit e60e553,
+before the G driver, and every configuration ended `SIGNOFF PASS` there. It has not been run on
+this design. Its release bars allow nothing open, and mystic_null holds one open item, the planted
+fault rz_length, so mystic_null would not pass them.
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 0.9 to 1.32 V |
-| vref | out | 0.3 V, 1.66 MΩ source at tt (1.13 to 2.22 MΩ over the corners); load 2 pF and one gate |
+| vref | out | 0.3 V, 1.66 MΩ source at tt (1.13 to 2.22 MΩ over the corners, zout on the circuits of commit 7dd626f); load 2 pF and one gate |
 | clk | in | calibration clock, 100 kHz, may stop once cal_done is high |
 | rst_n | in | active low; its release starts a calibration |
 | cal_done | out | high once the loop has closed and settled after the trim; load one sg13g2_buf_1 |
