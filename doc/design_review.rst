@@ -739,8 +739,8 @@ tt within a few millivolts. E1 is the finding that started the change.
      - The fault rz_length stays and is listed as a miss. A new fault, rx_length, draws RX 96 um
        long instead of 960 um, which strengthens the feedback through the amplifier's bias.
      - The faults of the pm row.
-     - rx_length gives −3.6 degrees at tt and −33.9 at fast (loop, commit 7e8f495); rz_length gives
-       52.0 to 62.5 degrees and stays on the pending list.
+     - rx_length gives −1.2 to 30.4 degrees over the five corners of CI, and rz_length 55.2 to 65.5
+       degrees, which stays on the pending list (faults of the clean clone of commit 7dd626f).
    * - G5
      - The plan said a dip leaves ``h`` held. After calibration the loop switch is closed, so ``h``
        follows the amplifier toward the low supply (0.58 to 0.40 V at tt).
