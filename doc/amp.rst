@@ -207,7 +207,9 @@ The figures of this section are those of the first design, before the G driver, 
 pair and load, and the smaller Cc and hold capacitor. The amplifier's figures of this design are in
 the *Datasheet* and in the README's results, from the clean clone named there; amp_ol with the new
 pair and load gives A0 of 89.5, 89.3 and 83.2 dB and a reset decision of 456, 340 and 417 mV at tt,
-slow and fast (nominal, commit 0466eb2).
+slow and fast (nominal, commit 0466eb2). With the output loaded by the switches, the hold capacitor
+and the latch in place of 3 pF, A0 is 87.7 to 88.1, 89.4 to 89.9 and 81.8 to 82.1 dB and the reset
+decision at least 341, 240 and 240 mV over 10 samples at tt, slow and fast (commit 6f4956d).
 
 All figures come from schematic simulations through ``signoff sim``. Corners are tt (1.2 V, 27 C),
 slow (ss, 0.9 V, 0 C, wcs) and fast (ff, 1.32 V, 70 C, bcs). amp_ol takes its bias from a closed

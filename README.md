@@ -37,6 +37,9 @@ The ratings, operating conditions, characteristics and plots are in the [Datashe
 ## Results
 
 Figures from `signoff run` in a clean clone of commit 7dd626f (`.ci/run`, 30 min 7 s on 8 cores).
+A clean clone of commit 6352c0b, whose power-up decks print every 100 ns and so take larger time
+steps, passed `.ci/run` in 25 min 54 s with the same verdicts, and its figures agree with those below
+to within 0.03 uV of offset and 0.01 us of recovery time.
 Every configuration ends `SIGNOFF PASS` except mystic_null, which ends `SIGNOFF OPEN` because the
 planted fault rz_length is no longer caught (see below). The whole circuit is simulated with the
 three drawn leaves (pair array, resistor string, input pair) from their extracted layouts and every
