@@ -124,6 +124,11 @@ The following rules apply to the digital inputs:
   stop once cal_done is high. The benches stop it low.
 - A new release of rst_n starts a new calibration, during which VREF is not guaranteed.
 
+The state machine's gate-level timing is checked by the kit's OpenROAD flow at the two Liberty
+corners that the kit provides, 1.08 V at 125 C and 1.32 V at −40 C. The kit has no Liberty below
+1.08 V, so the timing at 0.9 V is not checked. The whole-circuit benches run the state machine as
+its RTL model behind kit cells, which carry the supply but not the gates' delays at 0.9 V.
+
 VREF is the tap of a resistor divider of several megohms, so it must drive no DC load.
 
 Electrical characteristics

@@ -139,7 +139,7 @@ The extraction does not merge parallel devices. The extracted pair array has 107
 M1, 528 of M2, 528 of the dummies), where the schematic has one line a level with m=24 for M2 and
 one m=528 line for the dummies. The whole circuit then holds 1214 MOS lines instead of 181. The
 extracted string has its 139 segments and 1322 coupling capacitors between its nets, and the input
-pair its 8 fingers.
+pair its 8 fingers (12 since the wider pair).
 
 This breaks the CPU budget of the power-up bench. ngspice's own figures for one power-up at tt
 without mismatch samples, one thread, on the decks that ``signoff sim`` wrote on commit 69a7239.
@@ -187,7 +187,10 @@ own row is judged on Magic's unmerged netlist.
 With the merged array, the extracted string and input pair, and KLU, one power-up at the slow corner
 takes 140.1 s of analysis (ngspice rusage, ``signoff sim signoff/mystic_null.toml powerup --corner
 slow --samples 0``, commit 44550db, circuits of the first cut), within the budget of 150 s. It gives settle 210.02 us, VREF
-319.2 mV, offset after the trim 0.062 mV and code 31, the figures of the schematic.
+319.2 mV, offset after the trim 0.062 mV and code 31, the figures of the schematic. On the circuits
+of the G driver with the wider input pair and a 100 ns print step the same run takes 148.0 s of
+analysis, measured while five other power-ups shared the machine (the decks of commit 145da04), and gives
+settle 280.02 us, VREF 303.98 mV, offset after the trim 0.028 mV and code 31.
 
 Own rule check
 --------------
@@ -230,7 +233,8 @@ Design failures met
 * With the three layouts in, the whole-circuit power-up runs 5.6 times longer than from the
   schematics and passes signoff's 10-minute limit at tt (see above). The cause is that the
   extraction keeps the 24 parallel M2 devices of each level and the 528 dummies apart, and that
-  the string's coupling capacitors fill the matrix. This one is open.
+  the string's coupling capacitors fill the matrix. Fix: the merged copy of the pair array and
+  KLU (see above).
 * ``klayout -zz -r`` exits with status 0 on SystemExit, so a failure in the script would have left
   ``make layout`` passing. The scripts raise RuntimeError, and the make rule checks that each GDS
   exists.
