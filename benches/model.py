@@ -221,7 +221,12 @@ rusage time
 .endc
 """])
     log = run(folder, "amp", body, netlist)
-    amp_temperature, columns = measure.temperature_sweep(folder / "model_amp.txt")
+    return amp_figures(log, folder / "model_amp.txt")
+
+
+def amp_figures(log, path):
+    """Offsets against temperature from the amplifier's wrdata file, levels and A0 from its log."""
+    amp_temperature, columns = measure.temperature_sweep(path)
     levels = echoed(log, "levels", 7)[-1]
     gain = echoed(log, "gain", 1)[-1][0]
     return {

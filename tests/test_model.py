@@ -1,4 +1,6 @@
+import contextlib
 import importlib.util
+import io
 import json
 from dataclasses import replace
 from pathlib import Path
@@ -228,6 +230,57 @@ def test_known_core_sweep_gives_each_term(known_core, name):
     temperatures = np.array([0.0, reference, 70.0])
     assert known_core.reference == reference
     assert getattr(known_core, name).at(temperatures, reference) == pytest.approx(known.at(temperatures, reference), rel=1e-6)
+
+
+# KNOWN RUN OF THE WHOLE BENCH
+
+PRINTED = {
+    "block_pair_mv": ("pair", 1e3), "block_mirror_pct": ("mirror", 100), "block_mp1mp2_pct": ("mp1mp2", 100),
+    "block_r1_pct": ("r1", 100), "block_r2_pct": ("r2", 100), "block_ra_pct": ("ra", 100),
+    "block_rb_pct": ("rb", 100), "block_m3_mv": ("m3", 1e3), "block_input_mv": ("offset", 1e3),
+    "block_unit_pct": ("unit", 100),
+}
+
+
+@pytest.fixture(scope="module")
+def known_amp(bench):
+    return bench.amp_figures((CASES / "model_amp_known.log").read_text(), CASES / "model_amp_known.txt")
+
+
+@pytest.fixture(scope="module")
+def printed(bench, known_core, known_blocks, known_amp, tmp_path_factory):
+    """Figures that the bench prints for the known runs, by the file of each whole-circuit sweep."""
+    figures = {}
+    for name in KNOWN["whole"]:
+        temperature, columns = bench.measure.temperature_sweep(CASES / name)
+        bands = dict.fromkeys(bench.NOISE_BANDS, 1e-6)
+        text = io.StringIO()
+        with contextlib.redirect_stdout(text):
+            code = bench.report(tmp_path_factory.mktemp("model"), TEMP, known_core, known_amp, *known_blocks,
+                                temperature, columns["v(vref)"], bands)
+        assert code == 0
+        figures[name] = {key: float(value) for key, value in (line.split(" = ") for line in text.getvalue().splitlines())}
+    return figures
+
+
+@pytest.mark.parametrize("name", KNOWN["whole"])
+def test_agreement_is_the_largest_difference(printed, name):
+    assert printed[name]["agreement_mv"] == pytest.approx(KNOWN["whole"][name]["agreement_mv"], abs=1e-3)
+
+
+@pytest.mark.parametrize("figure", PRINTED)
+def test_known_run_prints_each_block_sigma(printed, figure):
+    key, scale = PRINTED[figure]
+    for figures in printed.values():
+        assert figures[figure] == pytest.approx(KNOWN["blocks"][key] * scale, rel=1e-5)
+
+
+def test_known_run_prints_the_amplifier_figures(printed):
+    amp = KNOWN["amp"]
+    for figures in printed.values():
+        assert figures["offset_code32_mv"] == pytest.approx(amp["offset_32"][0] * 1e3, rel=1e-5)
+        assert figures["step_mv"] == pytest.approx(amp["step"][0] * 1e3, rel=1e-5)
+        assert figures["a0_db"] == pytest.approx(20 * np.log10(amp["a0"]), rel=1e-5)
 
 
 # DRIFT OF THE TRIM
