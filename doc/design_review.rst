@@ -553,7 +553,8 @@ status. Those marked open are not taken up in this work.
      - minor
      - State plainly that 0.9 V timing is not checked and why.
      - None.
-     - Open.
+     - Done in the datasheet (Recommended operating conditions): the kit has no Liberty below
+       1.08 V, and the whole-circuit benches run the RTL model.
    * - V9
      - The rule check misses a wide-metal violation where the wide line tapers, and its test
        plants 5 of its 12 rule entries.
@@ -605,7 +606,8 @@ status. Those marked open are not taken up in this work.
      - minor
      - Redraw the plots from new runs and name the commit.
      - ``make plots``.
-     - Open.
+     - Done. The plots come from runs of commit dafa3e0, with a new plot of the supply steps, and
+       the layout note gives the present figures beside the first cut's, each with its commit.
    * - V14
      - The power-up and start-up post scripts compute binding figures and had no tests. Taking the
        better of the two ramps, one clock cycle fewer before the open edge, or the offset-before
@@ -620,8 +622,14 @@ status. Those marked open are not taken up in this work.
      - The block sigmas and the agreement figure of the model bench had no known-answer test.
      - moderate
      - Known standard deviations, and an outlier of 3 mV at 0 C and again at 70 C for agreement.
-     - tests/test_model.py.
-     - The block sigmas are covered by the V1 tests. The agreement figure's test is open.
+     - tests/test_model.py, on synthetic core, block, amplifier and whole-circuit runs written by
+       tests/cases/make_model_cases.py.
+     - Done. The bench's report is run on known inputs, so the printed pair, input-offset and R1
+       sigmas and the agreement (a single 3 mV outlier at 0 C, and separately −3 mV at 70 C) are
+       each checked. Halving the pair sigma, doubling the input-offset or the R1 sigma, or taking
+       the mean instead of the largest difference, each applied to a copy, fails at least one test.
+       Doubling the input-offset sigma where it enters the samples is not caught, because the trim
+       removes it and the spread moves by under 1% (1.628 to 1.631%).
    * - V16
      - The flow's figure script takes the worst slack over path groups untested.
      - minor
