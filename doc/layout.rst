@@ -201,9 +201,13 @@ missing file, a file with other than one top cell, or a file with no Activ or Me
 * Wide-metal spacing: 0.22 um on Metal1 beside parts wider than 0.3 um, 0.24 um on Metal2 to
   Metal5 beside parts wider than 0.39 um, each over a parallel run above 1 um; 0.6 um where width
   and run exceed 10 um; 5 um on TopMetal2 beside parts wider than 5 um over a run above 50 um.
+  The run is measured along the wide part alone, so a line that tapers is judged by its wide part
+  even where one straight edge carries both parts.
 
 ``tests/test_layout_rules.py`` writes a clean block and copies of it with one planted violation of
-each rule, a short run beside a wide line that must pass, a missing file and a file with no Activ.
+each of the twelve rule entries, a tapered line beside a narrow one that must fail, the same line
+with only its narrow end beside the other and a short run beside a wide line that must pass, a
+missing file and a file with no Activ.
 
 Planted fault
 -------------

@@ -68,6 +68,13 @@ def tie_distance(layout, cell):
     return [f"LU.b: N+ Activ farther than {TIE_REACH:g} um from a substrate tie at {box.to_dtype(layout.dbu)}" for box in (p.bbox() for p in far.each())]
 
 
+def run_beside(edge, other):
+    """Length of the projection of other onto edge, in database units."""
+    length = edge.length()
+    ends = sorted(((point.x - edge.p1.x) * edge.dx() + (point.y - edge.p1.y) * edge.dy()) / length for point in (other.p1, other.p2))
+    return min(ends[1], length) - max(ends[0], 0)
+
+
 def wide_spacing(layout, cell):
     found = []
     for layer, name, width, run, space in WIDE_METAL:
@@ -79,9 +86,14 @@ def wide_spacing(layout, cell):
         if wide.is_empty():
             continue
         touch = wide.sized(1)
-        pairs = metal.space_check(round(space / layout.dbu), False, db.Metrics.Euclidian, None, round(run / layout.dbu) + 1, None)
+        least_run = round(run / layout.dbu) + 1
+        pairs = metal.space_check(round(space / layout.dbu), False, db.Metrics.Euclidian, None, least_run, None)
         for pair in pairs.each():
-            if any(not db.Edges([edge]).inside(touch).is_empty() for edge in (pair.first, pair.second)):
+            # A line that tapers carries its wide part and its narrow part on one edge, so the edge is
+            # cut to the wide part and the run is measured along that part alone.
+            if any(run_beside(part, other) >= least_run
+                   for edge, other in ((pair.first, pair.second), (pair.second, pair.first))
+                   for part in (db.Edges([edge]) & touch).each()):
                 where = pair.bbox().to_dtype(layout.dbu)
                 found.append(f"{name}: space under {space:g} um beside a line wider than {width:g} um over a run above {run:g} um at {where}")
     return found
