@@ -37,6 +37,7 @@ cases:
 	$(PYTHON) tests/cases/make_post_cases.py
 	$(PYTHON) tests/cases/make_step_cases.py
 	$(PYTHON) tests/cases/make_event_cases.py
+	$(PYTHON) tests/cases/make_flow_cases.py
 
 clean:
 	rm -rf build

@@ -149,7 +149,7 @@ OpenROAD-flow-scripts under `FLOW_HOME` with its ihp-sg13g2 platform. Only the l
 | `make test` | builds everything from source, runs the Python tests, then `signoff run` on each configuration in `signoff/` |
 | `make review` | the design-review runs that stay outside CI; their results are kept in [Design-review runs](doc/review_runs.rst) |
 | `make review-tempco-pairings`, `review-tempco-worst`, `review-crossings`, `review-powerup-100` | the corner crossings, the drift of the largest trims and the 100-sample power-up, outside CI |
-| `make cases` | writes the synthetic waveforms of the measurement tests again |
+| `make cases` | writes the synthetic waveforms and timing reports of the tests again |
 
 `.ci/run` installs what the project uses and calls `make test`.
 
@@ -165,5 +165,5 @@ OpenROAD-flow-scripts under `FLOW_HOME` with its ihp-sg13g2 platform. Only the l
 | mysticnull/ | settle time, offset and box-method temperature coefficient, used by the benches, and the error model of VREF |
 | signoff/ | the sign-off configurations (the whole circuit and the three drawn leaves), their locked limits and the pending list |
 | review/ | the configuration with every corner crossing, for the runs outside CI |
-| tests/ | tests of the measurement code, the error model, the rule check and the merge; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
+| tests/ | tests of the measurement code, the error model, the rule check, the merge and the flow's slack figures; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | doc/ | design notes, the datasheet with its plot script, the design review and the records of runs outside CI |
