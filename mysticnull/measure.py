@@ -172,11 +172,14 @@ def report(name, path, figures):
 def temperature_sweep(path, low=0.0, high=70.0):
     """A DC temperature sweep from a wrdata file, its points from low to high in rising order.
 
-    The decks sweep downward and start outside the range, so the order is put right and the points
-    outside are dropped. A sweep that does not reach both ends fails.
+    The decks sweep downward from just above high and end at low, so the order is put right and the
+    points above high are dropped. A sweep that does not reach both ends fails, and so does one that
+    goes below low, because it was run over another range than the one it is judged on.
     """
     table = read_table(path)
     temperature = table[next(iter(table))]
+    if np.any(temperature < low - 1e-9):
+        raise MeasureError(f"temperature_sweep: {path} holds points below {low:g} C, where the decks end")
     order = np.argsort(temperature)
     inside = order[(temperature[order] >= low - 1e-9) & (temperature[order] <= high + 1e-9)]
     if len(inside) < 2 or temperature[inside[0]] > low + 1e-6 or temperature[inside[-1]] < high - 1e-6:

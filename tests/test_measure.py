@@ -152,9 +152,15 @@ def test_a_downward_sweep_comes_back_rising_within_the_range():
     assert columns["v(vref)"] == pytest.approx(0.3 + 1e-5 * temperature)
 
 
-def test_a_sweep_that_stops_short_fails():
+@pytest.mark.parametrize("name", ["sweep_short.txt", "sweep_short_hot.txt"])
+def test_a_sweep_that_stops_short_fails(name):
     with pytest.raises(measure.MeasureError, match="does not reach"):
-        measure.temperature_sweep(CASES / "sweep_short.txt")
+        measure.temperature_sweep(CASES / name)
+
+
+def test_a_sweep_below_the_range_fails():
+    with pytest.raises(measure.MeasureError, match="below 0 C"):
+        measure.temperature_sweep(CASES / "sweep_below.txt")
 
 
 def test_a_garbled_sweep_fails():

@@ -115,10 +115,17 @@ answers["tc_line"] = {"answer": 2e-3 / (0.3 * 70) * 1e6}
 
 # TEMPERATURE SWEEPS
 # Written from 72 C downward as the decks sweep, so 72 C must be dropped and the order put right.
-# The short one stops at 10 C and must fail.
+# The short one stops at 10 C, the hot one starts at 68 C and the cold one runs on to -10 C. All
+# three must fail.
+def sweep(name, temperature):
+    write(name, {"temp-sweep": temperature, "v(vref)": 0.3 + 1e-5 * temperature})
+
+
 downward = np.arange(72.0, -1.0, -2.0)
-write("sweep_down.txt", {"temp-sweep": downward, "v(vref)": 0.3 + 1e-5 * downward})
-write("sweep_short.txt", {"temp-sweep": downward[downward >= 10], "v(vref)": 0.3 + 1e-5 * downward[downward >= 10]})
+sweep("sweep_down.txt", downward)
+sweep("sweep_short.txt", downward[downward >= 10])
+sweep("sweep_short_hot.txt", downward[downward <= 68])
+sweep("sweep_below.txt", np.arange(72.0, -11.0, -2.0))
 
 # GARBLED FILES
 with open(HERE / "garbled_word.txt", "w") as handle:
