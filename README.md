@@ -146,6 +146,7 @@ OpenROAD-flow-scripts under `FLOW_HOME` with its ihp-sg13g2 platform. Only the l
 | `make pictures` | writes the layout pictures in doc/ again |
 | `make plots` | runs the benches behind the datasheet's plots into build/plots/ and writes the plots in doc/ |
 | `make sim` | builds the logic model and runs the whole-circuit power-up at the typical corner, printing VREF, the trim code and the time of cal_done |
+| `make pytest` | runs the Python tests alone (`python3 -m pytest -q tests`), in a few seconds and without a simulator |
 | `make test` | builds everything from source, runs the Python tests, then `signoff run` on each configuration in `signoff/` |
 | `make review` | the design-review runs that stay outside CI; their results are kept in [Design-review runs](doc/review_runs.rst) |
 | `make review-tempco-pairings`, `review-tempco-worst`, `review-crossings`, `review-powerup-100` | the corner crossings, the drift of the largest trims and the 100-sample power-up, outside CI |
