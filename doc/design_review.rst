@@ -561,7 +561,9 @@ status. Those marked open are not taken up in this work.
      - moderate
      - Fix the taper and plant one violation of every entry.
      - tests/test_layout_rules.py.
-     - Open.
+     - Done. The wide-metal run is measured along the wide part of a tapered line only, and the test
+       plants one violation of each of the twelve rule entries, a tapered line that must fail and its
+       narrow end that must pass. The old check fails the taper test. The three drawn leaves pass.
    * - V10
      - The hold bench drove the loop switch from ideal sources with no source impedance, and the
        amplifier bench loaded the output with an ideal 3 pF.
@@ -634,15 +636,17 @@ status. Those marked open are not taken up in this work.
      - The flow's figure script takes the worst slack over path groups untested.
      - minor
      - A report with two groups in both orders.
-     - A test of the flow's figures.
-     - Open.
+     - tests/test_flow_figures.py, on reports written by tests/cases/make_flow_cases.py.
+     - Done. Setup and hold reports with the asynchronous and the clock group in both orders. Taking
+       the largest slack, applied to a copy, fails all four.
    * - V17
      - The temperature-sweep reader accepts a sweep that stops short at the hot end or holds
        points below 0 C.
      - minor
      - Add those cases.
      - tests/test_measure.py.
-     - Open.
+     - Done. The reader rejects a sweep with points below 0 C, and the tests cover sweeps that stop
+       short at 70 C, at 0 C, or run below 0 C. Every deck sweeps from 72 down to 0 C.
    * - V18
      - Three decks included the kit's standard-cell netlist by an absolute path.
      - minor
@@ -656,8 +660,10 @@ status. Those marked open are not taken up in this work.
      - minor
      - A source column, the commit of the clean clone, and a line in each case file.
      - None.
-     - Open for the case files. The README's table has a source column and its figures come from a
-       clean clone of commit 7dd626f.
+     - Done. The README's table has a source column and its figures come from a clean clone of
+       commit 7dd626f, and the README lists ``make pytest``. The ngspice outputs in tests/cases/
+       start with a line naming the model bench's run and commit c665148, which added them; the
+       corner and commit of the run itself were not recorded.
    * - V20
      - The hold row judged the droop of G only at fast with 1.32 V, while the power-up's own figure of
        the same droop was larger at low supply (1.81 mV at fast with 0.9 V, 1.70 mV at sf).
