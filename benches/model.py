@@ -336,6 +336,7 @@ def block_sigmas(rows):
         pair=float(np.std(pair, ddof=1)),
         mirror=relative(mp3 / mp1),
         mp1mp2=relative(mp2 / mp1),
+        mirror_mp1mp2=float(np.corrcoef(mp3 / mp1, mp2 / mp1)[0, 1]),
         r1=relative(r1), r2=relative(r2), ra=relative(ra), rb=relative(rb),
         m3=float(np.std(m3, ddof=1)),
     )
@@ -495,6 +496,7 @@ def report(folder, temp, core, amp, mismatch, offset_sigma, bit_sigma, half_sigm
         "block_pair_mv": mismatch.pair * 1e3,
         "block_mirror_pct": mismatch.mirror * 100,
         "block_mp1mp2_pct": mismatch.mp1mp2 * 100,
+        "block_mirror_correlation": mismatch.mirror_mp1mp2,
         "block_r1_pct": mismatch.r1 * 100,
         "block_r2_pct": mismatch.r2 * 100,
         "block_ra_pct": mismatch.ra * 100,

@@ -71,6 +71,7 @@ class Mismatch:
     pair: float = 0.0  # VGS1 - VGS2 at equal currents
     mirror: float = 0.0  # I3 / I1 - 1, MP3 against MP1, relative
     mp1mp2: float = 0.0  # I2 / I1 - 1, relative
+    mirror_mp1mp2: float = 0.0  # correlation of the two ratios above, which share MP1
     r1: float = 0.0  # relative
     r2: float = 0.0
     ra: float = 0.0
@@ -201,6 +202,9 @@ def draw(mismatch, trim, count, seed, terms=TERMS):
     rng = np.random.default_rng(seed)
     normal = {name: rng.standard_normal(count) for name in ("pair", "mirror", "mp1mp2", "r1", "r2", "ra", "rb", "m3", "offset", "half", "decision")}
     normal["bits"] = rng.standard_normal((count, BITS))
+    # Both mirror ratios divide by MP1, so their draws share its part.
+    correlation = mismatch.mirror_mp1mp2
+    normal["mp1mp2"] = correlation * normal["mirror"] + np.sqrt(1 - correlation ** 2) * normal["mp1mp2"]
     active = set(terms)
     unknown = active - set(TERMS)
     if unknown:

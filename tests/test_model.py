@@ -85,6 +85,16 @@ def test_the_whole_spread_is_the_root_sum_of_the_terms(sigmas):
     assert model.three_sigma_pct(values) == pytest.approx(300 * whole / np.mean(values), rel=1e-9)
 
 
+def test_mirror_ratios_that_share_mp1_add_their_covariance(sigmas):
+    shared = replace(MISMATCH, mirror_mp1mp2=0.5)
+    draws = model.draw(shared, TRIM, 1000, seed=1)
+    assert np.corrcoef(draws["mirror"], draws["mp1mp2"])[0, 1] == pytest.approx(0.5, abs=0.05)
+    whole = np.std(model.samples(TEXTBOOK, shared, TRIM, TEMP), ddof=1)
+    # A high MP2 lowers I3 while a high MP3 raises it, so MP1's share of both ratios cancels in part.
+    covariance = -2 * 0.5 * sigmas["mirror"] * sigmas["mp1mp2"]
+    assert whole ** 2 == pytest.approx(sum(s * s for s in sigmas.values()) + covariance, rel=2 * TOLERANCE)
+
+
 def test_samples_repeat_with_the_seed():
     first = model.samples(TEXTBOOK, MISMATCH, TRIM, TEMP, seed=5)
     again = model.samples(TEXTBOOK, MISMATCH, TRIM, TEMP, seed=5)
@@ -203,7 +213,7 @@ def known_blocks(bench):
     return bench.block_sigmas(rows)
 
 
-@pytest.mark.parametrize("name", ["pair", "mirror", "mp1mp2", "r1", "r2", "ra", "rb", "m3"])
+@pytest.mark.parametrize("name", ["pair", "mirror", "mp1mp2", "mirror_mp1mp2", "r1", "r2", "ra", "rb", "m3"])
 def test_known_block_run_gives_each_sigma(known_blocks, name):
     mismatch = known_blocks[0]
     assert getattr(mismatch, name) == pytest.approx(KNOWN["blocks"][name], rel=1e-6)
@@ -236,6 +246,7 @@ def test_known_core_sweep_gives_each_term(known_core, name):
 
 PRINTED = {
     "block_pair_mv": ("pair", 1e3), "block_mirror_pct": ("mirror", 100), "block_mp1mp2_pct": ("mp1mp2", 100),
+    "block_mirror_correlation": ("mirror_mp1mp2", 1),
     "block_r1_pct": ("r1", 100), "block_r2_pct": ("r2", 100), "block_ra_pct": ("ra", 100),
     "block_rb_pct": ("rb", 100), "block_m3_mv": ("m3", 1e3), "block_input_mv": ("offset", 1e3),
     "block_unit_pct": ("unit", 100),

@@ -28,10 +28,11 @@ def normal(count):
 # Each column is its mean times (1 + sigma z), or its mean plus sigma z for the voltages, with z of exact
 # sample mean 0 and sigma 1, so every figure of the conversion has an exact answer. MP1, MP2 and MP3
 # share a common spread of 2 %, which only the ratios MP2/MP1 and MP3/MP1 remove: MP3 alone spreads
-# by about 2.1 %, against 0.7 % for the mirror.
+# by about 2.1 %, against 0.7 % for the mirror. The two ratios have an exact sample correlation of
+# 0.5, as two equal devices against a shared MP1 would give.
 blocks = {
     "pair": 0.6e-3, "r1": 0.003, "r2": 0.002, "ra": 0.0015, "rb": 0.001,
-    "mirror": 0.007, "mp1mp2": 0.004, "m3": 1.1e-3, "offset": 0.25e-3, "unit": 0.015,
+    "mirror": 0.007, "mp1mp2": 0.004, "mirror_mp1mp2": 0.5, "m3": 1.1e-3, "offset": 0.25e-3, "unit": 0.015,
 }
 common = 0.02
 pair = 0.098 + blocks["pair"] * normal(SAMPLES)
@@ -40,8 +41,13 @@ r2 = 1.515e6 * (1 + blocks["r2"] * normal(SAMPLES))
 ra = 4.42e6 * (1 + blocks["ra"] * normal(SAMPLES))
 rb = 3.45e6 * (1 + blocks["rb"] * normal(SAMPLES))
 mp1 = 163e-9 * (1 + common * normal(SAMPLES))
-mp2 = mp1 * (1 + blocks["mp1mp2"] * normal(SAMPLES))
-mp3 = mp1 * (1 + blocks["mirror"] * normal(SAMPLES))
+ratio2 = normal(SAMPLES)
+apart = normal(SAMPLES)
+apart = apart - np.dot(apart, ratio2) / np.dot(ratio2, ratio2) * ratio2
+apart /= np.std(apart, ddof=1)
+ratio3 = blocks["mirror_mp1mp2"] * ratio2 + np.sqrt(1 - blocks["mirror_mp1mp2"] ** 2) * apart
+mp2 = mp1 * (1 + blocks["mp1mp2"] * ratio2)
+mp3 = mp1 * (1 + blocks["mirror"] * ratio3)
 m3 = 0.5835 + blocks["m3"] * normal(SAMPLES)
 offset = 0.1e-3 + blocks["offset"] * normal(SAMPLES)
 units = (300e-12 * (1 + blocks["unit"] * normal(SAMPLES * UNITS))).reshape(SAMPLES, UNITS)
