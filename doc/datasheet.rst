@@ -304,7 +304,9 @@ fast, run for its first 14 us with every node saved). No row bounds the figure. 
 first inverter should remove the plateau, which has not been simulated.
 
 The following figures come from the error model (bench ``model``, *Error model of VREF*), which
-takes its parameters from block runs at each corner and draws 1000 fixed-seed samples. Its noise
+takes its parameters from block runs at each corner and draws 1000 fixed-seed samples. The spread
+and the samples' TC come from the model at commit 704e4f6, which draws the two mirror terms with the
+correlation of their shared MP1; the other rows are unchanged by it. Its noise
 figures are estimates from ``.noise`` on the closed loop with the code pinned, because ngspice has no
 periodic noise analysis and its devices are silent in transient. The output impedance comes from
 the zout bench (S, on the circuits of commit 7dd626f).
@@ -323,11 +325,11 @@ the zout bench (S, on the circuits of commit 7dd626f).
      - Run
    * - VREF spread after calibration, three sigma over the mean
      - 1000 model samples
-     - 1.53 (ss_bcs)
-     - 1.63
-     - 1.74 (ff_wcs)
+     - 1.30 (ss_bcs)
+     - 1.36
+     - 1.44 (ff_wcs)
      - %
-     - at most 2 at slow (1.67) and fast (1.57), checked
+     - at most 2 at slow (1.38) and fast (1.34), checked
      - model, five corners, model
    * - Agreement of the model with the whole circuit
      - 0 to 70 C, code 100000, largest difference
@@ -347,9 +349,9 @@ the zout bench (S, on the circuits of commit 7dd626f).
      - model, five corners, model
    * - Temperature coefficient of the model's samples, largest
      - trim held from the corner's temperature, 0 to 70 C
-     - 43.5 (tt)
-     - 43.5
-     - 109.2 (fast)
+     - 30.8 (tt)
+     - 30.8
+     - 101.7 (ff_wcs)
      - ppm/C
      - printed
      - model, five corners, model
@@ -378,8 +380,8 @@ the zout bench (S, on the circuits of commit 7dd626f).
      - printed
      - zout, tt, slow and fast, S
 
-The largest TC of the model's samples exceeds the stretch goal of 100 ppm/C at slow (101.8), fast
-(109.2) and ff_wcs (107.7 ppm/C) for the samples with the largest trims, because the DAC's step is
+The largest TC of the model's samples exceeds the stretch goal of 100 ppm/C at ff_wcs (101.7 ppm/C)
+and comes close at slow (94.8) and fast (96.4) for the samples with the largest trims, because the DAC's step is
 proportional to absolute temperature while the offset it cancels is flat. It stays within the
 binding 150 ppm/C. The transistor runs of the largest trims (*Design-review runs*) reached
 72.4 ppm/C.

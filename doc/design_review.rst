@@ -517,8 +517,12 @@ status. Those marked open are not taken up in this work.
        twice (correlation 0.65).
      - moderate
      - Draw the three mirror devices with their covariance.
-     - The model's spread row.
-     - Open.
+     - The model's spread row; tests/test_model.py (a known correlation of 0.5 in the synthetic block
+       run, and the covariance of the samples).
+     - Done. The block run gives the two ratios a correlation of 0.58 at every corner, and the
+       spread falls from 1.53 to 1.74% to 1.30 to 1.44% (model, commit 704e4f6). The model note's
+       tables are written again from that run. Dropping the correlation, applied to a copy, fails
+       the tests.
    * - V4
      - The untrimmed offset sigma covers the input pair only (0.32 mV against about 0.5 mV for
        the whole amplifier).
@@ -540,7 +544,8 @@ status. Those marked open are not taken up in this work.
      - Say what was measured.
      - None.
      - Done. The datasheet says that the largest sample TC exceeds 100 ppm/C at slow, fast and ff_wcs
-       (101.8 to 109.2 ppm/C, model, clean clone of commit 7dd626f).
+       (101.8 to 109.2 ppm/C, model, clean clone of commit 7dd626f). With the correlated mirror
+       terms it exceeds it at ff_wcs only (101.7 ppm/C, commit 704e4f6), and the datasheet says so.
    * - V7
      - The RTL's ``default: ;`` leaves an illegal state stuck until rst_n.
      - moderate

@@ -73,7 +73,7 @@ and calls ``setseed`` once. The bench stops when the draws come out the same.
 Results
 -------
 
-Bench ``model``, commits f89cdca and 9fc38f7 (the same figures), the three drawn leaves extracted,
+Bench ``model`` at commit 704e4f6, the three drawn leaves extracted,
 all other blocks on their schematics. The spread and its terms are model figures at the corner's own temperature, 1000
 samples with a fixed seed. Agreement compares the model at code 32 with the extracted whole circuit
 at code 32 from 0 to 70 C.
@@ -88,71 +88,71 @@ at code 32 from 0 to 70 C.
      - ss_bcs
      - ff_wcs
    * - Spread, three sigma over the mean (%)
-     - 1.55
-     - 1.59
-     - 1.51
-     - 1.47
-     - 1.66
+     - 1.36
+     - 1.38
+     - 1.34
+     - 1.30
+     - 1.44
    * - Mean VREF after calibration (mV)
      - 299.7
      - 304.1
      - 291.4
-     - 313.0
+     - 312.9
      - 279.7
    * - Agreement with the whole circuit (mV)
-     - 0.18
-     - 0.20
-     - 0.38
-     - 0.12
-     - 0.70
-   * - Pair, dP (mV)
-     - 0.86
-     - 0.89
-     - 0.84
-     - 0.91
-     - 0.82
-   * - MP3 against MP1 (mV)
-     - 0.67
-     - 0.71
-     - 0.60
-     - 0.63
-     - 0.68
-   * - MP1 against MP2 (mV)
-     - 0.95
-     - 1.00
-     - 0.86
-     - 0.90
+     - 0.07
+     - 0.29
+     - 0.49
+     - 0.30
      - 0.96
+   * - Pair, dP (mV)
+     - 0.82
+     - 0.86
+     - 0.81
+     - 0.88
+     - 0.79
+   * - MP3 against MP1 (mV)
+     - 0.64
+     - 0.68
+     - 0.58
+     - 0.60
+     - 0.65
+   * - MP1 against MP2 (mV)
+     - 1.10
+     - 1.16
+     - 1.00
+     - 1.05
+     - 1.11
    * - R1 and R2 (mV)
      - 0.36
-     - 0.32
+     - 0.31
      - 0.43
      - 0.33
      - 0.41
    * - RA and RB (mV)
-     - 0.28
-     - 0.29
-     - 0.27
-     - 0.29
      - 0.26
+     - 0.26
+     - 0.25
+     - 0.27
+     - 0.24
    * - M3 (mV)
-     - 0.35
-     - 0.35
-     - 0.35
-     - 0.35
-     - 0.35
+     - 0.36
+     - 0.36
+     - 0.36
+     - 0.36
+     - 0.36
    * - Residual offset (mV)
-     - 0.100
-     - 0.088
-     - 0.129
-     - 0.096
-     - 0.120
-   * - Root sum (mV)
-     - 1.56
+     - 0.093
+     - 0.081
+     - 0.113
+     - 0.083
+     - 0.111
+   * - Root sum, terms taken as independent (mV)
      - 1.62
-     - 1.49
+     - 1.69
      - 1.54
-     - 1.56
+     - 1.59
+     - 1.63
    * - Gain from e to VREF
      - 1.14
      - 1.17
@@ -160,35 +160,35 @@ at code 32 from 0 to 70 C.
      - 1.20
      - 1.12
    * - Step at code 32 (mV)
-     - 0.302
-     - 0.254
-     - 0.384
-     - 0.267
-     - 0.365
+     - 0.274
+     - 0.236
+     - 0.336
+     - 0.238
+     - 0.335
    * - A0 (dB)
-     - 88.5
-     - 88.8
-     - 82.5
-     - 87.6
-     - 82.9
+     - 89.5
+     - 89.3
+     - 83.7
+     - 88.4
+     - 82.7
    * - Noise estimate, 0.1 to 10 Hz (uV rms)
-     - 21.8
-     - 22.3
-     - 21.3
-     - 20.7
-     - 22.7
+     - 21.2
+     - 21.6
+     - 20.5
+     - 19.9
+     - 22.1
    * - Noise estimate, 10 Hz to 100 kHz (uV rms)
-     - 94
-     - 88
-     - 102
-     - 92
-     - 97
+     - 81
+     - 77
+     - 85
+     - 77
+     - 84
    * - CPU time of one run (s)
-     - 28
-     - 32
-     - 28
-     - 36
-     - 42
+     - 44
+     - 56
+     - 38
+     - 48
+     - 38
 
 The block runs behind these terms gave:
 
@@ -202,63 +202,72 @@ The block runs behind these terms gave:
      - ss_bcs
      - ff_wcs
    * - dP, pair at equal currents (mV)
-     - 0.726
-     - 0.737
-     - 0.713
-     - 0.735
-     - 0.712
+     - 0.694
+     - 0.707
+     - 0.681
+     - 0.707
+     - 0.679
    * - MP3 against MP1 (%)
-     - 0.54
-     - 0.65
-     - 0.42
-     - 0.56
-     - 0.49
+     - 0.52
+     - 0.62
+     - 0.40
+     - 0.53
+     - 0.47
    * - MP2 against MP1 (%)
-     - 0.56
-     - 0.67
-     - 0.44
-     - 0.58
+     - 0.66
+     - 0.79
      - 0.51
+     - 0.68
+     - 0.60
+   * - Correlation of the two mirror ratios
+     - 0.58
+     - 0.58
+     - 0.58
+     - 0.58
+     - 0.58
    * - R1, R2, RA, RB (%)
-     - 0.28 / 0.16 / 0.12 / 0.12
-     - 0.28 / 0.16 / 0.12 / 0.12
-     - 0.28 / 0.16 / 0.12 / 0.12
-     - 0.28 / 0.16 / 0.12 / 0.12
-     - 0.28 / 0.16 / 0.12 / 0.12
+     - 0.27 / 0.20 / 0.08 / 0.12
+     - 0.27 / 0.20 / 0.08 / 0.12
+     - 0.27 / 0.20 / 0.08 / 0.12
+     - 0.27 / 0.20 / 0.08 / 0.12
+     - 0.27 / 0.20 / 0.08 / 0.12
    * - VGS3 (mV)
-     - 0.99
-     - 0.99
-     - 0.99
-     - 0.99
-     - 0.98
-   * - Input pair offset (mV)
-     - 0.322
-     - 0.322
-     - 0.323
-     - 0.323
-     - 0.322
-   * - DAC unit (%)
      - 1.01
-     - 1.15
-     - 0.84
-     - 1.11
-     - 0.88
+     - 1.01
+     - 1.01
+     - 1.01
+     - 1.01
+   * - Input pair offset (mV)
+     - 0.291
+     - 0.290
+     - 0.291
+     - 0.291
+     - 0.290
+   * - DAC unit (%)
+     - 1.08
+     - 1.22
+     - 0.90
+     - 1.18
+     - 0.93
 
-Both rows are met: the spread (at most 2 %, judged at slow and fast) is 1.47 to 1.66 % at every
-corner, and the model stays within 0.70 mV of the whole circuit (at most 2 mV). One run took 28 to
-42 CPU s over two runs of each corner, of which the block Monte Carlo is 19 to 30 s. The table gives
-the first run.
+Both rows are met: the spread (at most 2 %, judged at slow and fast) is 1.30 to 1.44 % at every
+corner, and the model stays within 0.96 mV of the whole circuit (at most 2 mV).
 
-The terms are one sigma at VREF. The largest are the pair (0.82 to 0.91 mV) and the two mirror
-terms. MP1 against MP2 is as large as MP3 against MP1, because an error of MP2 changes the current
-that R1 must carry, and so I3, with a gain of about 1.4. The estimate of 0.17 to 0.30 mV in
+The two mirror ratios MP3/MP1 and MP2/MP1 share MP1, and the block runs give them a correlation of
+0.58. MP3 above MP1 raises VREF while MP2 above MP1 lowers it, so the part they share cancels and
+the spread lies below the root sum of the terms. Drawn independently, as at first, the model gave
+1.53 to 1.74 % (clean clone of commit 7dd626f).
+
+The terms are one sigma at VREF. The largest are the pair (0.79 to 0.88 mV) and the two mirror
+terms. MP1 against MP2 (1.00 to 1.16 mV) is larger than MP3 against MP1, because an error of MP2
+changes the current that R1 must carry, and so I3, with a gain of about 1.4. The estimate of 0.17 to 0.30 mV in
 *Architecture* left this out. A shift of M3 reaches VREF with a gain of 0.35, not 0.44, because
 the current in M3 falls as its VGS rises.
 
 Each block run draws 60 samples with one seed at every corner, so a block's sigma is known to about
-9 % and the same draws stand behind every corner. The pair's 0.71 to 0.74 mV lies above the 0.567 mV
+9 % and the same draws stand behind every corner. The pair's 0.68 to 0.71 mV lies above the 0.567 mV
 of the pair array's own row (30 samples of its unmerged extraction) and the 0.64 mV mean of four
-seeds recorded in *Core and start-up*. The input pair's 0.32 mV is close to its row's 0.357 mV.
+seeds recorded in *Core and start-up*. The input pair's 0.29 mV is close to its row's 0.271 mV.
 
 Noise
 -----

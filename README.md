@@ -75,7 +75,7 @@ with mismatch run 10 fixed-seed samples at tt, slow and fast.
 | VREF back within 1 % after a 20 us dip to 0.4 V (own row) | at most 100 us | 20.3 us (slow) | 10.3 / 20.3 / 11.8 us at tt, slow and fast | powerup_events | S, logic RTL |
 | Trim code bits changed by the steps and the dip (own row) | at most 0 | 0 | 0 at tt, slow and fast | powerup_events | S, logic RTL |
 | Falls of cal_done through the steps and the dip (own row) | at most 0 | 0 | 0 at tt, slow and fast | powerup_events | S, logic RTL |
-| VREF spread after calibration, three sigma over 1000 samples | at most 2 % at slow and fast | 1.67 % (slow) | 1.63 / 1.67 / 1.57 / 1.53 / 1.74 % (printed at tt and the crossings) | model | model |
+| VREF spread after calibration, three sigma over 1000 samples | at most 2 % at slow and fast | 1.38 % (slow) | 1.36 / 1.38 / 1.34 / 1.30 / 1.44 % (printed at tt and the crossings; commit 704e4f6) | model | model |
 | Model against the whole circuit, 0 to 70 C | at most 2 mV | 0.96 mV (ff_wcs) | 0.07 / 0.29 / 0.49 / 0.30 / 0.96 mV | model | model against S |
 | Failed checks of the logic bench | at most 0 | 0 | 0 of 493 cases | logic | RTL |
 | Calibration cases checked | at least 64 | 493 | 493 | logic | RTL |
