@@ -292,30 +292,34 @@ temperature coefficient of every sample (``trimmed_vref`` and ``tc_ppm``). The b
 mean and the largest over the 1000 samples (tc_mean_ppm, tc_max_ppm). These figures are printed
 only, the row tc judges the transistors.
 
-.. list-table:: Model, bench ``model``, commit e0e3583, 1000 samples
+.. list-table:: Model, bench ``model``, commit 704e4f6, 1000 samples
    :header-rows: 1
 
    * - Figure
      - tt
+     - slow
      - fast
    * - Mean TC of the samples (ppm/C)
-     - 14.4
-     - 71.8
+     - 13.2
+     - 62.0
+     - 70.9
    * - Largest TC of the samples (ppm/C)
-     - 41.7
-     - 108.0
+     - 30.8
+     - 94.8
+     - 96.4
 
-The largest figure stays within the row's 150 ppm/C. At fast it passes the stretch goal of
-100 ppm/C for the samples with the largest trims, which the transistor run of the ten largest trims
-(``make review-tempco-worst``) did not sample.
+The largest figure stays within the row's 150 ppm/C. At ff_wcs it exceeds the stretch goal of
+100 ppm/C for the samples with the largest trims (101.7 ppm/C), a case that the transistor run of
+the ten largest trims (``make review-tempco-worst``) did not sample.
 
 Planted fault
 -------------
 
 ``tests/faults/loop_pulldown_gate.patch`` gates the pull-down of the loop switch's middle node with
 loopt instead of loopb. It then conducts while the loop is closed, which no block run of the model
-contains. The row model_agreement reads 89.5, 86.0, 150.7, 74.4 and 172.6 mV at tt, slow, fast,
-ss_bcs and ff_wcs against at most 2 mV.
+contains. The row model_agreement read 89.5, 86.0, 150.7, 74.4 and 172.6 mV at tt, slow, fast,
+ss_bcs and ff_wcs against at most 2 mV on the first design, and 45.7 to 51.2 mV with the G driver
+(faults of the clean clone of commit 7dd626f).
 
 Design failures
 ---------------
