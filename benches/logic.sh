@@ -6,11 +6,12 @@ work=${SIGNOFF_DIR:-$root/build/logic}
 mkdir -p "$work"
 
 # BUILD
-# --x-initial unique lets the bench seed the flops' start values at run time.
+# --x-initial unique lets the bench seed the flops' start values at run time. The configuration
+# file makes the state register writable, so the bench can load the unused state codes.
 verilator --cc --exe --build -j 2 --top-module sar_control --x-assign unique --x-initial unique \
     -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL -Wno-MULTITOP -CFLAGS -O1 \
     --Mdir "$work/obj" -o logic_bench \
-    "$root/rtl/sar_control.sv" "$root/benches/logic_bench.cpp" > "$work/build.log" 2>&1 || {
+    "$root/benches/logic_bench.vlt" "$root/rtl/sar_control.sv" "$root/benches/logic_bench.cpp" > "$work/build.log" 2>&1 || {
     cat "$work/build.log" >&2
     echo "logic: the Verilator build failed" >&2
     exit 1

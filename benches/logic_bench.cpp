@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "Vsar_control.h"
+#include "Vsar_control___024root.h"
 #include "verilated.h"
 
 namespace {
@@ -21,6 +22,7 @@ constexpr int DECISION = 1;        // latch decision 0.1 us after the fire
 constexpr int LATE_DECISION = 20;  // the 2 us late comparator
 constexpr int SETTLE_CYCLES = 10;
 constexpr int RESET_CODE = 32;
+constexpr int WAIT_STATE = 0;
 
 int edge_tick(int edge) { return PERIOD * edge + RISE; }
 
@@ -71,6 +73,11 @@ class Reference {
     synchronizer_[0] = synchronizer_[1] = false;
     count_ = 0;
     out_ = RESET_OUTPUTS;
+  }
+
+  // An unused state code takes effect at once but changes no output before the next edge.
+  void load_unused_state() {
+    if (known_) phase_ = Phase::unused;
   }
 
   void edge(bool core_ok) {
@@ -132,6 +139,12 @@ class Reference {
 
       case Phase::done:
         break;
+
+      case Phase::unused:
+        phase_ = Phase::wait;
+        count_ = 0;
+        out_ = RESET_OUTPUTS;
+        break;
     }
   }
 
@@ -140,7 +153,7 @@ class Reference {
   const Outputs& outputs() const { return out_; }
 
  private:
-  enum class Phase { wait, open, search, close1, close2, done };
+  enum class Phase { wait, open, search, close1, close2, done, unused };
 
   int offset_q_;
   bool known_ = false;
@@ -168,6 +181,8 @@ struct Case {
   bool dec_start = false;
   bool rst_n_start = true;
   std::vector<Event> events;
+  int unused_tick = -1;  // tick at which an unused state code is loaded
+  int unused_state = 0;
 };
 
 // The nearest code to the offset, saturated at the ends of the range.
@@ -209,12 +224,14 @@ class Bench {
     for (const Event& event : c.events) schedule.insert({event.tick, event});
     int last_event = 0;
     for (const Event& event : c.events) last_event = std::max(last_event, event.tick);
+    last_event = std::max(last_event, c.unused_tick);
 
     bool rst_n = c.rst_n_start, core_ok = false, dec = c.dec_start;
     int dec_tick = -1;
     bool dec_next = false;
     int fires = 0;
     int done_tick = -1;
+    bool recovering = false;
     const int limit = last_event + 60 * PERIOD;
 
     for (int tick = 0; tick < limit; ++tick) {
@@ -241,8 +258,24 @@ class Bench {
       dut->rst_n = rst_n;
       dut->core_ok = core_ok;
       dut->dec = dec;
+      if (tick == c.unused_tick) {
+        dut->rootp->sar_control__DOT__state = c.unused_state;
+        reference.load_unused_state();
+        recovering = true;
+      }
       dut->eval();
       const Outputs out = read(*dut);
+      const int state = dut->rootp->sar_control__DOT__state;
+
+      // Unused state
+      // Fires counted before the recovery edge belong to the abandoned calibration.
+      if (tick == c.unused_tick)
+        check(state == c.unused_state, "unused state loaded", tick, "state " + std::to_string(state));
+      if (recovering && phase == RISE && tick > c.unused_tick) {
+        recovering = false;
+        fires = 0;
+        check(state == WAIT_STATE, "unused state returns to WAIT", tick, "state " + std::to_string(state));
+      }
 
       if (tick == 0 && c.seed && !(out == RESET_OUTPUTS)) ++random_starts;
 
@@ -388,6 +421,24 @@ int main(int argc, char** argv) {
       c.events.push_back({edge_tick(edge) + when, true, false});
       c.events.push_back({edge_tick(edge) + when + 3 * PERIOD / 2, true, true});
       cases.push_back(c);
+    }
+  }
+
+  // UNUSED STATE CODES
+  // Codes 6 and 7 are loaded into the state register after every edge from 2 to 32, in the high
+  // and in the low half of clk. The next edge must return to WAIT with the reset values, and a
+  // whole calibration must follow.
+  for (int edge = 2; edge <= 32; ++edge) {
+    for (int when : {HIGH, LOW}) {
+      for (int state : {6, 7}) {
+        Case c = calibration("state " + std::to_string(state) + " after edge " + std::to_string(edge) +
+                                 (when == HIGH ? ", clk high" : ", clk low"),
+                             offsets(draw));
+        c.delay = LATE_DECISION;
+        c.unused_tick = edge_tick(edge) + when;
+        c.unused_state = state;
+        cases.push_back(c);
+      }
     }
   }
 

@@ -95,14 +95,14 @@ module reset_tb;
     x_decision = 1'b0;
 
     // UNUSED STATE CODES
+    // rst_n falls before the next edge, which would return the state machine to WAIT.
     for (int code_value = 6; code_value < 8; code_value++) begin
       release_reset();
       repeat (3) @(posedge clk);
       #2500 if (code_value == 6) force dut.state = 3'd6;
       else force dut.state = 3'd7;
       #1 release dut.state;
-      repeat (2) @(posedge clk);
-      #2500 assert_reset($sformatf("state %0d", code_value));
+      #1 assert_reset($sformatf("state %0d", code_value));
     end
 
     $display("unknown_bits = %0d", unknown_bits);

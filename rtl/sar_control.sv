@@ -26,6 +26,9 @@ module sar_control (
 
   localparam int SETTLE_CYCLES = 10; // edges with the synchronized core_ok high before the loop opens
 
+  // Yosys would re-encode the state one-hot and drop the default branch, and a one-hot code with
+  // no bit or two bits set would then stick. The binary code keeps the recovery in the netlist.
+  (* fsm_encoding = "none" *)
   logic [2:0] state;
   logic [1:0] sync;              // core_ok synchronizer
   logic [3:0] settle;            // wait cycles after core_ok
@@ -112,7 +115,25 @@ module sar_control (
           cal_done <= 1'b1;
         end
 
-        default: ;
+        DONE: ;
+
+        // An unused state code returns to WAIT with the reset values, so the loop closes and the
+        // wait starts again. The synchronizer keeps running.
+        default: begin
+          state    <= WAIT;
+          settle   <= '0;
+          trial    <= 6'b100000;
+          fire     <= 1'b0;
+          code     <= 6'b100000;
+          half     <= 1'b0;
+          loop     <= 1'b1;
+          sel      <= 1'b0;
+          cc       <= 1'b1;
+          rst1     <= 1'b0;
+          latch_en <= 1'b0;
+          mid_en   <= 1'b0;
+          cal_done <= 1'b0;
+        end
       endcase
     end
   end
