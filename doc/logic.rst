@@ -87,6 +87,23 @@ next rising edge, where the state machine registers it. dec=1 means the amplifie
 above vmid, so the trial code is too high and its bit is cleared. A new release of rst_n starts
 a new calibration.
 
+The state register has three bits for six states, so codes 6 and 7 are unused. They are never
+entered in operation, but a disturbed flop can load one. The next rising edge then returns the
+state machine to WAIT with the reset value in every register but the synchronizer. The loop
+closes, Cc goes in, -in returns to B, the code goes back to 100000, the half unit is parked, the
+mid tap and the latch are disabled and cal_done falls. The wait then counts its 10 cycles again
+and a whole calibration follows. The synchronizer keeps running, because it holds a valid sample
+of core_ok.
+
+By default Yosys extracts the state machine, re-encodes it one-hot and drops the branch of the
+unused codes, so a one-hot code with no bit or two bits set would stick. The state register
+therefore carries the attribute fsm_encoding = "none", and the netlist keeps the binary code and
+the recovery. We checked this by hand on the routed netlist of commit 4a9866e (6_final.v of the
+flow, kit cell models without their timing checks, Icarus). Codes 6 and 7 were forced on the
+state nets across one rising edge, after every third edge from 0 to 30 of a calibration. All 22
+loads returned to WAIT with the reset outputs, and each was followed by a calibration that ended
+on the code of a clean one.
+
 .. list-table:: sar_control ports
    :header-rows: 1
 
@@ -126,7 +143,7 @@ vlnggen reorders ports. The first pin on the instance is the most significant bi
      - d5, d4, d3, d2, d1, d0, half, loop, sel, cc, rst1, latch_en, mid_en, cal_done
 
 The library is built by ``make cosim`` (build/sar_control.so). The flow's synthesis of
-sar_control gives 31 flops and 159 cells after timing repair (see Flow).
+sar_control gives 29 flops and 200 cells after timing repair (see Flow).
 
 Start-up detector
 -----------------
@@ -382,20 +399,31 @@ ended on code 34, slow sample 94 had -0.883 mV and ended on code 28 (see Design-
      - 62
      - rst_n asserted after every edge from 2 to 32, in the high and in the low half of clk,
        held for 1.5 cycles, then a whole calibration
+   * - Unused state codes
+     - 124
+     - code 6 or 7 loaded into the state register after every edge from 2 to 32, in the high and
+       in the low half of clk, then a recovery and a whole calibration
 
 In these cases core_ok first rises before edge 3, the loop opens on edge 14 and cal_done rises on
 edge 29. Every case checks:
 
 - every output against the reference at every step,
 - rst1 = 0, half = 1, sel = 1, loop = 0, cc = 0 and mid_en = 1 at each latch fire,
-- six fires after the last reset and cal_done high at the end,
+- six fires after the last reset or recovery and cal_done high at the end,
 - the final code against floor(o + 32.5), saturated at 0 and 63,
-- a residual (code - 32 - o) within half a step for every offset inside the range.
+- a residual (code - 32 - o) within half a step for every offset inside the range,
+- after a load of an unused code, the code in the state register, and WAIT after the next
+  rising edge.
+
+The bench writes the state register through a Verilator configuration file
+(benches/logic_bench.vlt), which makes only state public_flat_rw, so the RTL holds nothing for
+the bench. The reference model returns to its wait step with the reset outputs on the edge after
+the load. Fires before that edge belong to the abandoned calibration and are not counted.
 
 A check counts once a case in the figure failures. The bench also fails if no seeded case starts
 away from the reset values, because the unknown start would then test nothing. All 16 did.
 
-.. list-table:: logic, commit 1621507
+.. list-table:: logic, commit 4a9866e
    :header-rows: 1
 
    * - Figure
@@ -405,11 +433,11 @@ away from the reset values, because the unknown start would then test nothing. A
      - 0
      - logic_failures, at most 0
    * - cases
-     - 493
+     - 617
      - logic_cases, at least 64
 
-A run takes 7 s, the Verilator build included. The bench was also run on copies of the RTL with
-five slips, and each one failed it:
+A run takes 11 s, the Verilator build included. On commit 1621507, with 493 cases, the bench was
+also run on copies of the RTL with five slips, and each one failed it:
 
 .. list-table:: Slips tried on copies of the RTL
    :header-rows: 1
@@ -429,7 +457,26 @@ five slips, and each one failed it:
 
 The planted fault wait_count fails 18 checks, all in the core_ok cases with drops after edges 3 to
 11. A later drop comes too late to shorten the wait, because the synchronizer delays it past the
-open edge.
+open edge. On commit 4a9866e it still fails the same 18 checks.
+
+Five slips in the recovery were tried on copies of the RTL of commit 4a9866e, and each one
+failed the bench:
+
+.. list-table:: Slips in the recovery
+   :header-rows: 1
+
+   * - Slip
+     - failures
+   * - no recovery (the unused codes hold until rst_n)
+     - 667
+   * - wait counter not cleared by the recovery
+     - 336
+   * - trial bit not set back to the MSB by the recovery
+     - 271
+   * - cal_done not cleared by the recovery
+     - 16
+   * - no case item for DONE, which then falls into the recovery
+     - 2443
 
 Reset test
 ----------
@@ -443,10 +490,11 @@ read in checked_bits.
 
 The test must be able to see an X. Before the first reset all 14 outputs are X, and one search
 run on unknown decisions (dec = X) leaves 3 unknown code bits before its reset. The test fails if
-either count is zero. It also forces the unused state codes 6 and 7, which the state machine
-leaves only through a reset, and fails unless rst_n has been asserted in all 8 codes.
+either count is zero. It also forces the unused state codes 6 and 7 and asserts rst_n before the
+next edge, which would return the state machine to WAIT. The test fails unless rst_n has been
+asserted in all 8 codes.
 
-.. list-table:: reset, commit 1621507
+.. list-table:: reset, commit 4a9866e
    :header-rows: 1
 
    * - Figure
@@ -519,28 +567,28 @@ Each slack is the worst over the path groups of its report, the asynchronous gro
 removal of rst_n) included. The derate is read back from an SDC that the timer writes after
 loading, and the violations are the detailed router's final count.
 
-.. list-table:: flow, commit 1621507
+.. list-table:: flow, commit 4a9866e
    :header-rows: 1
 
    * - Figure
      - slow
      - fast
    * - Setup slack
-     - 2998.92 ns
-     - 2999.27 ns
+     - 2998.46 ns
+     - 2999.08 ns
    * - Hold slack
-     - 0.3665 ns
-     - 0.0959 ns
+     - 0.3670 ns
+     - 0.0958 ns
 
-The flow ends with 0 violations after detailed routing and a derate of 5 %. The design has 159
-cells and 2863 um² without fill. These include 31 flops, 9 clock buffers and 40 buffers that
-the flow added, 17 on the ports, 18 for hold and 5 during placement. The worst setup
+The flow ends with 0 violations after detailed routing and a derate of 5 %. The design has 200
+cells and 3043 um² without fill. These include 29 flops, 9 clock buffers and 46 buffers that
+the flow added, 17 on the ports, 17 for hold and 12 during placement. The worst setup
 path runs from dec, which arrives 7 us after the rising edge, and the worst hold path at fast is
-a code bit that feeds back to itself. The bench takes 66 s wall on 2 threads.
+half, which feeds back to itself. The bench takes 72 s wall on 2 threads.
 
-Synthesis merges loop and cc into one flop, since the RTL always gives them the same value, and
-re-encodes the state one-hot. The unused codes 6 and 7 of the reset test therefore exist only
-in the RTL.
+Synthesis keeps the binary state code and with it the recovery from codes 6 and 7 (see State
+machine). The same flow on commit a24263e, before the recovery, re-encoded the state one-hot
+and gave 156 cells, 2812 um² and 31 flops.
 
 rst_n is released without regard to clk. The first edge after a release changes only the first
 synchronizer flop, because every other flop is loaded with its reset value again in WAIT. A
@@ -610,3 +658,13 @@ Design failures
 - With 0.5 ns of clock uncertainty on hold as well, the flow found 76 hold violations after the
   clock tree and added 89 hold buffers (230 cells in all). The hold uncertainty is now 0.1 ns,
   which leaves 17 buffers after the clock tree and 159 cells.
+- The first recovery sat in the default branch of the case statement, where DONE, which had no
+  item of its own, also landed. The state machine left DONE on the next edge and calibrated again
+  and again, as an Icarus run of a generic Yosys netlist showed. DONE now has an empty item.
+- With the recovery in place, Yosys still re-encoded the state one-hot and dropped the branch of
+  the unused codes. In an Icarus run of that generic netlist a state with no bit set stayed there
+  with no calibration, and one with two bits set stuck with cal_done high. The state register now
+  carries fsm_encoding = "none".
+- The reset test asserted rst_n two edges after it loaded codes 6 and 7, when the state machine was
+  already back in WAIT, so states_reset fell to 6 and the test failed. It now asserts rst_n before
+  the next edge.
