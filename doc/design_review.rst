@@ -551,7 +551,13 @@ status. Those marked open are not taken up in this work.
      - moderate
      - Recover to WAIT, and force an illegal state in the logic bench.
      - The logic bench.
-     - Open.
+     - Done. The unused state codes 6 and 7 return to WAIT with the reset values on the next edge,
+       and the state keeps its binary code in synthesis, because a one-hot re-encoding dropped the
+       recovery from the netlist. The logic bench loads both codes after every edge from 2 to 32
+       (617 cases, 0 failures, commit 4a9866e), and five slips of the recovery, each applied to a
+       copy, fail it. A routed netlist of the flow recovered from 22 such loads in a one-off Icarus
+       run with the kit's cell models. A corrupted datapath register (the trial bit at zero during
+       the search) can still hold the search until rst_n.
    * - V8
      - The flow times the logic at the 1.08 and 1.32 V Liberty corners only, while the part runs
        from 0.9 V.
