@@ -135,7 +135,7 @@ Electrical characteristics
 --------------------------
 
 Unless a row says otherwise, the figures come from ``signoff run`` in a clean clone of commit
-7dd626f. Every whole-circuit run simulates the three drawn leaves (pair array, resistor string and
+3f4605a. Every whole-circuit run simulates the three drawn leaves (pair array, resistor string and
 input pair) from their extracted layouts and every other block from its schematic with estimated
 wire loads, marked "S" below. The corners are tt (1.2 V, 27 C), slow (ss, wcs rhigh, 0.9 V, 0 C),
 fast (ff, bcs rhigh, 1.32 V, 70 C), ss_bcs (ss, bcs rhigh, 0.9 V, 0 C) and ff_wcs (ff, wcs rhigh,
@@ -305,8 +305,8 @@ first inverter should remove the plateau, which has not been simulated.
 
 The following figures come from the error model (bench ``model``, *Error model of VREF*), which
 takes its parameters from block runs at each corner and draws 1000 fixed-seed samples. The spread
-and the samples' TC come from the model at commit 704e4f6, which draws the two mirror terms with the
-correlation of their shared MP1; the other rows are unchanged by it. Its noise
+and the samples' TC come from a model that draws the two mirror terms with the correlation of their
+shared MP1 (since commit 704e4f6). Its noise
 figures are estimates from ``.noise`` on the closed loop with the code pinned, because ngspice has no
 periodic noise analysis and its devices are silent in transient. The output impedance comes from
 the zout bench (S, on the circuits of commit 7dd626f).
@@ -422,7 +422,7 @@ Drawn leaves
 ~~~~~~~~~~~~
 
 Each drawn leaf is judged alone on its extracted layout over 30 mismatch samples at tt, in the same
-clean clone of commit 7dd626f. All three are DRC clean in the kit's KLayout deck and match their
+clean clone of commit 3f4605a. All three are DRC clean in the kit's KLayout deck and match their
 schematics in LVS.
 
 .. list-table::

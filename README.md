@@ -36,10 +36,9 @@ The ratings, operating conditions, characteristics and plots are in the [Datashe
 
 ## Results
 
-Figures from `signoff run` in a clean clone of commit 7dd626f (`.ci/run`, 30 min 7 s on 8 cores).
-A clean clone of commit 6352c0b, whose power-up decks print every 100 ns and so take larger time
-steps, passed `.ci/run` in 25 min 54 s with the same verdicts, and its figures agree with those below
-to within 0.03 uV of offset and 0.01 us of recovery time.
+Figures from `signoff run` in a clean clone of commit 3f4605a (`.ci/run`, 24 min 35 s on 8 cores).
+The figures of the power-up rows agree with those of a clean clone of commit 7dd626f, whose
+power-up decks printed every 50 ns (30 min 7 s), to within 0.03 uV of offset and 0.01 us of time.
 Every configuration ends `SIGNOFF PASS` except mystic_null, which ends `SIGNOFF OPEN` because the
 planted fault rz_length is no longer caught (see below). The whole circuit is simulated with the
 three drawn leaves (pair array, resistor string, input pair) from their extracted layouts and every
@@ -75,15 +74,15 @@ with mismatch run 10 fixed-seed samples at tt, slow and fast.
 | VREF back within 1 % after a 20 us dip to 0.4 V (own row) | at most 100 us | 20.3 us (slow) | 10.3 / 20.3 / 11.8 us at tt, slow and fast | powerup_events | S, logic RTL |
 | Trim code bits changed by the steps and the dip (own row) | at most 0 | 0 | 0 at tt, slow and fast | powerup_events | S, logic RTL |
 | Falls of cal_done through the steps and the dip (own row) | at most 0 | 0 | 0 at tt, slow and fast | powerup_events | S, logic RTL |
-| VREF spread after calibration, three sigma over 1000 samples | at most 2 % at slow and fast | 1.38 % (slow) | 1.36 / 1.38 / 1.34 / 1.30 / 1.44 % (printed at tt and the crossings; commit 704e4f6) | model | model |
+| VREF spread after calibration, three sigma over 1000 samples | at most 2 % at slow and fast | 1.38 % (slow) | 1.36 / 1.38 / 1.34 / 1.30 / 1.44 % (printed at tt and the crossings) | model | model |
 | Model against the whole circuit, 0 to 70 C | at most 2 mV | 0.96 mV (ff_wcs) | 0.07 / 0.29 / 0.49 / 0.30 / 0.96 mV | model | model against S |
-| Failed checks of the logic bench | at most 0 | 0 | 0 of 493 cases | logic | RTL |
-| Calibration cases checked | at least 64 | 493 | 493 | logic | RTL |
+| Failed checks of the logic bench | at most 0 | 0 | 0 of 617 cases | logic | RTL |
+| Calibration cases checked | at least 64 | 617 | 617 | logic | RTL |
 | Output bits X or Z after reset | at most 0 | 0 | 0 of 2072 bits checked | reset | RTL, Icarus |
 | Violations after detailed routing | at most 0 | 0 | 0 | flow | flow |
 | Derate on cells and nets | at least 5 % | 5 % | 5 % | flow | flow |
-| Setup slack, slow / fast Liberty, derated | at least 0 ns | 2998.9 ns (slow) | 2998.9 / 2999.3 ns | flow | flow |
-| Hold slack, slow / fast Liberty, derated | at least 0 ns | 0.097 ns (fast) | 0.369 / 0.097 ns | flow | flow |
+| Setup slack, slow / fast Liberty, derated | at least 0 ns | 2998.5 ns (slow) | 2998.5 / 2999.1 ns | flow | flow |
+| Hold slack, slow / fast Liberty, derated | at least 0 ns | 0.096 ns (fast) | 0.367 / 0.096 ns | flow | flow |
 
 The planted faults rx_length (RX drawn 96 um long, on the phase-margin row), loop_pulldown_gate (on
 the model's agreement row) and wait_count (on the logic bench) are caught. The fault rz_length (Rz
@@ -96,9 +95,9 @@ kit's KLayout deck, LVS matched):
 
 | Block | Area | Row | Limit | Figure | Run |
 |---|---|---|---|---|---|
-| pair_array | 13482 um² | σ(VGS1 − VGS2) | at most 0.85 mV | 0.567 mV | clean clone of 7dd626f |
-| res_string | 12790 um² | σ of the tap | at most 0.71 mV | 0.456 mV | clean clone of 7dd626f |
-| input_pair | 744 um² | σ of the input offset | at most 0.43 mV | 0.271 mV | clean clone of 7dd626f |
+| pair_array | 13482 um² | σ(VGS1 − VGS2) | at most 0.85 mV | 0.567 mV | clean clone of 3f4605a |
+| res_string | 12790 um² | σ of the tap | at most 0.71 mV | 0.456 mV | clean clone of 3f4605a |
+| input_pair | 744 um² | σ of the input offset | at most 0.43 mV | 0.271 mV | clean clone of 3f4605a |
 
 Over 100 fixed-seed mismatch samples at slow and at fast (`make review-powerup-100`, extracted
 leaves, outside CI) the worst offset after calibration was 0.317 mV (fast sample 90) on the circuits
