@@ -224,6 +224,17 @@ ended SIGNOFF PASS, the lock check not applicable because no lock lies beside th
 figure of the specification table was the same as on e60e553. The one row missed is the supply
 rejection stretch goal, which signoff/pending lists.
 
+With the G driver the CI ran longer, because the supply-step, event and overshoot rows added
+whole-circuit runs. A submission on commit b70ceb2 took 31 min 52 s in CI and failed on one amp_ol
+mismatch sample, whose operating point did not converge. A clean clone of commit 7dd626f (amp_ol by
+DC sweeps, the event rows at tt, slow and fast) passed in 30 min 7 s with the eight cores to itself,
+still above the aim of 30 minutes. Its powerup runs took 188 s of analysis on average. With a
+100 ns print step in the power-up decks (137 s on average, the figures within 0.03 uV of offset) a
+clean clone of commit 6352c0b passed in 25 min 54 s, and one of commit 3f4605a, with the model's
+correlated mirror terms and the state machine's recovery, in 24 min 35 s. In both, input_pair,
+pair_array and res_string end in SIGNOFF PASS, and mystic_null in SIGNOFF OPEN with only the
+planted fault rz_length open, which signoff/pending lists.
+
 Failures of the run scripts
 ---------------------------
 
@@ -235,3 +246,6 @@ Failures of the run scripts
   commit stamp after the run, with ``git describe --dirty``, and by then it had rewritten the PNGs of
   the earlier plots. Fix: the stamp is taken before each run and ignores doc/*.png (commit bad6b70),
   and the plots were made again.
+* Plots made while a note under doc/ was being edited were stamped dirty, because the stamp looked
+  at every tracked file but the PNGs. Fix: the stamp ignores doc/, which no bench reads (commit
+  dafa3e0), and the plots were made again from a clean tree.
