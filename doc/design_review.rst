@@ -689,8 +689,12 @@ status. Those marked open are not taken up in this work.
        0.43 mV at ff_wcs, one code from the nearest.
      - moderate
      - Run the 100-sample record at ss_bcs and ff_wcs, and cut the one-code decisions.
-     - ``make review-powerup-100``.
-     - Open.
+     - ``make review-powerup-100``; the same bench at ss_bcs and ff_wcs (*Design-review runs*).
+     - Run, not fixed. Over 100 samples at each crossing the worst offset after calibration is
+       0.169 mV at ss_bcs and 0.369 mV at ff_wcs, none above 0.5 mV, the latter one code from the
+       nearest (circuits of commit 3f4605a). The one-code decisions are not cut. The run also found
+       23 samples at ff_wcs where VREF falls by up to 1.46% at the loop's close and settle reads up
+       to 289.0 us, cause not traced.
 
 Review of the G driver
 ----------------------

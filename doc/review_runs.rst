@@ -170,6 +170,27 @@ are recorded in the notes that own them.
   spare. On the resized circuits fast sample 90 kept code 32 with its whole 0.317 mV offset, where
   code 33 would have left about 0.1 mV: the same decision error.
 
+  With the G driver the record was run at the two crossings that CI runs without samples, with
+  ``signoff sim signoff/mystic_null.toml powerup --corner ss_bcs,ff_wcs --samples 100 -j 8`` on
+  commit abb82f7 (the circuits and benches of commit 3f4605a), eight runs at a time, in 65 minutes (14336 s
+  and 15252 s of analysis at ss_bcs and ff_wcs, at most 181 s for one run). Every sample printed its
+  figures, and ``review/powerup_samples.py`` summed them up.
+
+  ====== =================== ========================= ============= ============ ==============
+  Corner Worst |offset after| Sample, code, offset      Above 0.5 mV  VREF (mV)    Offset before
+                                before                                            (mV)
+  ====== =================== ========================= ============= ============ ==============
+  ss_bcs 0.169 mV            56, code 31, −0.433 mV    0 of 100      310.1–315.8  −1.236 to 0.688
+  ff_wcs 0.369 mV            31, code 31, 0.040 mV     0 of 100      275.5–282.0  −0.973 to 1.013
+  ====== =================== ========================= ============= ============ ==============
+
+  The worst residual at ff_wcs is again one code from the nearest: sample 31 had 0.040 mV of offset
+  before the trim and ended on code 31, so the decision error C1 remains and is not cut in this work.
+  The run also shows a fault that the nominal corners do not. In 23 of the 100 samples at ff_wcs (21
+  of them on code 31, 2 on code 30) VREF falls by up to 1.46% when the loop closes and is back within
+  1% only 5 to 9 us after cal_done, so settle reads 284.9 to 289.0 us instead of 280.0 us. The row's
+  300 us still holds. Its cause has not been traced.
+
 Time of CI
 ----------
 

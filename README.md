@@ -101,7 +101,10 @@ kit's KLayout deck, LVS matched):
 
 Over 100 fixed-seed mismatch samples at slow and at fast (`make review-powerup-100`, extracted
 leaves, outside CI) the worst offset after calibration was 0.317 mV (fast sample 90) on the circuits
-of commit 3a3f06f, before the G driver; that record has not been run again since.
+of commit 3a3f06f, before the G driver. On the circuits of commit 3f4605a, 100 samples at ss_bcs and
+at ff_wcs give at most 0.169 and 0.369 mV, none above 0.5 mV. At ff_wcs 23 of them settle 5 to
+9 us after cal_done (at most 289.0 us, within the 300 us row), because VREF falls by up to 1.46% as
+the loop closes.
 See [Design-review runs](doc/review_runs.rst).
 The nine pairings of MOS and rhigh corners and each block's shortest bench at the crossings of
 supply and temperature are in [Core and start-up](doc/core.rst) and
