@@ -35,23 +35,29 @@ module sar_control (
   logic [5:0] trial;             // one-hot bit under test
   logic       fire;              // second edge of a bit
 
+  // RESET VALUES
+  // Every register but the synchronizer, shared by rst_n and the recovery from an unused state.
+  task automatic restart();
+    state    <= WAIT;
+    settle   <= '0;
+    trial    <= 6'b100000;
+    fire     <= 1'b0;
+    code     <= 6'b100000;
+    half     <= 1'b0;
+    loop     <= 1'b1;
+    sel      <= 1'b0;
+    cc       <= 1'b1;
+    rst1     <= 1'b0;
+    latch_en <= 1'b0;
+    mid_en   <= 1'b0;
+    cal_done <= 1'b0;
+  endtask
+
   // SEQUENCE
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state    <= WAIT;
-      sync     <= 2'b00;
-      settle   <= '0;
-      trial    <= 6'b100000;
-      fire     <= 1'b0;
-      code     <= 6'b100000;
-      half     <= 1'b0;
-      loop     <= 1'b1;
-      sel      <= 1'b0;
-      cc       <= 1'b1;
-      rst1     <= 1'b0;
-      latch_en <= 1'b0;
-      mid_en   <= 1'b0;
-      cal_done <= 1'b0;
+      sync <= 2'b00;
+      restart();
     end else begin
       sync <= {sync[0], core_ok};
 
@@ -119,21 +125,7 @@ module sar_control (
 
         // An unused state code returns to WAIT with the reset values, so the loop closes and the
         // wait starts again. The synchronizer keeps running.
-        default: begin
-          state    <= WAIT;
-          settle   <= '0;
-          trial    <= 6'b100000;
-          fire     <= 1'b0;
-          code     <= 6'b100000;
-          half     <= 1'b0;
-          loop     <= 1'b1;
-          sel      <= 1'b0;
-          cc       <= 1'b1;
-          rst1     <= 1'b0;
-          latch_en <= 1'b0;
-          mid_en   <= 1'b0;
-          cal_done <= 1'b0;
-        end
+        default: restart();
       endcase
     end
   end
