@@ -336,3 +336,6 @@ Design failures
 - The noise deck needs Sparse, which took minutes to find the operating point of the whole circuit
   at slow. It now starts from the node voltages of the KLU sweep, written by ``wrnodev``. At ss with
   bcs rhigh it still found none until 1 Tohm was put from every node to ground.
+- The first test of the correlated mirror terms expected the shared MP1 to widen the spread. It
+  narrows it, because MP3 above MP1 raises VREF while MP2 above MP1 lowers it, so the covariance
+  enters with a minus sign. The test now says so, and dropping the correlation fails it.

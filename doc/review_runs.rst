@@ -270,3 +270,6 @@ Failures of the run scripts
 * Plots made while a note under doc/ was being edited were stamped dirty, because the stamp looked
   at every tracked file but the PNGs. Fix: the stamp ignores doc/, which no bench reads (commit
   dafa3e0), and the plots were made again from a clean tree.
+* A 200 ns print step in the start-up deck, tried on a copy to shorten CI, ended after its initial
+  solution without writing its waveform. The start-up deck keeps 100 ns, and the cause was not
+  looked into.
