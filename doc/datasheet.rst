@@ -16,8 +16,9 @@ Features:
 - 0.3 V output, 294 to 306 mV at the typical corner and 270 to 330 mV at every corner
 - 0.9 to 1.32 V supply, 0 to 70 C
 - 1.98 uA supply current at 1.2 V and 27 C with the clock stopped
-- VREF within 2.1 % through 1 us supply steps across the range after calibration, and supply
-  rejection of at least 44 dB at 1 kHz
+- VREF within 2.1 % through 1 us supply steps across the range after calibration
+- supply rejection of at least 44 dB at 1 kHz at the five corners, and below the 40 dB goal with
+  ss transistors and bcs rhigh at 0.9 V and 70 C
 - offset trimmed at every reset, cal_done 280 us after the start of the supply ramp
 
 Ports
@@ -44,7 +45,9 @@ Ports
      - active low, driven by the chip's power-on reset. Its release starts a calibration.
    * - cal_done
      - out
-     - high once the loop has closed and settled after the trim. Load one sg13g2_buf_1 input.
+     - high once the loop has closed after the trim. VREF can take up to 9 us more to come within
+       1 % (ff_wcs, with mismatch, ``make review-powerup-100`` on the circuits of commit 3f4605a).
+       Load one sg13g2_buf_1 input.
 
 Absolute maximum ratings
 ------------------------
@@ -196,7 +199,8 @@ the sign-off.
      - 59.9
      - 59.9 (tt)
      - dB
-     - stretch goal 40, met
+     - stretch goal 40, met at the five corners. Below 40 with ss transistors and bcs rhigh at
+       0.9 V and 70 C
      - psrr, five corners, S
    * - Change of VREF through a supply step
      - after calibration, 1 us step to the other end of the range (0.9 V, or 1.32 V at slow and

@@ -475,6 +475,12 @@ Found in the runs of this work
        1 Tohm to ground, and the deck runs Sparse.
      - reset_decision over 10 samples at every corner in CI.
      - Judged in CI. About a minute a run, every sample converges.
+   * - C3
+     - Datasheet and README claimed 44 dB supply rejection everywhere, and VREF settled at cal_done.
+     - minor
+     - Both claims narrowed.
+     - psrr; ``make review-powerup-100``.
+     - Done. ss_bcs at 0.9 V, 70 C was run outside the benches, and no row judges it.
 
 Review of the signed-off design
 -------------------------------

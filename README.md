@@ -61,7 +61,7 @@ with mismatch run 10 fixed-seed samples at tt, slow and fast.
 | Temperature coefficient, 0 to 70 C at 1.2 V | at most 150 ppm/C | 91.9 ppm/C (ff_wcs) | 10.6 / 58.8 / 60.7 / 63.2 / 91.9 ppm/C | tempco | S |
 | Temperature coefficient, stretch goal | at most 100 ppm/C | 91.9 ppm/C (ff_wcs), met | as above | tempco | S |
 | Line regulation, 0.9 to 1.32 V at 27 C | at most 4 mV | 0.856 mV (ss_bcs) | 0.613 / 0.603 / 0.463 / 0.856 / 0.251 mV | linereg | S |
-| Supply rejection at 1 kHz, stretch goal | at least 40 dB | 44.2 dB (ss_bcs), met | 59.9 / 47.4 / 56.7 / 44.2 / 49.2 dB | psrr | S |
+| Supply rejection at 1 kHz, stretch goal | at least 40 dB | 44.2 dB (ss_bcs), met at the five corners, below 40 dB with ss transistors and bcs rhigh at 0.9 V and 70 C | 59.9 / 47.4 / 56.7 / 44.2 / 49.2 dB | psrr | S |
 | Decision 5 us after the stage-1 reset, ±0.2 mV, with mismatch (own row) | at least 100 mV | 240 mV (fast sample 3) | at least 341 / 240 / 240 mV | amp_ol | S |
 | DAC differential nonlinearity, with mismatch (own row) | at most 0.5 LSB | 0.217 LSB (slow sample 1) | at most 0.195 / 0.217 / 0.178 LSB | dac_codes | S |
 | Input error at the open edge, 10 us and 1 ms ramps (own row) | at most 0.1 mV | 0.026 mV (slow) | 0.000 / 0.026 / 0.000 / 0.000 / 0.000 mV | startup | S |
@@ -130,7 +130,7 @@ fault rz_length, so mystic_null would not pass them.
 | vref | out | 0.3 V, 1.66 MΩ source at tt (1.13 to 2.22 MΩ over the corners, zout on the circuits of commit 7dd626f); load 2 pF and one gate |
 | clk | in | calibration clock, 100 kHz, may stop once cal_done is high |
 | rst_n | in | active low; its release starts a calibration |
-| cal_done | out | high once the loop has closed and settled after the trim; load one sg13g2_buf_1 |
+| cal_done | out | high once the loop has closed after the trim, and VREF can take up to 9 us more to come within 1 % (ff_wcs, with mismatch, `make review-powerup-100` on the circuits of commit 3f4605a); load one sg13g2_buf_1 |
 
 ## Using the repository
 
