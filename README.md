@@ -130,7 +130,7 @@ fault rz_length, so mystic_null would not pass them.
 | vref | out | 0.3 V, 1.66 MΩ source at tt (1.13 to 2.22 MΩ over the corners, zout on the circuits of commit 7dd626f); load 2 pF and one gate |
 | clk | in | calibration clock, 100 kHz, may stop once cal_done is high |
 | rst_n | in | active low; its release starts a calibration |
-| cal_done | out | high once the loop has closed after the trim, and VREF can take up to 9 us more to come within 1 % (ff_wcs, with mismatch, `make review-powerup-100` on the circuits of commit 3f4605a); load one sg13g2_buf_1 |
+| cal_done | out | high once the loop has closed after the trim, and VREF can take up to 9 us more to come within 1 % (ff_wcs, with mismatch); load one sg13g2_buf_1 |
 
 ## Using the repository
 
